@@ -1,0 +1,39 @@
+# vane-load: measure, write and check the libraries.
+
+PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
+VANE = PYTHONPATH=$(CURDIR) $(PYTHON) -m vane_load.cli
+KIND ?= plain
+LIBRARY_CELLS = inv_8 a2111oi_1 nand2_1 buf_1
+CELLS ?= $(LIBRARY_CELLS)
+LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
+YOSYS_TMP ?= /tmp
+
+.PHONY: all measure cells lib commit-liberty yosys test signoff clean
+
+all: lib yosys
+
+measure:
+	$(VANE) characterise --netlist $(KIND) --cells $(CELLS)
+
+cells: measure
+	$(VANE) write --netlist $(KIND) --cells $(CELLS)
+
+lib: cells
+	$(VANE) merge --netlist $(KIND) --cells $(LIBRARY_CELLS)
+
+# copy the per-cell files just built over the committed ones
+commit-liberty:
+	cp build/liberty/$(KIND)/*.lib liberty/$(KIND)/
+
+yosys: $(LIBRARY)
+	mkdir -p build/yosys
+	TMPDIR=$(YOSYS_TMP) LIBERTY=$(LIBRARY) yosys -q -l build/yosys/$(KIND).log -c tests/cases/yosys/map.tcl
+
+test:
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/$(KIND).toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+"""vane-load: NLDM tables of sky130_fd_sc_hd re-measured in ngspice and checked on RC loads."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,64 @@
+"""Paths into the process kits on this machine."""
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = {
+    "sky130hd": ("sky130A", "sky130_fd_sc_hd"),
+}
+
+CORNER_MODELS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    pdk_root: Path
+    pdk: str
+    library: str
+
+    @property
+    def reference(self):
+        return self.pdk_root / self.pdk / "libs.ref" / self.library
+
+    def liberty(self, corner="tt_025C_1v80"):
+        return self.reference / "lib" / f"{self.library}__{corner}.lib"
+
+    def liberty_corners(self):
+        return sorted(self.reference.glob("lib/*.lib"))
+
+    @property
+    def spice(self):
+        return self.reference / "spice" / f"{self.library}.spice"
+
+    @property
+    def gds(self):
+        return self.reference / "gds" / f"{self.library}.gds"
+
+    @property
+    def lef(self):
+        return self.reference / "lef" / f"{self.library}.lef"
+
+    @property
+    def models(self):
+        return self.pdk_root / self.pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    def cell(self, short):
+        return short if short.startswith(self.library + "__") else f"{self.library}__{short}"
+
+
+def open_kit(name):
+    if name not in KITS:
+        known = ", ".join(sorted(KITS))
+        raise KitError(f"unknown kit '{name}': this machine has {known}")
+    pdk, library = KITS[name]
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    kit = Kit(name, pdk_root, pdk, library)
+    if not kit.reference.is_dir():
+        raise KitError(f"kit '{name}': {kit.reference} not found (is PDK_ROOT set?)")
+    return kit

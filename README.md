@@ -1,0 +1,43 @@
+# vane-load
+
+vane-load checks how well the sky130_fd_sc_hd NLDM tables predict a cell that drives an RC net
+rather than a lumped capacitor. It re-measures the cells in ngspice with its own decks, writes its
+own small Liberty library from those measurements, and compares the kit's tables, our tables and
+OpenSTA's delay calculation against direct transistor-level runs.
+
+The first path through the method is built: the kit's Liberty reader, the lumped-load
+characterisation of `inv_8`, `a2111oi_1`, `nand2_1` and `buf_1` on the kit's plain netlists at
+tt_025C_1v80, the Liberty writer and a Yosys mapping check. What the plan holds beyond that is
+listed, row by row, in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine with the tools below, from the project's root:
+
+    python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && make
+
+measures the default cells, writes liberty per cell under `build/liberty/plain/`, merges them into
+`build/liberty/vane_load_plain_tt_025C_1v80.lib` and maps a small design onto it with Yosys. The
+tests run with
+
+    python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && make test
+
+`make commit-liberty` copies the per-cell files just built over the committed ones in
+`liberty/plain/`. `make lib CELLS=inv_8` re-measures one cell and merges the library again from the
+other cells' files. CI is `.ci/run`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every measurement |
+| Yosys | mapping a design with each written library |
+| OpenSTA (`sta`) | delay calculation on RC nets (not built yet) |
+| Magic 8.3 | extracted netlists and the fanout net (not built yet) |
+| `signoff` | sign-off of every written library |
+
+The Python packages are pinned in `pyproject.toml` (numpy, scipy, matplotlib, liberty-parser and
+pytest). The process kit is sky130A under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off. `signoff run signoff/plain.toml` re-simulates our tables and
+compares them with the kit's, and its last line is the verdict. Only SIGNOFF PASS is signed off.
