@@ -245,6 +245,16 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root):
     return decks, meaning
 
 
+def state_spread(points, plan):
+    """Where the side states of one edge differ most in delay, and each state's delay there."""
+    widest = max(points, key=lambda point: max(c[0] for c in points[point]) - min(c[0] for c in points[point]))
+    candidates = points[widest]
+    delays = [c[0] for c in candidates]
+    i, j = widest
+    return {"spread": round(max(delays) - min(delays), 7), "index_1": plan.slews[i], "index_2": plan.loads[j],
+            "delay_by_state": [round(delay, 7) for delay in delays]}
+
+
 def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, writer):
     time_scale = writer.time_scale
     cap_scale = writer.cap_scale
@@ -274,6 +284,7 @@ def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, write
             entry[f"cell_{edge}"] = delay.round(7).tolist()
             entry[f"{edge}_transition"] = slew.round(7).tolist()
             entry[f"{edge}_state"] = chosen.tolist()
+            entry[f"{edge}_state_spread"] = state_spread(collected[edge], plan)
         arcs.append(entry)
     pins = {}
     for deck in decks:

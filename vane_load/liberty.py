@@ -45,7 +45,7 @@ class Table:
         z = self.values
         value = ((1 - u) * (1 - v) * z[i, j] + u * (1 - v) * z[i + 1, j]
                  + (1 - u) * v * z[i, j + 1] + u * v * z[i + 1, j + 1])
-        return float(value), out_x or out_y
+        return float(value), bool(out_x or out_y)
 
 
 def _interval(axis, point):
@@ -64,7 +64,7 @@ class OneAxisTable:
 
     def lookup(self, x, y=None):
         i, u, outside = _interval(self.index_1, x)
-        return float((1 - u) * self.values[i] + u * self.values[i + 1]), outside
+        return float((1 - u) * self.values[i] + u * self.values[i + 1]), bool(outside)
 
 
 @dataclass
@@ -218,7 +218,7 @@ def _index(group, name, where):
 
 def read_header(text, path):
     library = _parse(text + "\n}\n", f"{path}: library header")
-    where = f"{path}: library {library.args[0] if library.args else ''}"
+    where = f"{path}: library {_string(library.args[0]) if library.args else ''}"
     thresholds = {}
     for kind, stem in (("input", "input_threshold_pct_"), ("output", "output_threshold_pct_"),
                        ("lower", "slew_lower_threshold_pct_"), ("upper", "slew_upper_threshold_pct_")):

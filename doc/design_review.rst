@@ -1,0 +1,121 @@
+Design review findings
+======================
+
+The plan was reviewed twice before it was built. The first review worked each finding through a
+concrete case and the plan was changed before any code existed. The second review read the plan and
+the specification only, and its cases are checked here against what we have built. Each row says
+which test or run covers the finding now, or which row of ``signoff/pending`` holds it until its
+part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Case
+     - What we do
+     - Covered by
+   * - 1
+     - inv_8 on a pi of 310.7 fF, 1.6 kΩ, 724.9 fF: the delay at the converged Ceff is close, but
+       a single ramp at Ceff misses the near-end slew by 45%, and a 400 Ω load misses the fall
+       delay by 13%.
+     - Several near-end predictions are computed and the gate judges the one chosen on the grid.
+       Arcs that miss leave the validated set by name, with the R where they start to miss.
+     - Not built yet (``vane-load:stage:ceff``, ``vane-load:gate:check-ceff``).
+   * - 2
+     - The OpenSTA pi check compared our near capacitor with OpenSTA's C1, which is the far one
+       plus the pin loads, and R = 0 comes back as one lumped capacitor.
+     - Compare the three admittance moments with the same pin capacitances, treat R = 0 as lumped,
+       and call ``report_dcalc -digits 6``.
+     - Not built yet (``vane-load:gate:check-wire``, ``vane-load:fault:spef_wire_r_1000``).
+   * - 3
+     - Receivers of a cell that our library lacks are black-boxed by OpenSTA and lose their pin
+       capacitance.
+     - The fanout net is loaded by buf_1, which our library holds.
+     - buf_1 is measured and signed off in the plain library; the wire deck is not built yet
+       (``vane-load:stage:direct``).
+   * - 4
+     - The kit indexes ebufn_4's tables by total net capacitance, Z's own 5.20 fF included.
+     - Our three-state tables use the same index, and the simulated load is the index less our
+       measured Z capacitance.
+     - Not built yet (``vane-load:cell:sky130_fd_sc_hd__ebufn_4``).
+   * - 5
+     - The mux2i fault could not fail because mux2i_2 was not in the CI sample, and inverting the
+       binate S arc contradicts nothing.
+     - mux2i_2 joins the sample and the fault inverts the negative_unate A0 arc.
+     - Not built yet (``vane-load:fault:mux2i_a0_sense``).
+   * - 6
+     - Df of inv_8 cell_fall is -381% or 4,695% at slow slews into light loads, where the kit's
+       delays are negative or near zero.
+     - A point enters Df only where every corner is at least the floor, and each corner gets its
+       own Df_c against tt.
+     - Not built yet (``vane-load:stage:spread``).
+   * - 7
+     - A disable arc measured through a pull resistor is not what the kit's flat disable table
+       means, and ``signoff`` does not simulate disable arcs.
+     - The definition goes into this documentation, and our disable table is checked at one point
+       by a second simulation.
+     - Not built yet (``vane-load:gate:disable-table``).
+   * - 8
+     - A cache keyed by the model file's path and size misses a change in a file it includes.
+     - The key hashes every file of the model section's include tree.
+     - ``tests/test_runner.py``: a change to a file two includes deep changes the key.
+   * - 9
+     - The first budget ignored per-point windows and fault builds, and came to 48 to 100 minutes
+       on 2 cores.
+     - A fixed 10 by 10 grid with a stop time and step per point, and a fault build that re-measures
+       one cell of one kind. Step times are measured in CI.
+     - ``doc/budget.rst``; the a2111oi fault builds with ``make lib KIND=plain CELLS=a2111oi_1``.
+   * - 10
+     - "Ceff beats total C" started above the smallest non-zero R, but the grid's smallest R is 0.
+     - The comparison covers every R above 0.
+     - Not built yet (``vane-load:stage:findings``).
+
+The review also timed ``alterparam`` with ``reset`` against ``alter`` and found that ``reset`` does
+not reload the models. Our decks use ``alterparam`` and ``reset`` at every point.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - Case
+     - What we found
+     - Status
+   * - 1
+     - The direct pi-load runs use one side state per arc while the tables hold the slowest of
+       several, so a faster reference can hide an optimistic Ceff delay.
+     - The case holds. In the sample characterisation of a2111oi_1 (``make measure``, field
+       ``rise_state_spread`` of arc B1), the rising delay at 10 ps and 31.1 fF is 953.6 ps with
+       A1 A2 = 00 against 1140.4 ps in the slowest state 10, so the all-zero state is 16% fast.
+       The direct decks must simulate every sensitising state and keep the slowest, as the
+       tables do, and record the state with each result.
+     - Not built yet (``vane-load:stage:direct``).
+   * - 2
+     - Arcs that miss the pi-load gate leave the validated set, and the rise and fall swap fault
+       aims at inv_8, which the plan expects to miss, so the fault could pass unseen.
+     - Listed arcs stay simulated, and check-ceff fails when a listed arc's error grows past its
+       recorded value. The swap fault aims at an arc that stays validated.
+     - Not built yet (``vane-load:gate:check-ceff``, ``vane-load:fault:ceff_rise_fall_swap``).
+   * - 3
+     - No gate covers the far end of the pi loads, where R·C2 can dominate the path.
+     - Far-end path delay and slew are gated on the held-out pi loads at 10%. The pi deck
+       measures both ends already.
+     - Not built yet (``vane-load:gate:check-ceff-far``).
+   * - 4
+     - CI runs the Ceff and wire gates on the sample only, so a cell outside it can degrade unseen.
+     - The gates run on every cell of the written libraries, from the committed Liberty where a cell
+       is not re-measured.
+     - Not built yet (``vane-load:gate:every-cell``).
+   * - 5
+     - The plan expects strong drivers to miss the near-end slew bound whatever NLDM method is used,
+       so their rows could never leave the pending list.
+     - A driver model from measured output current is needed for those arcs. The next release's
+       wire_load audit and hdll comparison stay on the list, as the plan says.
+     - Still open (``vane-load:method:driver-model``).
