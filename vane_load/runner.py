@@ -13,6 +13,7 @@ import math
 import os
 import re
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -139,6 +140,7 @@ def run_deck(deck, run_dir, cache_dir):
     log_path = run_dir / f"{deck.name}.log"
     deck_path.write_text(deck.text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
     with log_path.open("w") as log_file:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, stdout=log_file,
                                 stderr=subprocess.STDOUT, env=environment)
@@ -151,6 +153,7 @@ def run_deck(deck, run_dir, cache_dir):
     temporary = cached.with_suffix(".tmp")
     temporary.write_text(json.dumps(values))
     temporary.replace(cached)
+    print(f"ran {deck.name}: {len(deck.points)} points in {time.monotonic() - start:.0f} s", flush=True)
     return values
 
 
