@@ -3,3 +3,7 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+class VaneError(Exception):
+    """Base of every error that a stage reports by name and stops on."""

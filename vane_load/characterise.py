@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vane_load import ROOT, liberty, netlists, spec
+from vane_load import ROOT, VaneError, liberty, netlists, spec
 from vane_load.kit import open_kit
 from vane_load.logic import sensitising_states
 from vane_load.runner import Deck, run_decks
@@ -26,7 +26,7 @@ SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
-class CharacteriseError(Exception):
+class CharacteriseError(VaneError):
     pass
 
 
@@ -43,6 +43,7 @@ def log_grid(low, high, count=GRID_POINTS):
 
 
 def input_edge(output_edge, sense):
+    """Input edge that gives `output_edge` through an arc of `sense` (and the reverse)."""
     if sense == "positive_unate":
         return output_edge
     if sense == "negative_unate":
@@ -116,28 +117,37 @@ class DeckWriter:
         self.cap_scale = cap_scale
         self.template = (ROOT / "decks" / "arc.sp").read_text()
 
+    def _transient(self, kit_arc, pin, in_edge, state, slew, load, inputs):
+        """Control lines that set up and run one transient, and its stop time."""
+        vdd = self.corner.vdd
+        edge = input_edge(in_edge, kit_arc.timing_sense)
+        ramp = self.header.ramp_time(slew, in_edge) * self.time_scale
+        lines = [f"alterparam cload={load * self.cap_scale:.6e}"]
+        for name in inputs:
+            stem = name.lower()
+            if name == pin:
+                start, end = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+                lines += [f"alterparam {stem}_v0={start}", f"alterparam {stem}_v1={end}",
+                          f"alterparam {stem}_tr={ramp:.6e}"]
+            else:
+                level = vdd * state[name]
+                lines += [f"alterparam {stem}_v0={level}", f"alterparam {stem}_v1={level}"]
+
+        # window and step from the kit's own delay and slew at this point
+        delay, _ = kit_arc.tables[f"cell_{edge}"].lookup(slew, load)
+        out_slew, _ = kit_arc.tables[f"{edge}_transition"].lookup(slew, load)
+        out_ramp = self.header.ramp_time(max(out_slew, 1e-4), edge) * self.time_scale
+        stop = START + ramp + 2 * max(delay, 0.0) * self.time_scale + 3 * out_ramp + 20e-12
+        step = max(min(ramp, out_ramp) / 50, 5e-14)
+        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+        return lines, stop
+
     def point(self, identifier, kit_arc, pin, edge, state, slew, load, inputs, output):
         """Control lines of one lumped-load point and its expected value count."""
         header = self.header
         vdd = self.corner.vdd
         in_edge = input_edge(edge, kit_arc.timing_sense)
-        ramp = header.ramp_time(slew, in_edge) * self.time_scale
-        lines = [f"alterparam cload={load * self.cap_scale:.6e}"]
-        for name in inputs:
-            if name == pin:
-                start, end = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-                lines += [f"alterparam {name.lower()}_v0={start}", f"alterparam {name.lower()}_v1={end}",
-                          f"alterparam {name.lower()}_tr={ramp:.6e}"]
-            else:
-                level = vdd * state[name]
-                lines += [f"alterparam {name.lower()}_v0={level}", f"alterparam {name.lower()}_v1={level}"]
-        delay, _ = kit_arc.tables[f"cell_{edge}"].lookup(slew, load)
-        out_slew, _ = kit_arc.tables[f"{edge}_transition"].lookup(slew, load)
-        out_ramp = header.ramp_time(max(out_slew, 1e-4), edge) * self.time_scale
-        stop = START + ramp + 2 * max(delay, 0.0) * self.time_scale + 3 * out_ramp + 20e-12
-        step = max(min(ramp, out_ramp) / 50, 5e-14)
-        lines.append("reset")
-        lines.append(f"tran {step:.4e} {stop:.4e} 0 {step:.4e}")
+        lines, _ = self._transient(kit_arc, pin, in_edge, state, slew, load, inputs)
         v_in = header.input_threshold[in_edge] / 100 * vdd
         v_out = header.output_threshold[edge] / 100 * vdd
         v_lo = header.slew_lower[edge] / 100 * vdd
@@ -151,26 +161,10 @@ class DeckWriter:
                   "destroy all"]
         return lines, 4
 
-    def capacitance_point(self, identifier, pin, in_edge, state, slew, load, inputs, kit_arc, output):
-        vdd = self.corner.vdd
-        ramp = self.header.ramp_time(slew, in_edge) * self.time_scale
-        lines = [f"alterparam cload={load * self.cap_scale:.6e}"]
-        for name in inputs:
-            if name == pin:
-                start, end = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-                lines += [f"alterparam {name.lower()}_v0={start}", f"alterparam {name.lower()}_v1={end}",
-                          f"alterparam {name.lower()}_tr={ramp:.6e}"]
-            else:
-                level = vdd * state[name]
-                lines += [f"alterparam {name.lower()}_v0={level}", f"alterparam {name.lower()}_v1={level}"]
-        edge = "rise" if (in_edge == "rise") == (kit_arc.timing_sense == "positive_unate") else "fall"
-        delay, _ = kit_arc.tables[f"cell_{edge}"].lookup(slew, load)
-        out_slew, _ = kit_arc.tables[f"{edge}_transition"].lookup(slew, load)
-        out_ramp = self.header.ramp_time(max(out_slew, 1e-4), edge) * self.time_scale
-        stop = START + ramp + 2 * max(delay, 0.0) * self.time_scale + 3 * out_ramp + 20e-12
-        step = max(min(ramp, out_ramp) / 50, 5e-14)
-        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                  f"meas tran q integ i(v{pin.lower()}) from=0 to={stop:.4e}",
+    def capacitance_point(self, identifier, pin, in_edge, state, slew, load, inputs, kit_arc):
+        """Control lines that integrate the pin's source current over one full swing."""
+        lines, stop = self._transient(kit_arc, pin, in_edge, state, slew, load, inputs)
+        lines += [f"meas tran q integ i(v{pin.lower()}) from=0 to={stop:.4e}",
                   f"echo POINT {identifier} $&q",
                   "destroy all"]
         return lines, 1
@@ -235,7 +229,7 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root):
             identifier = f"cap.{in_edge}"
             lines, width = writer.capacitance_point(identifier, pin, in_edge, first.states[0],
                                                     first.slews[CAPACITANCE_SLEW_INDEX], first.loads[0],
-                                                    inputs, first.arc, output)
+                                                    inputs, first.arc)
             body += lines
             expected[identifier] = width
         relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from vane_load import ROOT
+from vane_load import ROOT, VaneError
 
 
 def _cells(arguments):
@@ -32,7 +32,6 @@ def write(arguments):
 
 
 def merge(arguments):
-    from vane_load.characterise import corner_of
     from vane_load.writer import merge as run
     _, cells = _cells(arguments)
     build = Path(arguments.build)
@@ -42,7 +41,7 @@ def merge(arguments):
         committed = ROOT / "liberty" / arguments.netlist / f"{cell}.lib"
         paths.append(built if built.is_file() else committed)
     out = build / "liberty" / f"vane_load_{arguments.netlist}_tt_025C_1v80.lib"
-    print(f"wrote {run(paths, out, arguments.netlist)} from {len(paths)} cells")
+    print(f"wrote {run(paths, out)} from {len(paths)} cells")
 
 
 def main(argv=None):
@@ -60,11 +59,9 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)
-    except Exception as error:
-        if type(error).__name__.endswith("Error"):
-            print(f"vane-load {arguments.command}: {error}", file=sys.stderr)
-            return 1
-        raise
+    except VaneError as error:
+        print(f"vane-load {arguments.command}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

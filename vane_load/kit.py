@@ -4,6 +4,8 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from vane_load import VaneError
+
 KITS = {
     "sky130hd": ("sky130A", "sky130_fd_sc_hd"),
 }
@@ -11,7 +13,7 @@ KITS = {
 CORNER_MODELS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
 
 
-class KitError(Exception):
+class KitError(VaneError):
     pass
 
 

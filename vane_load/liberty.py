@@ -13,11 +13,13 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
+from vane_load import VaneError
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = ("rise", "fall")
 
 
-class LibertyError(Exception):
+class LibertyError(VaneError):
     pass
 
 

@@ -3,10 +3,12 @@
 import itertools
 import re
 
+from vane_load import VaneError
+
 TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<op>[!&|^*+()'])|(?P<const>[01]))")
 
 
-class FunctionError(Exception):
+class FunctionError(VaneError):
     pass
 
 

@@ -3,8 +3,10 @@
 import re
 from pathlib import Path
 
+from vane_load import VaneError
 
-class NetlistError(Exception):
+
+class NetlistError(VaneError):
     pass
 
 

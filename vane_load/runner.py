@@ -18,11 +18,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from vane_load import VaneError
+
 FAILURE = re.compile(r"\berror\b|timestep too small|failed!", re.I)
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\s\"]+)\"?(?:\s+(\S+))?", re.I)
 
 
-class RunError(Exception):
+class RunError(VaneError):
     pass
 
 

@@ -3,10 +3,10 @@
 import tomllib
 from pathlib import Path
 
-from vane_load import ROOT
+from vane_load import ROOT, VaneError
 
 
-class SpecError(Exception):
+class SpecError(VaneError):
     pass
 
 

@@ -4,14 +4,14 @@ import json
 import re
 from pathlib import Path
 
-from vane_load import liberty
+from vane_load import VaneError, liberty
 from vane_load.kit import open_kit
 
 TEMPLATE = "vane_load_{rows}x{columns}"
 GENERATOR = "vane_load/writer.py"
 
 
-class WriterError(Exception):
+class WriterError(VaneError):
     pass
 
 
@@ -123,10 +123,9 @@ def cell_text(measured, kit_cell, area):
                       f'                related_pin : "{arc["related_pin"]}";',
                       f'                timing_sense : {arc["timing_sense"]};',
                       f'                timing_type : {arc["timing_type"]};']
-            text = "\n".join(lines) + "\n"
-            for table in liberty.TABLES:
-                text += _table(table, template, arc["index_1"], arc["index_2"], arc[table], 16)
-            lines = [text.rstrip("\n"), "            }"]
+            lines += [_table(table, template, arc["index_1"], arc["index_2"], arc[table], 16).rstrip("\n")
+                      for table in liberty.TABLES]
+            lines.append("            }")
         lines.append("        }")
     lines.append("    }")
     return "\n".join(lines) + "\n"
@@ -153,7 +152,7 @@ def write_cell(measure_path, out_dir, kit_name):
     return out
 
 
-def merge(paths, out, kind):
+def merge(paths, out):
     """One library from per-cell files: the first file's header and every cell group."""
     if not paths:
         raise WriterError("no per-cell Liberty files to merge")

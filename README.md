@@ -16,7 +16,7 @@ On a fresh machine with the tools below, from the project's root:
 
     python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && make
 
-measures the default cells, writes liberty per cell under `build/liberty/plain/`, merges them into
+measures the default cells, writes one Liberty file per cell under `build/liberty/plain/`, merges them into
 `build/liberty/vane_load_plain_tt_025C_1v80.lib` and maps a small design onto it with Yosys. The
 tests run with
 
