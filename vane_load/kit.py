@@ -10,8 +10,6 @@ KITS = {
     "sky130hd": ("sky130A", "sky130_fd_sc_hd"),
 }
 
-CORNER_MODELS = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf", "fs": "fs"}
-
 
 class KitError(VaneError):
     pass
