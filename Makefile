@@ -6,9 +6,10 @@ KIND ?= plain
 LIBRARY_CELLS = inv_8 a2111oi_1 nand2_1 buf_1
 CELLS ?= $(LIBRARY_CELLS)
 LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
+SETS ?= review held_out
 YOSYS_TMP ?= /tmp
 
-.PHONY: all measure cells lib commit-liberty yosys test signoff clean
+.PHONY: all measure cells lib commit-liberty yosys loads direct ceff check-ceff ceff-grid test signoff clean
 
 all: lib yosys
 
@@ -28,6 +29,24 @@ commit-liberty:
 yosys: $(LIBRARY)
 	mkdir -p build/yosys
 	TMPDIR=$(YOSYS_TMP) LIBERTY=$(LIBRARY) yosys -q -l build/yosys/$(KIND).log -c tests/cases/yosys/map.tcl
+
+# pi loads of every arc, direct runs into them, and each method's predictions
+loads:
+	$(VANE) loads --cells $(LIBRARY_CELLS)
+
+direct: loads
+	$(VANE) direct --netlist $(KIND) --cells $(LIBRARY_CELLS) --sets $(SETS)
+
+ceff: loads
+	$(VANE) ceff --netlist $(KIND) --cells $(LIBRARY_CELLS) --sets $(SETS)
+
+check-ceff: direct ceff
+	$(VANE) check-ceff --netlist $(KIND) --cells $(LIBRARY_CELLS)
+
+# the full grid, outside CI, and the committed report
+ceff-grid:
+	$(MAKE) direct ceff SETS="review held_out grid"
+	$(VANE) report-ceff --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
 test:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -23,7 +23,7 @@ GRID_POINTS = 10
 START = 20e-12
 CAPACITANCE_SLEW_INDEX = 4
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
 
 class CharacteriseError(VaneError):
@@ -31,7 +31,7 @@ class CharacteriseError(VaneError):
 
 
 def unit_scale(text, base):
-    match = re.fullmatch(r"\s*([0-9.]+)?\s*([fpnum]?)" + base + r"\s*", text.lower())
+    match = re.fullmatch(r"\s*([0-9.]+)?\s*([fpnumk]?)" + base + r"\s*", text.lower())
     if match is None:
         raise CharacteriseError(f"unit {text!r} is not a multiple of {base}")
     return float(match.group(1) or 1.0) * SCALE[match.group(2)]
@@ -109,20 +109,21 @@ def plan_arcs(cell, kit_cell):
 class DeckWriter:
     """Text of one arc deck from decks/arc.sp, with one control block per point."""
 
+    template_name = "arc.sp"
+
     def __init__(self, header, corner, models, time_scale, cap_scale):
         self.header = header
         self.corner = corner
         self.models = models
         self.time_scale = time_scale
         self.cap_scale = cap_scale
-        self.template = (ROOT / "decks" / "arc.sp").read_text()
+        self.template = (ROOT / "decks" / self.template_name).read_text()
 
-    def _transient(self, kit_arc, pin, in_edge, state, slew, load, inputs):
-        """Control lines that set up and run one transient, and its stop time."""
+    def sources(self, pin, in_edge, state, slew, inputs):
+        """Control lines that set every input source, and the input's full-swing ramp time."""
         vdd = self.corner.vdd
-        edge = input_edge(in_edge, kit_arc.timing_sense)
         ramp = self.header.ramp_time(slew, in_edge) * self.time_scale
-        lines = [f"alterparam cload={load * self.cap_scale:.6e}"]
+        lines = []
         for name in inputs:
             stem = name.lower()
             if name == pin:
@@ -132,6 +133,13 @@ class DeckWriter:
             else:
                 level = vdd * state[name]
                 lines += [f"alterparam {stem}_v0={level}", f"alterparam {stem}_v1={level}"]
+        return lines, ramp
+
+    def _transient(self, kit_arc, pin, in_edge, state, slew, load, inputs):
+        """Control lines that set up and run one transient, and its stop time."""
+        edge = input_edge(in_edge, kit_arc.timing_sense)
+        sources, ramp = self.sources(pin, in_edge, state, slew, inputs)
+        lines = [f"alterparam cload={load * self.cap_scale:.6e}"] + sources
 
         # window and step from the kit's own delay and slew at this point
         delay, _ = kit_arc.tables[f"cell_{edge}"].lookup(slew, load)
@@ -292,7 +300,24 @@ def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, write
             "area": kit_cell.area, "pins": pins, "arcs": arcs}
 
 
-def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=ROOT):
+@dataclass
+class Stage:
+    """What every simulation stage of one netlist kind reads before it writes decks."""
+    kit: object
+    corner: Corner
+    header: liberty.Header
+    kit_cells: dict
+    writer: DeckWriter
+    names: list
+
+    def netlist(self, name, kind, build):
+        if kind != "plain":
+            raise CharacteriseError(f"netlist kind {kind} is not built yet")
+        netlist = netlists.plain(self.kit, name, Path(build) / "netlists" / kind)
+        return netlist, netlists.ports(netlist.read_text(), name)
+
+
+def open_stage(cells, kind, root=ROOT, writer_class=DeckWriter):
     kit_name, corner = corner_of(kind, root)
     kit = open_kit(kit_name)
     names = [kit.cell(cell) for cell in cells]
@@ -302,17 +327,19 @@ def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=R
         raise CharacteriseError(f"{header.path}: operating conditions {conditions} differ from corner {corner}")
     time_scale = unit_scale(header.time_unit, "s")
     cap_scale = header.capacitance_unit[0] * unit_scale(header.capacitance_unit[1], "f")
-    writer = DeckWriter(header, corner, kit.models, time_scale, cap_scale)
+    writer = writer_class(header, corner, kit.models, time_scale, cap_scale)
+    return Stage(kit, corner, header, kit_cells, writer, names)
+
+
+def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=ROOT):
+    stage = open_stage(cells, kind, root)
     build = Path(build)
     all_decks = []
     per_cell = {}
-    for name in names:
-        if kind != "plain":
-            raise CharacteriseError(f"netlist kind {kind} is not built yet")
-        netlist = netlists.plain(kit, name, build / "netlists" / kind)
-        port_order = netlists.ports(netlist.read_text(), name)
-        plans = plan_arcs(name, kit_cells[name])
-        decks, meaning = cell_decks(name, kit_cells[name], plans, writer, netlist, port_order,
+    for name in stage.names:
+        netlist, port_order = stage.netlist(name, kind, build)
+        plans = plan_arcs(name, stage.kit_cells[name])
+        decks, meaning = cell_decks(name, stage.kit_cells[name], plans, stage.writer, netlist, port_order,
                                     build / "runs" / kind)
         per_cell[name] = (plans, decks, meaning)
         all_decks += decks
@@ -321,7 +348,8 @@ def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=R
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name, (plans, decks, meaning) in per_cell.items():
-        data = assemble(name, kind, header, kit_cells[name], plans, decks, meaning, results, writer)
+        data = assemble(name, kind, stage.header, stage.kit_cells[name], plans, decks, meaning, results,
+                        stage.writer)
         path = out_dir / f"{name}.json"
         path.write_text(json.dumps(data, indent=1))
         written.append(path)

@@ -44,21 +44,69 @@ def merge(arguments):
     print(f"wrote {run(paths, out)} from {len(paths)} cells")
 
 
+def loads(arguments):
+    from vane_load import spec
+    from vane_load.characterise import open_stage
+    from vane_load.loads import write_loads
+    stage = open_stage(arguments.cells, arguments.netlist)
+    limits = spec.limits()
+    for cell in stage.names:
+        out = write_loads(cell, stage.kit_cells[cell], stage.header, Path(arguments.build) / "loads", limits)
+        print(f"wrote {out}")
+
+
+def direct(arguments):
+    from vane_load.direct import direct as run
+    for path in run(arguments.cells, arguments.netlist, arguments.sets, Path(arguments.build), arguments.workers):
+        print(f"wrote {path}")
+
+
+def ceff(arguments):
+    from vane_load.ceff import ceff as run
+    for path in run(arguments.cells, arguments.netlist, arguments.sets, Path(arguments.build)):
+        print(f"wrote {path}")
+
+
+def check_ceff(arguments):
+    from vane_load.check import GATE_METHOD, check_ceff as run, summary
+    text, passed = summary(run(arguments.cells, arguments.netlist, Path(arguments.build)), GATE_METHOD)
+    print(text)
+    if not passed:
+        raise CheckFailed()
+
+
+def report_ceff(arguments):
+    from vane_load.ceff_report import write_report
+    print(f"wrote {write_report(arguments.cells, arguments.netlist, Path(arguments.build))}")
+
+
+class CheckFailed(VaneError):
+    pass
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vane-load")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, text in (("characterise", characterise, "measure cells on lumped loads"),
                                  ("write", write, "write one Liberty file per measured cell"),
-                                 ("merge", merge, "merge per-cell Liberty files into one library")):
+                                 ("merge", merge, "merge per-cell Liberty files into one library"),
+                                 ("loads", loads, "write the pi loads of every arc"),
+                                 ("direct", direct, "simulate every arc into its pi loads"),
+                                 ("ceff", ceff, "predict every arc on its pi loads from the tables"),
+                                 ("check-ceff", check_ceff, "hold the near end on held-out pi loads to the bound"),
+                                 ("report-ceff", report_ceff, "write reports/ceff_first_cells.md")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--cells", nargs="+", required=True)
         command.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
         command.add_argument("--build", default=str(ROOT / "build"))
         command.add_argument("--workers", type=int, default=None)
+        command.add_argument("--sets", nargs="+", default=["review", "held_out"])
         command.set_defaults(function=function)
     arguments = parser.parse_args(argv)
     try:
         arguments.function(arguments)
+    except CheckFailed:
+        return 1
     except VaneError as error:
         print(f"vane-load {arguments.command}: {error}", file=sys.stderr)
         return 1

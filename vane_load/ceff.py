@@ -1,0 +1,273 @@
+"""Near-end and far-end predictions of an NLDM table on a pi load, one function per method.
+
+Every method takes the arc's tables for one output edge and one pi load, and returns the near-end
+delay and slew it predicts with the far-end delay and slew of R and C2 driven by its near-end
+waveform. The methods are registered by name, so the stage, the gate and the report loop over
+names. The effective capacitances come from the charge-matching iteration of the plan, which stops
+on the relative tolerance or the iteration count in spec/limits.toml; a load that does not
+converge is a finding with its last iterates, never a value.
+"""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vane_load import ROOT, VaneError, liberty, spec
+from vane_load.loads import library_units, read_loads
+from vane_load.waveform import (WaveformError, far_end, fit_thevenin, levels, measure, ramp, source_into_pi,
+                                through_crossings)
+
+TABLE_SOURCES = ("ours", "kit")
+
+
+class CeffError(VaneError):
+    pass
+
+
+class TableModel:
+    """Delay and slew tables of one arc and output edge, looked up in the library's units."""
+
+    def __init__(self, tables, edge, header, rc_scale=1.0):
+        self.delay_table = tables[f"cell_{edge}"]
+        self.slew_table = tables[f"{edge}_transition"]
+        self.levels = levels(header, edge)
+        self.rc_scale = rc_scale
+        self.extrapolated = 0
+
+    def delay(self, slew, load):
+        value, outside = self.delay_table.lookup(slew, load)
+        self.extrapolated += outside
+        return value
+
+    def slew(self, slew, load):
+        value, outside = self.slew_table.lookup(slew, load)
+        self.extrapolated += outside
+        return value
+
+    def slew_slope(self, slew, load):
+        """dS/dC of the bilinear table at `load`: the secant of the load interval holding it."""
+        index = self.slew_table.index_2
+        j = min(max(int(sum(index <= load)) - 1, 0), len(index) - 2)
+        low, high = index[j], index[j + 1]
+        return (self.slew_table.lookup(slew, high)[0] - self.slew_table.lookup(slew, low)[0]) / (high - low)
+
+
+def charge_ceff(c1, tau, c2, t):
+    """Capacitance that takes the same charge as the pi from a ramp, up to time t of the ramp."""
+    if tau == 0.0:
+        return c1 + c2
+    if t <= 0:
+        raise CeffError(f"charge window {t} is not positive")
+    return c1 + c2 * (1.0 - (tau / t) * -math.expm1(-t / tau))
+
+
+@dataclass
+class Iteration:
+    value: float
+    iterations: int
+    converged: bool
+    iterates: list = field(default_factory=list)
+
+
+def iterate_ceff(model, load, level, tolerance, limit):
+    """Ceff matched by charge up to the crossing of `level`, from C1 + C2 downwards."""
+    tau = load.r * load.c2 * model.rc_scale
+    ceff = load.total
+    iterates = [ceff]
+    for n in range(1, limit + 1):
+        full_swing = model.levels.ramp_time(model.slew(load.slew, ceff))
+        updated = charge_ceff(load.c1, tau, load.c2, level * full_swing)
+        iterates.append(updated)
+        if abs(updated - ceff) < tolerance * abs(ceff):
+            return Iteration(updated, n, True)
+        ceff = updated
+    return Iteration(ceff, limit, False, iterates[-5:])
+
+
+class NotConverged(CeffError):
+    def __init__(self, level, iteration):
+        super().__init__(f"Ceff for level {level:g} did not converge in {iteration.iterations} iterations; "
+                         f"last iterates {[round(value, 7) for value in iteration.iterates]}")
+        self.iterates = iteration.iterates
+
+
+@dataclass
+class Prediction:
+    near_delay: float
+    near_slew: float
+    far_delay: float | None = None
+    far_slew: float | None = None
+    far_failure: str | None = None
+    detail: dict = field(default_factory=dict)
+
+
+PREDICTIONS = {}
+
+
+def prediction(name):
+    def register(function):
+        PREDICTIONS[name] = function
+        return function
+    return register
+
+
+def _converged(model, load, level, settings):
+    iteration = iterate_ceff(model, load, level, *settings)
+    if not iteration.converged:
+        raise NotConverged(level, iteration)
+    return iteration
+
+
+def _with_far_end(model, load, near_waveform, near_delay, near_slew, detail):
+    result = Prediction(near_delay, near_slew, detail=detail)
+    try:
+        result.far_delay, result.far_slew = measure(far_end(near_waveform, load.r * load.c2 * model.rc_scale),
+                                                    model.levels)
+    except WaveformError as error:
+        result.far_failure = str(error)
+    return result
+
+
+def _ramp_at(model, load, ceff, detail):
+    delay = model.delay(load.slew, ceff)
+    slew = model.slew(load.slew, ceff)
+    waveform = ramp(delay, model.levels.ramp_time(slew), model.levels.delay)
+    return _with_far_end(model, load, waveform, delay, slew, detail)
+
+
+@prediction("single_ceff")
+def single_ceff(model, load, settings):
+    """Table at the Ceff matched by charge up to the delay threshold, as a single ramp."""
+    iteration = _converged(model, load, model.levels.delay, settings)
+    return _ramp_at(model, load, iteration.value, {"ceff": iteration.value, "iterations": iteration.iterations})
+
+
+@prediction("per_threshold")
+def per_threshold(model, load, settings):
+    """Delay at C50, and each slew threshold's crossing at the Ceff matched up to that threshold."""
+    edge_levels = model.levels
+    ceffs = {}
+    for name in ("first", "delay", "second"):
+        ceffs[name] = _converged(model, load, getattr(edge_levels, name), settings).value
+    delay = model.delay(load.slew, ceffs["delay"])
+    raw = {name: model.slew(load.slew, ceffs[name]) * edge_levels.derate for name in ("first", "second")}
+    t_first = model.delay(load.slew, ceffs["first"]) - edge_levels.shape * raw["first"]
+    t_second = model.delay(load.slew, ceffs["second"]) + (1.0 - edge_levels.shape) * raw["second"]
+    detail = {f"ceff_{name}": value for name, value in ceffs.items()}
+    slew = edge_levels.table_slew(t_first, t_second)
+    try:
+        waveform = through_crossings([t_first, delay, t_second],
+                                     [edge_levels.first, edge_levels.delay, edge_levels.second])
+    except WaveformError as error:
+        return Prediction(delay, slew, far_failure=str(error), detail=detail)
+    return _with_far_end(model, load, waveform, delay, slew, detail)
+
+
+@prediction("thevenin")
+def thevenin(model, load, settings):
+    """Ramp source behind Rd, fitted to the table at Ceff, solved into the real pi."""
+    iteration = _converged(model, load, model.levels.delay, settings)
+    ceff = iteration.value
+    source = fit_thevenin(model.delay(load.slew, ceff), model.slew(load.slew, ceff),
+                          model.slew_slope(load.slew, ceff), ceff, model.levels)
+    near, far = source_into_pi(source.source(), source.rd * model.rc_scale, load.c1, load.r, load.c2)
+    near_delay, near_slew = measure(near, model.levels)
+    far_delay, far_slew = measure(far, model.levels)
+    return Prediction(near_delay, near_slew, far_delay, far_slew,
+                      detail={"ceff": ceff, "t0": source.t0, "dt": source.dt, "rd": source.rd})
+
+
+@prediction("total_c")
+def total_c(model, load, settings):
+    """Table at C1 + C2."""
+    return _ramp_at(model, load, load.total, {})
+
+
+def predict(name, model, load, settings):
+    """One method's figures as a dict; a method that cannot give a value says why instead."""
+    model.extrapolated = 0
+    try:
+        result = PREDICTIONS[name](model, load, settings)
+    except NotConverged as error:
+        return {"failure": str(error), "not_converged": True}
+    except (WaveformError, CeffError) as error:
+        return {"failure": str(error)}
+    figures = {"near_delay": result.near_delay, "near_slew": result.near_slew,
+               "far_delay": result.far_delay, "far_slew": result.far_slew,
+               "extrapolated": model.extrapolated, **result.detail}
+    if result.far_failure:
+        figures["far_failure"] = result.far_failure
+    return {key: round(value, 9) if isinstance(value, float) else value for key, value in figures.items()}
+
+
+def settings_of(limits):
+    return (spec.value(limits, "ceff", "relative_tolerance"), spec.value(limits, "ceff", "max_iterations"))
+
+
+def our_liberty(cell, kind, build):
+    """Our per-cell Liberty: the one just built, else the committed one."""
+    built = Path(build) / "liberty" / kind / f"{cell}.lib"
+    committed = ROOT / "liberty" / kind / f"{cell}.lib"
+    for path in (built, committed):
+        if path.is_file():
+            return path
+    raise CeffError(f"{cell}: no Liberty at {built} or {committed}; `make lib CELLS=...` writes it")
+
+
+def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
+    from vane_load.characterise import unit_scale
+    build = Path(build)
+    units = library_units(kit_header)
+    loads_path = build / "loads" / f"{cell}.json"
+    if not loads_path.is_file():
+        raise CeffError(f"{loads_path}: not found; `vane-load loads --cells {cell}` writes it")
+    arc_loads = read_loads(loads_path, units)
+    ours_path = our_liberty(cell, kind, build)
+    our_header, our_cells = liberty.read_liberty(ours_path, [cell])
+    if library_units(our_header) != units:
+        raise CeffError(f"{ours_path}: units differ from the kit's {units}")
+    rc_scale = (unit_scale(kit_header.resistance_unit, "ohm") * kit_header.capacitance_unit[0]
+                * unit_scale(kit_header.capacitance_unit[1], "f") / unit_scale(kit_header.time_unit, "s"))
+    ours = {arc.key: arc for arc in our_cells[cell].arcs}
+    settings = settings_of(limits)
+    out = {load_set: {"cell": cell, "kind": kind, "set": load_set, "units": units, "our_liberty": str(ours_path),
+                      "arcs": []} for load_set in sets}
+    for kit_arc in kit_cell.arcs:
+        if kit_arc.key not in ours:
+            raise CeffError(f"{ours_path}: arc {kit_arc.key} is missing")
+        if kit_arc.key not in arc_loads:
+            raise CeffError(f"{loads_path}: no loads for arc {kit_arc.key}")
+        tables = {"ours": ours[kit_arc.key].tables, "kit": kit_arc.tables}
+        for load_set in sets:
+            figures = {}
+            for load in (load for load in arc_loads[kit_arc.key] if load.set == load_set):
+                figures[load.id] = {"load": {"slew": load.slew, "c1": load.c1, "r": load.r, "c2": load.c2}}
+                for edge in liberty.EDGES:
+                    figures[load.id][edge] = {}
+                    for source in TABLE_SOURCES:
+                        model = TableModel(tables[source], edge, kit_header, rc_scale)
+                        figures[load.id][edge][source] = {name: predict(name, model, load, settings)
+                                                          for name in PREDICTIONS}
+            out[load_set]["arcs"].append({"pin": kit_arc.pin, "related_pin": kit_arc.related_pin,
+                                          "timing_sense": kit_arc.timing_sense, "loads": figures})
+    return out
+
+
+def ceff(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", root=ROOT):
+    from vane_load.characterise import corner_of
+    from vane_load.kit import open_kit
+    kit_name, _ = corner_of(kind, root)
+    kit = open_kit(kit_name)
+    names = [kit.cell(cell) for cell in cells]
+    header, kit_cells = liberty.read_liberty(kit.liberty(), names)
+    limits = spec.limits()
+    out_dir = Path(build) / "ceff" / kind
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in names:
+        for load_set, data in predict_cell(cell, kind, sets, header, kit_cells[cell], build, limits).items():
+            path = out_dir / f"{cell}.{load_set}.json"
+            path.write_text(json.dumps(data, indent=1))
+            written.append(path)
+    return written

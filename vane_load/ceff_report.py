@@ -1,0 +1,257 @@
+"""reports/ceff_first_cells.md: every prediction's near-end and far-end error against the direct runs."""
+
+import json
+import statistics
+import subprocess
+from datetime import date
+from pathlib import Path
+
+from vane_load import ROOT, VaneError, liberty
+from vane_load.ceff import PREDICTIONS, TABLE_SOURCES
+from vane_load.check import FIGURES, GATE_METHOD, check_ceff, point_error
+from vane_load.direct import read_direct
+from vane_load.kit import open_kit
+from vane_load.loads import REVIEW_CASES
+
+GENERATOR = "vane_load/ceff_report.py"
+
+
+class ReportError(VaneError):
+    pass
+
+
+def _pairs(cells, kind, load_set, build):
+    """(cell, arc key, load id, edge, direct figures, predictions, load) over one load set."""
+    for cell in cells:
+        _, direct_arcs = read_direct(build / "direct" / kind / f"{cell}.{load_set}.json")
+        predicted_path = build / "ceff" / kind / f"{cell}.{load_set}.json"
+        if not predicted_path.is_file():
+            raise ReportError(f"{predicted_path}: not found; `vane-load ceff --sets {load_set}` writes it")
+        predicted = {f"{arc['related_pin']}->{arc['pin']}:{arc['timing_sense']}": arc["loads"]
+                     for arc in json.loads(predicted_path.read_text())["arcs"]}
+        for key, loads in direct_arcs.items():
+            for load_id, edges in loads.items():
+                for edge in liberty.EDGES:
+                    entry = predicted[key][load_id]
+                    yield cell, key, load_id, edge, edges[edge], entry[edge], entry["load"]
+
+
+def _pct(predicted, direct):
+    return (predicted - direct) / abs(direct) * 100.0
+
+
+def _stats(values):
+    if not values:
+        return "n/a"
+    signed = max(values, key=abs)
+    return f"{statistics.median(abs(value) for value in values):.1f} / {signed:+.1f}"
+
+
+def arc_name(cell, key):
+    related, rest = key.split("->")
+    return f"{cell.split('__')[1]} {related}-{rest.split(':')[0]}"
+
+
+def collect(cells, kind, build, sets):
+    """Errors in percent by (set, source, method, figure, arc, edge), and the failures."""
+    errors = {}
+    failures = []
+    for load_set in sets:
+        for cell, key, load_id, edge, direct, predicted, load in _pairs(cells, kind, load_set, build):
+            for source in TABLE_SOURCES:
+                for method in PREDICTIONS:
+                    figures = predicted[source][method]
+                    if "failure" in figures:
+                        failures.append((load_set, arc_name(cell, key), load_id, edge, source, method,
+                                         figures["failure"]))
+                        continue
+                    for figure in ("near_delay", "near_slew", "far_delay", "far_slew"):
+                        if figures.get(figure) is None:
+                            continue
+                        errors.setdefault((load_set, source, method, figure, arc_name(cell, key), edge), []).append(
+                            (_pct(figures[figure], direct[figure]), load))
+    return errors, failures
+
+
+def selection(cells, kind, build, time_ps, limits):
+    """Share of grid and review points where each method holds both near-end figures."""
+    pct = limits["ceff"]["near_pct"]
+    floor = limits["ceff"]["near_floor_ps"]
+    inside = {method: [0, 0] for method in PREDICTIONS}
+    for load_set in ("grid", "review"):
+        for cell, key, load_id, edge, direct, predicted, _ in _pairs(cells, kind, load_set, build):
+            for method in PREDICTIONS:
+                figures = predicted["ours"][method]
+                inside[method][1] += 1
+                if "failure" in figures:
+                    continue
+                ratios = [point_error(figures[figure], direct[figure], time_ps, pct, floor, load_id, edge).ratio
+                          for figure in FIGURES]
+                inside[method][0] += max(ratios) <= 1.0
+    return inside
+
+
+def run_name(root=ROOT):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ReportError(f"cannot name the run: {error}") from None
+    return f"commit {commit}{' with uncommitted changes' if dirty else ''}, {date.today().isoformat()}"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports" / "ceff_first_cells.md"):
+    from vane_load import spec
+    from vane_load.characterise import corner_of
+    limits = spec.limits()
+    kit = open_kit(corner_of(kind)[0])
+    names = [kit.cell(cell) for cell in cells]
+    build = Path(build)
+    from vane_load.characterise import unit_scale
+    units = read_direct(build / "direct" / kind / f"{names[0]}.held_out.json")[0]["units"]
+    time_ps = unit_scale(units["time"], "s") / 1e-12
+    ohm = unit_scale(units["resistance"], "ohm")
+    errors, failures = collect(names, kind, build, ("review", "held_out", "grid"))
+    inside = selection(names, kind, build, time_ps, limits)
+    verdicts = check_ceff(cells, kind, build)
+    arcs = sorted({key[4] for key in errors}, key=lambda name: names.index(kit.cell(name.split()[0])))
+    methods = list(PREDICTIONS)
+
+    lines = [f"<!-- Generated by {GENERATOR} (`make ceff-grid`); do not edit. -->",
+             "# Effective capacitance on the first cells",
+             "",
+             f"Run: {run_name()}, `make ceff-grid KIND={kind}`. Cells {', '.join(cells)} on {kind} netlists at tt. "
+             "Errors are the prediction against the direct ngspice run with the real pi, in percent of the "
+             "direct value. Each entry gives the median of the absolute errors and the signed error of "
+             "largest size. The near-end bound is "
+             f"{limits['ceff']['near_pct']:g}% or {limits['ceff']['near_floor_ps']:g} ps, whichever is larger.",
+             "",
+             "## The gate's method",
+             "",
+             "The method is chosen on the grid and the review's loads: the one with the largest share of points "
+             "(arc, load, edge) where our table's near-end delay and slew are both inside the bound.",
+             "",
+             table(["method", "points inside", "share"],
+                   [[method, f"{hit} of {count}", f"{hit / count * 100:.1f}%"] for method, (hit, count) in inside.items()]),
+             "",
+             f"The gate uses `{GATE_METHOD}`.",
+             "",
+             "## check-ceff on the held-out loads",
+             "",
+             table(["arc", "verdict", "worst near delay", "worst near slew", "misses from R"],
+                   [[verdict["arc"].split("__")[1], verdict["status"],
+                     *(f"{verdict[figure]['pct']:+.1f}% ({verdict[figure]['ps']:+.2f} ps)" if verdict[figure] else "n/a"
+                       for figure in FIGURES),
+                     f"{verdict['miss_ohm']:.0f} ohm" if verdict["miss_ohm"] else "none"] for verdict in verdicts]),
+             "",
+             "An arc that misses is listed in signoff/pending with its errors, and the finding for it is to avoid "
+             "the cell for high-R nets from the R given here, the smallest held-out R at which it misses.",
+             ""]
+
+    lines += ["## The design review's loads", "",
+              "inv_8 A to Y at 0.1 ns input slew. The planning figures are the direct runs of the near-end "
+              "planning run.", ""]
+    review = json.loads(Path(REVIEW_CASES).read_text())
+    direct_review = {}
+    for cell in names:
+        path = build / "direct" / kind / f"{cell}.review.json"
+        if path.is_file():
+            for arc in read_direct(path)[1].values():
+                direct_review.update(arc)
+    predicted_review = {}
+    for cell in names:
+        path = build / "ceff" / kind / f"{cell}.review.json"
+        if path.is_file():
+            for arc in json.loads(path.read_text())["arcs"]:
+                predicted_review.update(arc["loads"])
+    rows = []
+    for case in review["cases"]:
+        load_id = f"review:{case['name']}"
+        if load_id not in direct_review:
+            raise ReportError(f"review case {case['name']} has no direct run")
+        for edge in liberty.EDGES:
+            direct = direct_review[load_id][edge]
+            planned = case["planning_ps"][edge]
+            cells_of_row = [case["name"], edge,
+                            f"{direct['near_delay'] * time_ps:.1f} ({planned[0]:.1f})",
+                            f"{direct['near_slew'] * time_ps:.1f} ({planned[1]:.1f})"]
+            for method in methods:
+                figures = predicted_review[load_id][edge]["ours"][method]
+                if "failure" in figures:
+                    cells_of_row.append("no value")
+                else:
+                    cells_of_row.append(f"{_pct(figures['near_delay'], direct['near_delay']):+.1f}, "
+                                        f"{_pct(figures['near_slew'], direct['near_slew']):+.1f}")
+            rows.append(cells_of_row)
+    lines += [table(["load", "edge", "delay ps (planning)", "slew ps (planning)",
+                     *(f"{method} delay, slew %" for method in methods)], rows), ""]
+
+    for source, title in (("ours", "our tables"), ("kit", "the kit's tables")):
+        lines += [f"## Near end with {title}", "",
+                  "Median absolute and largest signed error in percent, delay then slew, on the grid and on "
+                  "the held-out loads.", ""]
+        rows = []
+        for arc in arcs:
+            for edge in liberty.EDGES:
+                for method in methods:
+                    row = [arc, edge, method]
+                    for load_set in ("grid", "held_out"):
+                        for figure in ("near_delay", "near_slew"):
+                            values = [value for value, _ in errors.get((load_set, source, method, figure, arc, edge), [])]
+                            row.append(_stats(values))
+                    rows.append(row)
+        lines += [table(["arc", "edge", "method", "grid delay", "grid slew", "held-out delay", "held-out slew"], rows),
+                  ""]
+
+    lines += ["## Far end with our tables", "",
+              "R and C2 driven by each method's near-end waveform, on the held-out loads (both edges). Median "
+              "absolute and largest signed error in percent.", ""]
+    rows = []
+    for arc in arcs:
+        row = [arc]
+        for method in methods:
+            for figure in ("far_delay", "far_slew"):
+                values = [value for edge in liberty.EDGES
+                          for value, _ in errors.get(("held_out", "ours", method, figure, arc, edge), [])]
+                row.append(_stats(values))
+        rows.append(row)
+    lines += [table(["arc", *(f"{method} {figure}" for method in methods for figure in ("delay", "slew"))], rows), ""]
+
+    lines += ["## Effective capacitance against total capacitance by R", "",
+              "Median absolute near-end error over every arc, edge and grid load of each R, for the single Ceff "
+              "and for total C. This is reported, not judged.", ""]
+    rows = []
+    resistances = sorted({load["r"] for key, values in errors.items() if key[0] == "grid"
+                          for _, load in values if load["r"] > 0})
+    for source in TABLE_SOURCES:
+        for r in resistances:
+            row = [source, f"{r * ohm:.0f} ohm"]
+            for figure in ("near_delay", "near_slew"):
+                medians = []
+                for method in ("single_ceff", "total_c"):
+                    values = [abs(value) for key, pairs in errors.items()
+                              if key[0] == "grid" and key[1] == source and key[2] == method and key[3] == figure
+                              for value, load in pairs if load["r"] == r]
+                    medians.append(statistics.median(values))
+                row += [f"{medians[0]:.1f}", f"{medians[1]:.1f}", "yes" if medians[0] < medians[1] else "no"]
+            rows.append(row)
+    lines += [table(["tables", "R", "delay at Ceff", "delay at total C", "Ceff better",
+                     "slew at Ceff", "slew at total C", "Ceff better"], rows), ""]
+
+    lines += ["## Loads without a value", ""]
+    if failures:
+        lines += [table(["set", "arc", "load", "edge", "tables", "method", "reason"], [list(f) for f in failures]), ""]
+    else:
+        lines += ["Every method gave a value on every load, and every Ceff iteration converged.", ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out

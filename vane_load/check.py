@@ -1,0 +1,203 @@
+"""`make check-ceff`: the near end of every arc on its held-out pi loads against direct runs.
+
+An arc passes when the gate's method, with our table, holds the worst near-end delay and slew
+within the bound of spec/limits.toml. An arc that misses must stand in signoff/pending under
+vane-load:ceff:CELL/PIN-OUTPUT with its recorded worst errors; it is still judged, and fails when
+either worst error grows past the recorded one by more than the listed margin. A row whose arc
+now passes fails too, because it no longer stands for a miss.
+"""
+
+import json
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from vane_load import ROOT, VaneError, liberty, spec
+from vane_load.ceff import PREDICTIONS
+from vane_load.direct import read_direct
+
+GATE_METHOD = "thevenin"
+FIGURES = ("near_delay", "near_slew")
+ROW_PREFIX = "vane-load:ceff:"
+RECORDED = re.compile(r"worst near delay (?P<delay_pct>[+-]?\d+(?:\.\d+)?)% \((?P<delay_ps>[+-]?\d+(?:\.\d+)?) ps\), "
+                      r"near slew (?P<slew_pct>[+-]?\d+(?:\.\d+)?)% \((?P<slew_ps>[+-]?\d+(?:\.\d+)?) ps\)")
+
+
+class CheckError(VaneError):
+    pass
+
+
+@dataclass
+class Error:
+    """Signed error of one prediction at one point, and its size as a share of the bound."""
+    pct: float
+    ps: float
+    ratio: float
+    load: str
+    edge: str
+
+    def text(self):
+        return f"{self.pct:+.1f}% ({self.ps:+.2f} ps)"
+
+
+def point_error(predicted, direct, time_ps, pct_bound, floor_ps, load, edge):
+    difference = predicted - direct
+    ps = difference * time_ps
+    bound = max(pct_bound / 100.0 * abs(direct) * time_ps, floor_ps)
+    return Error(difference / abs(direct) * 100.0, ps, abs(ps) / bound, load, edge)
+
+
+def worst(errors):
+    """The error with the largest share of the bound; the first wins a tie."""
+    if not errors:
+        raise CheckError("no error to choose from")
+    chosen = errors[0]
+    for error in errors[1:]:
+        if error.ratio > chosen.ratio:
+            chosen = error
+    return chosen
+
+
+def arc_errors(direct_loads, predicted_loads, method, time_ps, pct_bound, floor_ps, where):
+    """Worst near-end delay and slew error of one arc, the loads where the method gave no value, and
+    the smallest R of a load where it misses (None where it misses nowhere)."""
+    errors = {figure: [] for figure in FIGURES}
+    missing = []
+    miss_resistances = []
+    for load_id, edges in direct_loads.items():
+        if load_id not in predicted_loads:
+            raise CheckError(f"{where}: load {load_id} has no prediction")
+        for edge in liberty.EDGES:
+            figures = predicted_loads[load_id][edge]["ours"][method]
+            if "failure" in figures:
+                missing.append(f"{load_id} {edge}: {figures['failure']}")
+                continue
+            for figure in FIGURES:
+                error = point_error(figures[figure], edges[edge][figure], time_ps, pct_bound, floor_ps, load_id, edge)
+                errors[figure].append(error)
+                if error.ratio > 1.0:
+                    miss_resistances.append(predicted_loads[load_id]["load"]["r"])
+    worst_errors = {figure: worst(values) if values else None for figure, values in errors.items()}
+    return worst_errors, missing, min(miss_resistances, default=None)
+
+
+def read_listed(path):
+    """Recorded worst errors of the arcs that signoff/pending lists as near-end misses."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: not found")
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith(ROW_PREFIX):
+            continue
+        key, _, reason = line.partition(" ")
+        match = RECORDED.search(reason)
+        if match is None:
+            raise CheckError(f"{path}:{number}: row {key} does not give 'worst near delay X% (Y ps), "
+                             f"near slew X% (Y ps)'")
+        listed[key[len(ROW_PREFIX):]] = {name: float(value) for name, value in match.groupdict().items()}
+    return listed
+
+
+def grew(error, recorded_pct, recorded_ps, margin_pct, margin_ps):
+    """True when a worst error is past the recorded one by more than the margin, in % and in ps."""
+    return (abs(error.pct) - abs(recorded_pct) > margin_pct) and (abs(error.ps) - abs(recorded_ps) > margin_ps)
+
+
+def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None):
+    """Verdict of one arc: pass, listed (a recorded miss), or fail with the reason."""
+    margin_pct = spec.value(limits, "ceff", "listed_margin_pct")
+    margin_ps = spec.value(limits, "ceff", "listed_margin_ps")
+    misses = missing or any(error.ratio > 1.0 for error in worst_errors.values())
+    if recorded is None:
+        if not misses:
+            return "pass", ""
+        return "fail", (f"misses the near-end bound and is not listed; list it as "
+                        f"{row(name, worst_errors, missing, miss_ohm)}")
+    if not misses:
+        return "fail", f"passes, so its signoff/pending row {ROW_PREFIX}{name} must be removed"
+    if missing:
+        return "fail", f"gives no value on {len(missing)} points, first {missing[0]}"
+    for figure, stem in (("near_delay", "delay"), ("near_slew", "slew")):
+        error = worst_errors[figure]
+        if grew(error, recorded[f"{stem}_pct"], recorded[f"{stem}_ps"], margin_pct, margin_ps):
+            return "fail", (f"{figure} grew to {error.text()} from the recorded "
+                            f"{recorded[f'{stem}_pct']:+.1f}% ({recorded[f'{stem}_ps']:+.2f} ps)")
+    return "listed", "recorded miss"
+
+
+def row(name, worst_errors, missing, miss_ohm=None):
+    if missing:
+        return f"{ROW_PREFIX}{name}  no value on {len(missing)} held-out points, first {missing[0]}"
+    where = f"misses from R = {miss_ohm:.0f} ohm up (avoid the cell for high-R nets); " if miss_ohm else ""
+    return (f"{ROW_PREFIX}{name}  {where}worst near delay {worst_errors['near_delay'].text()}, "
+            f"near slew {worst_errors['near_slew'].text()}")
+
+
+def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signoff" / "pending",
+               method=GATE_METHOD, limits=None):
+    from vane_load.characterise import unit_scale
+    from vane_load.kit import open_kit
+    from vane_load.characterise import corner_of
+    if method not in PREDICTIONS:
+        raise CheckError(f"unknown method {method}; the methods are {', '.join(PREDICTIONS)}")
+    limits = limits or spec.limits()
+    pct_bound = spec.value(limits, "ceff", "near_pct")
+    floor_ps = spec.value(limits, "ceff", "near_floor_ps")
+    kit_name, _ = corner_of(kind)
+    kit = open_kit(kit_name)
+    listed = read_listed(pending)
+    build = Path(build)
+    verdicts = []
+    for cell in (kit.cell(name) for name in cells):
+        direct_data, direct_arcs = read_direct(build / "direct" / kind / f"{cell}.held_out.json")
+        time_ps = unit_scale(direct_data["units"]["time"], "s") / 1e-12
+        ohm = unit_scale(direct_data["units"]["resistance"], "ohm")
+        predicted_path = build / "ceff" / kind / f"{cell}.held_out.json"
+        if not predicted_path.is_file():
+            raise CheckError(f"{predicted_path}: not found; `vane-load ceff` writes it")
+        predicted = json.loads(predicted_path.read_text())
+        predicted_arcs = {f"{arc['related_pin']}->{arc['pin']}:{arc['timing_sense']}": arc["loads"]
+                          for arc in predicted["arcs"]}
+        for key, direct_loads in direct_arcs.items():
+            related, rest = key.split("->")
+            name = f"{cell}/{related}-{rest.split(':')[0]}"
+            if key not in predicted_arcs:
+                raise CheckError(f"{predicted_path}: arc {key} is missing")
+            worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_arcs[key], method, time_ps,
+                                                       pct_bound, floor_ps, f"{predicted_path}: arc {key}")
+            miss_ohm = miss_r * ohm if miss_r is not None else None
+            status, reason = judge(name, worst_errors, missing, listed.get(name), limits, miss_ohm)
+            verdicts.append({"arc": name, "status": status, "reason": reason, "missing": missing,
+                             "miss_ohm": miss_ohm,
+                             **{figure: asdict(error) if error else None for figure, error in worst_errors.items()}})
+    names = {verdict["arc"] for verdict in verdicts}
+    cells_run = {name.split("/")[0] for name in names}
+    for name in listed:
+        if name.split("/")[0] in cells_run and name not in names:
+            verdicts.append({"arc": name, "status": "fail", "reason": "listed in signoff/pending, but no such arc",
+                             "missing": [], "miss_ohm": None, "near_delay": None, "near_slew": None})
+    out = build / "check" / f"ceff_{kind}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"method": method, "kind": kind, "arcs": verdicts}, indent=1))
+    return verdicts
+
+
+def summary(verdicts, method):
+    lines = [f"check-ceff: method {method}, near end on held-out pi loads, our tables against direct runs"]
+    for verdict in verdicts:
+        figures = []
+        for figure in FIGURES:
+            error = verdict[figure]
+            if error:
+                figures.append(f"{figure} {error['pct']:+.1f}% ({error['ps']:+.2f} ps) at {error['load']} "
+                               f"{error['edge']}, {error['ratio']:.2f} of the bound")
+        lines.append(f"{verdict['status'].upper():7s} {verdict['arc']}: {'; '.join(figures)}"
+                     + (f" -- {verdict['reason']}" if verdict["reason"] else ""))
+    failed = [verdict for verdict in verdicts if verdict["status"] == "fail"]
+    passed = sum(verdict["status"] == "pass" for verdict in verdicts)
+    listed = sum(verdict["status"] == "listed" for verdict in verdicts)
+    verdict = "FAIL" if failed else "PASS"
+    lines.append(f"check-ceff: {verdict}: {passed} arcs validated, {listed} listed misses, {len(failed)} failed")
+    return "\n".join(lines), not failed
+

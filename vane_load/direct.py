@@ -1,0 +1,174 @@
+"""Direct ngspice runs of every arc into its pi loads, measured at the near and the far end.
+
+Each arc is simulated in every sensitising side state, and at each load and edge the state with
+the largest near-end delay is kept, as in the tables. One deck per cell, related pin, output, load
+set and edge.
+"""
+
+import json
+import os
+from pathlib import Path
+
+from vane_load import ROOT, VaneError, liberty
+from vane_load.characterise import START, DeckWriter, input_edge, open_stage, slowest
+from vane_load.loads import SETS, library_units, read_loads
+from vane_load.logic import sensitising_states
+from vane_load.runner import Deck, run_decks
+
+# ngspice refuses a zero resistor; 1 mohm moves the far node by R C2, under 1e-3 ps at 1 pF
+ZERO_OHM = 1e-3
+VALUES = ("t_in", "near_delay", "near_first", "near_second", "far_delay", "far_first", "far_second")
+
+
+class DirectError(VaneError):
+    pass
+
+
+class PiDeckWriter(DeckWriter):
+    template_name = "pi_load.sp"
+
+    def pi_point(self, identifier, kit_arc, pin, edge, state, load, inputs, output, ohm):
+        """Control lines of one pi-load point and its expected value count."""
+        header = self.header
+        vdd = self.corner.vdd
+        in_edge = input_edge(edge, kit_arc.timing_sense)
+        sources, ramp = self.sources(pin, in_edge, state, load.slew, inputs)
+        r_ohm = load.r * ohm if load.r > 0 else ZERO_OHM
+        lines = [f"alterparam c1={load.c1 * self.cap_scale:.6e}", f"alterparam rw={r_ohm:.6e}",
+                 f"alterparam c2={load.c2 * self.cap_scale:.6e}"] + sources
+
+        # window from the kit's delay and slew at total C, plus the wire's own time constant;
+        # step from the fastest edge the near end can show, the kit's slew at C1 alone
+        delay, _ = kit_arc.tables[f"cell_{edge}"].lookup(load.slew, load.total)
+        total_slew, _ = kit_arc.tables[f"{edge}_transition"].lookup(load.slew, load.total)
+        near_slew, _ = kit_arc.tables[f"{edge}_transition"].lookup(load.slew, load.c1)
+        total_ramp = header.ramp_time(max(total_slew, 1e-4), edge) * self.time_scale
+        near_ramp = header.ramp_time(max(near_slew, 1e-4), edge) * self.time_scale
+        wire = load.r * ohm * load.c2 * self.cap_scale
+        stop = START + ramp + 2 * max(delay, 0.0) * self.time_scale + 3 * total_ramp + 5 * wire + 20e-12
+        step = max(min(ramp, near_ramp) / 50, 5e-14)
+        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+
+        v_in = header.input_threshold[in_edge] / 100 * vdd
+        levels = (header.output_threshold[edge], header.slew_lower[edge], header.slew_upper[edge])
+        lines.append(f"meas tran t_in when v({pin.lower()})={v_in:.6g} {in_edge}=1")
+        names = []
+        for node, end in ((output.lower(), "near"), ("far", "far")):
+            for name, level in zip(("delay", "lower", "upper"), levels):
+                lines.append(f"meas tran {end}_{name} when v({node})={level / 100 * vdd:.6g} {edge}=1")
+                names.append(f"$&{end}_{name}")
+        lines += [f"echo POINT {identifier} $&t_in {' '.join(names)}", "destroy all"]
+        return lines, len(VALUES)
+
+
+def _arc_decks(stage, cell, kit_arc, loads, load_set, netlist, port_order, run_root, ohm):
+    kit_cell = stage.kit_cells[cell]
+    inputs = [pin.name for pin in kit_cell.inputs]
+    states = sensitising_states(kit_cell.pins[kit_arc.pin].function, kit_arc.related_pin, inputs,
+                                kit_arc.timing_sense)
+    if not states:
+        raise DirectError(f"{cell}: arc {kit_arc.key} has no sensitising state")
+    decks = []
+    for edge in liberty.EDGES:
+        name = f"{cell}.{kit_arc.related_pin}.{kit_arc.pin}.{load_set}.{edge}"
+        body = []
+        expected = {}
+        for load in loads:
+            for s, state in enumerate(states):
+                identifier = f"{load.id}.s{s}"
+                lines, width = stage.writer.pi_point(identifier, kit_arc, kit_arc.related_pin, edge, state,
+                                                     load, inputs, kit_arc.pin, ohm)
+                body += lines
+                expected[identifier] = width
+        relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
+        text = stage.writer.deck(name, cell, relative, port_order, inputs, kit_arc.pin, body)
+        decks.append(Deck(name, text, expected, includes=[netlist],
+                          models=(str(stage.writer.models), stage.corner.process)))
+    return decks, states
+
+
+def collect(header, loads, states, results, time_scale):
+    """Per load and edge: the slowest state's near and far delay and slew, and every state's figures."""
+    figures = {}
+    for load in loads:
+        figures[load.id] = {}
+        for edge, values in results.items():
+            candidates = []
+            for s in range(len(states)):
+                t_in, near, near_low, near_high, far, far_low, far_high = values[f"{load.id}.s{s}"]
+                candidates.append(((near - t_in) / time_scale, header.table_slew(near_low, near_high) / time_scale,
+                                   s, (far - t_in) / time_scale, header.table_slew(far_low, far_high) / time_scale))
+            near_delay, near_slew, state, far_delay, far_slew = slowest(candidates)
+            figures[load.id][edge] = {
+                "near_delay": round(near_delay, 7), "near_slew": round(near_slew, 7),
+                "far_delay": round(far_delay, 7), "far_slew": round(far_slew, 7), "state": state,
+                "near_delay_by_state": [round(candidate[0], 7) for candidate in candidates]}
+    return figures
+
+
+def direct(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", workers=None, root=ROOT):
+    from vane_load.characterise import unit_scale
+    unknown = set(sets) - set(SETS)
+    if unknown:
+        raise DirectError(f"unknown load sets {sorted(unknown)}; the sets are {', '.join(SETS)}")
+    stage = open_stage(cells, kind, root, PiDeckWriter)
+    header = stage.header
+    ohm = unit_scale(header.resistance_unit, "ohm")
+    build = Path(build)
+    run_root = build / "runs" / kind
+    plans = []
+    all_decks = []
+    for cell in stage.names:
+        loads_path = build / "loads" / f"{cell}.json"
+        if not loads_path.is_file():
+            raise DirectError(f"{loads_path}: not found; `vane-load loads --cells {cell}` writes it")
+        arc_loads = read_loads(loads_path, library_units(header))
+        netlist, port_order = stage.netlist(cell, kind, build)
+        for kit_arc in stage.kit_cells[cell].arcs:
+            if kit_arc.key not in arc_loads:
+                raise DirectError(f"{loads_path}: no loads for arc {kit_arc.key}")
+            for load_set in sets:
+                # a set without loads for this arc (the review's cases name a few arcs) runs no deck
+                loads = [load for load in arc_loads[kit_arc.key] if load.set == load_set]
+                decks, states = _arc_decks(stage, cell, kit_arc, loads, load_set, netlist, port_order, run_root,
+                                           ohm) if loads else ([], [])
+                plans.append((cell, kit_arc, load_set, loads, states, decks))
+                all_decks += decks
+    results = run_decks(all_decks, run_root, build / "cache", workers)
+
+    out_dir = build / "direct" / kind
+    out_dir.mkdir(parents=True, exist_ok=True)
+    by_file = {}
+    for cell, kit_arc, load_set, loads, states, decks in plans:
+        per_edge = {deck.name.rsplit(".", 1)[1]: results[deck.name] for deck in decks}
+        entry = {"pin": kit_arc.pin, "related_pin": kit_arc.related_pin, "timing_sense": kit_arc.timing_sense,
+                 "states": states,
+                 "loads": collect(header, loads, states, per_edge, stage.writer.time_scale)}
+        by_file.setdefault((cell, load_set), []).append(entry)
+    written = []
+    for (cell, load_set), arcs in by_file.items():
+        path = out_dir / f"{cell}.{load_set}.json"
+        path.write_text(json.dumps({"cell": cell, "kind": kind, "set": load_set, "units": library_units(header),
+                                    "arcs": arcs}, indent=1))
+        written.append(path)
+    return written
+
+
+def read_direct(path):
+    """Direct figures by arc key, load id and edge; a missing or garbled file stops with its path."""
+    path = Path(path)
+    if not path.is_file():
+        raise DirectError(f"{path}: not found; `vane-load direct` writes it")
+    try:
+        data = json.loads(path.read_text())
+        arcs = {}
+        for arc in data["arcs"]:
+            key = f"{arc['related_pin']}->{arc['pin']}:{arc['timing_sense']}"
+            arcs[key] = arc["loads"]
+            for load_id, edges in arc["loads"].items():
+                for edge in liberty.EDGES:
+                    for figure in ("near_delay", "near_slew", "far_delay", "far_slew"):
+                        float(edges[edge][figure])
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise DirectError(f"{path}: garbled direct results ({type(error).__name__}: {error})") from None
+    return data, arcs

@@ -1,0 +1,192 @@
+"""Pi loads of every arc: the grid, the held-out draw and the design review's named cases.
+
+A load is (C1 near, R, C2 far) at one input slew, in the library's own units (the kit's are ns,
+pF and kohm, so R times C is in ns). The grid and the held-out draw span the kit's index range of
+the arc. The held-out loads use three input slews that the grid does not use, so no held-out load
+can sit on a grid point.
+"""
+
+import json
+import math
+import zlib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from vane_load import ROOT, VaneError, spec
+
+SETS = ("review", "held_out", "grid")
+GRID_RESISTANCES_OHM = (0.0, 100.0, 400.0, 1600.0, 6400.0)
+GRID_SHARES = (0.1, 0.3, 0.6)
+REVIEW_CASES = ROOT / "tests" / "cases" / "ceff" / "review_loads.json"
+UNIT_KEYS = ("time", "capacitance", "resistance")
+
+
+class LoadsError(VaneError):
+    pass
+
+
+@dataclass(frozen=True)
+class PiLoad:
+    id: str
+    set: str
+    slew: float
+    c1: float
+    r: float
+    c2: float
+
+    @property
+    def total(self):
+        return self.c1 + self.c2
+
+
+def _round(value):
+    return float(f"{value:.6g}")
+
+
+def spaced(low, high, fractions):
+    """Points at the given fractions of the logarithmic span from low to high."""
+    return [_round(low * (high / low) ** fraction) for fraction in fractions]
+
+
+def grid_slews(low, high):
+    return spaced(low, high, (1 / 4, 2 / 4, 3 / 4))
+
+
+def held_out_slews(low, high):
+    # the geometric midpoints between the grid's slews, and one as far below the smallest
+    return spaced(low, high, (1 / 8, 3 / 8, 5 / 8))
+
+
+def grid_totals(low, high):
+    return spaced(low, high, (1 / 4, 2 / 4, 3 / 4, 1.0))
+
+
+def grid_loads(slew_range, load_range, ohm):
+    loads = []
+    for slew in grid_slews(*slew_range):
+        for total in grid_totals(*load_range):
+            for r in GRID_RESISTANCES_OHM:
+                # at R = 0 the split does not matter, so one load stands for all three
+                for share in (GRID_SHARES[:1] if r == 0 else GRID_SHARES):
+                    c1 = _round(share * total)
+                    loads.append(PiLoad(f"g{len(loads)}", "grid", slew, c1, r / ohm, _round(total - c1)))
+    return loads
+
+
+def held_out_loads(slew_range, load_range, ohm, seed, count, name):
+    """Loads drawn log-uniformly in total C and R and uniformly in C1 share, one stream per arc."""
+    rng = np.random.default_rng([seed, zlib.crc32(name.encode())])
+    totals = grid_totals(*load_range)
+    resistances = [r for r in GRID_RESISTANCES_OHM if r > 0]
+    slews = held_out_slews(*slew_range)
+    loads = []
+    for n in range(count):
+        total = math.exp(rng.uniform(math.log(totals[0]), math.log(totals[-1])))
+        r = math.exp(rng.uniform(math.log(resistances[0]), math.log(resistances[-1])))
+        share = rng.uniform(GRID_SHARES[0], GRID_SHARES[-1])
+        c1 = _round(share * total)
+        loads.append(PiLoad(f"h{n}", "held_out", slews[n % len(slews)], c1, _round(r / ohm),
+                            _round(total - c1)))
+    on_grid = set(grid_slews(*slew_range)) & {load.slew for load in loads}
+    if on_grid:
+        raise LoadsError(f"{name}: held-out slews {sorted(on_grid)} lie on the grid")
+    return loads
+
+
+def review_loads(cell, related_pin, pin, units, path=REVIEW_CASES):
+    data = _read_json(path)
+    if data.get("units") != units:
+        raise LoadsError(f"{path}: units {data.get('units')} differ from the library's {units}")
+    loads = []
+    for case in _field(data, "cases", path):
+        if (case.get("cell"), case.get("related_pin"), case.get("pin")) != (cell, related_pin, pin):
+            continue
+        where = f"{path}: case {case.get('name')}"
+        values = [_positive(case, key, where, allow_zero=key == "r") for key in ("slew", "c1", "r", "c2")]
+        loads.append(PiLoad(f"review:{case['name']}", "review", *values))
+    return loads
+
+
+def arc_loads(cell, kit_arc, ohm, units, limits):
+    """Every load of one kit arc, the review's named cases first."""
+    reference = kit_arc.tables["cell_rise"]
+    slew_range = (float(reference.index_1[0]), float(reference.index_1[-1]))
+    load_range = (float(reference.index_2[0]), float(reference.index_2[-1]))
+    name = f"{cell}/{kit_arc.key}"
+    seed = spec.value(limits, "held_out", "seed")
+    count = spec.value(limits, "held_out", "loads_per_arc")
+    return (review_loads(cell, kit_arc.related_pin, kit_arc.pin, units)
+            + held_out_loads(slew_range, load_range, ohm, seed, count, name)
+            + grid_loads(slew_range, load_range, ohm))
+
+
+def write_loads(cell, kit_cell, header, out_dir, limits):
+    from vane_load.characterise import unit_scale
+    ohm = unit_scale(header.resistance_unit, "ohm")
+    units = library_units(header)
+    arcs = []
+    for kit_arc in kit_cell.arcs:
+        loads = arc_loads(cell, kit_arc, ohm, units, limits)
+        arcs.append({"pin": kit_arc.pin, "related_pin": kit_arc.related_pin,
+                     "timing_sense": kit_arc.timing_sense,
+                     "loads": [asdict(load) for load in loads]})
+    out = Path(out_dir) / f"{cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"cell": cell, "units": units, "arcs": arcs}, indent=1))
+    return out
+
+
+def library_units(header):
+    return {"time": header.time_unit, "capacitance": f"{header.capacitance_unit[0]:g}{header.capacitance_unit[1]}",
+            "resistance": header.resistance_unit}
+
+
+def _read_json(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LoadsError(f"{path}: file not found")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise LoadsError(f"{path}: not valid JSON: {error}") from None
+
+
+def _field(data, key, where):
+    if not isinstance(data, dict) or key not in data:
+        raise LoadsError(f"{where}: {key} is missing")
+    return data[key]
+
+
+def _positive(entry, key, where, allow_zero=False):
+    value = _field(entry, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LoadsError(f"{where}: {key} is not a number: {value!r}")
+    if value < 0 or (value == 0 and not allow_zero):
+        raise LoadsError(f"{where}: {key} must be {'at least' if allow_zero else 'above'} 0, got {value}")
+    return float(value)
+
+
+def read_loads(path, units=None):
+    """Loads of one cell by arc key, checked on the way in; a garbled file stops with its path."""
+    data = _read_json(path)
+    if units is not None and _field(data, "units", path) != units:
+        raise LoadsError(f"{path}: units {data['units']} differ from the library's {units}")
+    arcs = {}
+    for a, arc in enumerate(_field(data, "arcs", path)):
+        where = f"{path}: arc {a}"
+        key = f"{_field(arc, 'related_pin', where)}->{_field(arc, 'pin', where)}:{_field(arc, 'timing_sense', where)}"
+        loads = []
+        for n, entry in enumerate(_field(arc, "loads", where)):
+            lwhere = f"{path}: arc {key} load {n}"
+            load_set = _field(entry, "set", lwhere)
+            if load_set not in SETS:
+                raise LoadsError(f"{lwhere}: unknown set {load_set!r}")
+            values = [_positive(entry, name, lwhere, allow_zero=name == "r") for name in ("slew", "c1", "r", "c2")]
+            loads.append(PiLoad(str(_field(entry, "id", lwhere)), load_set, *values))
+        ids = [load.id for load in loads]
+        if len(set(ids)) != len(ids):
+            raise LoadsError(f"{where}: load ids repeat")
+        arcs[key] = loads
+    return arcs
