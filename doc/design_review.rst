@@ -24,7 +24,8 @@ First review
        delay by 13%.
      - Several near-end predictions are computed and the gate judges the one chosen on the grid.
        Arcs that miss leave the validated set by name, with the R where they start to miss.
-     - Not built yet (``vane-load:stage:ceff``, ``vane-load:gate:check-ceff``).
+     - The six loads are named cases in ``tests/cases/ceff/review_loads.json`` and lead
+       ``reports/ceff_first_cells.md``; ``make check-ceff`` judges the held-out loads.
    * - 2
      - The OpenSTA pi check compared our near capacitor with OpenSTA's C1, which is the far one
        plus the pin loads, and R = 0 comes back as one lumped capacitor.
@@ -72,7 +73,8 @@ First review
    * - 10
      - "Ceff beats total C" started above the smallest non-zero R, but the grid's smallest R is 0.
      - The comparison covers every R above 0.
-     - Not built yet (``vane-load:stage:findings``).
+     - ``reports/ceff_first_cells.md`` gives it for each grid R above 0; the findings stage that
+       will rank it is not built yet (``vane-load:stage:findings``).
 
 The review also timed ``alterparam`` with ``reset`` against ``alter`` and found that ``reset`` does
 not reload the models. Our decks use ``alterparam`` and ``reset`` at every point.
@@ -96,13 +98,16 @@ Second review
        A1 A2 = 00 against 1140.4 ps in the slowest state 10, so the all-zero state is 16% fast.
        The direct decks must simulate every sensitising state and keep the slowest, as the
        tables do, and record the state with each result.
-     - Not built yet (``vane-load:stage:direct``).
+     - ``decks/pi_load.sp`` runs every sensitising state and keeps the slowest near-end delay
+       with its state (``tests/test_direct.py``, both orders). The wire deck is not built yet
+       (``vane-load:stage:direct``).
    * - 2
      - Arcs that miss the pi-load gate leave the validated set, and the rise and fall swap fault
        aims at inv_8, which the plan expects to miss, so the fault could pass unseen.
      - Listed arcs stay simulated, and check-ceff fails when a listed arc's error grows past its
        recorded value. The swap fault aims at an arc that stays validated.
-     - Not built yet (``vane-load:gate:check-ceff``, ``vane-load:fault:ceff_rise_fall_swap``).
+     - ``tests/test_check.py`` holds the margin cases. The swap fault's entry in
+       ``signoff/plain.toml`` must fail a2111oi_1 D1, which the gate validates.
    * - 3
      - No gate covers the far end of the pi loads, where R·C2 can dominate the path.
      - Far-end path delay and slew are gated on the held-out pi loads at 10%. The pi deck
@@ -112,7 +117,8 @@ Second review
      - CI runs the Ceff and wire gates on the sample only, so a cell outside it can degrade unseen.
      - The gates run on every cell of the written libraries, from the committed Liberty where a cell
        is not re-measured.
-     - Not built yet (``vane-load:gate:every-cell``).
+     - check-ceff runs on all four cells of the plain library, which CI re-measures. The rest is
+       not built yet (``vane-load:gate:every-cell``).
    * - 5
      - The plan expects strong drivers to miss the near-end slew bound whatever NLDM method is used,
        so their rows could never leave the pending list.

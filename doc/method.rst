@@ -99,6 +99,95 @@ one timing group per kit arc with our four tables on our own indices (template
 ``vane_load_10x10``). Input ``max_transition`` is the largest grid slew and output
 ``max_capacitance`` the largest grid load. We write no power or leakage groups.
 
+Pi loads
+--------
+
+A pi load is a near capacitor C1 on the output, a resistor R and a far capacitor C2, driven at one
+input slew. Loads are written per arc to ``build/loads/CELL.json`` by ``vane-load loads``, in the
+kit's units (ns, pF and kΩ, so R times C is in ns).
+
+The grid of an arc has three input slews, at a quarter, a half and three quarters of the
+logarithmic span of the kit's slew index, and four total capacitances at a quarter, a half, three
+quarters and all of the span of its load index. Each total is split with a C1 share of 0.1, 0.3
+and 0.6 behind R of 100 Ω, 400 Ω, 1.6 kΩ and 6.4 kΩ, plus one load with R = 0, where the split does
+not matter. That gives 156 grid loads per arc.
+
+The held-out loads are 12 per arc, drawn with the seed in ``spec/limits.toml``. Each arc has its own
+stream, seeded by the seed and the CRC-32 of the cell and arc names, so adding an arc changes no
+other arc's loads. Total capacitance is drawn log-uniformly between the grid's smallest and largest
+totals, R log-uniformly from 100 Ω to 6.4 kΩ, and the C1 share uniformly from 0.1 to 0.6. The input
+slews take turns among three that the grid does not use: the geometric midpoints between the grid's
+slews, and one as far below the smallest. No held-out load can therefore sit on a grid point.
+
+The design review's six inv_8 loads are named cases in ``tests/cases/ceff/review_loads.json``, at
+0.1 ns input slew, and every method is tried on them first.
+
+Direct runs
+-----------
+
+``decks/pi_load.sp`` places the cell with C1 on its output, R to a far node and C2 there. One deck is
+written per cell, related pin, output, load set and output edge, so that the grid's a2111oi_1 decks
+do not set the critical path alone. Each point measures the input's delay-threshold crossing and
+the delay and slew thresholds at both ends. Every sensitising side state is simulated, and at each
+load and edge the state with the largest near-end delay is kept with its far-end figures, as in the
+tables. The state and every state's near-end delay are kept in ``build/direct/KIND/CELL.SET.json``.
+
+The window runs to 20 ps + T + 2 max(d, 0) + 3 S + 5 R C2 + 20 ps, where d and S are the kit's delay
+and full-swing slew at total C, and the maximum step is min(T, S1) / 50, with S1 the kit's slew at
+C1 alone, because the near end can be as fast as the driver into C1. ngspice refuses a zero
+resistor, so R = 0 is simulated as 1 mΩ, which moves the far node by R C2, under 0.001 ps at 1 pF.
+
+Effective capacitance and the predictions
+-----------------------------------------
+
+``vane_load/ceff.py`` predicts the near-end delay and slew of each arc, edge and pi load from a pair
+of delay and slew tables, ours or the kit's. Each method is one function registered by name, and
+each also gives the far end as the response of R and C2 to its near-end waveform.
+
+* ``single_ceff``: the table at the Ceff whose ramp charge up to the delay threshold matches the pi,
+  Ceff = C1 + C2 (1 - (τ/t)(1 - exp(-t/τ))), τ = R C2, t = p Tr. Tr is the full-swing time of the
+  table's slew at the current Ceff and p the delay threshold's share of the swing. The iteration
+  starts at C1 + C2 and stops when the relative change is below the tolerance in
+  ``spec/limits.toml``, or fails after its iteration count. The near-end waveform is that ramp.
+* ``per_threshold``: the same iteration once for each of the lower slew, delay and upper slew
+  thresholds, each with t at its own share of the ramp. The delay is the table at C50, and each slew
+  threshold is crossed where the ramp of the table at its own Ceff crosses it. The waveform runs
+  straight through the three crossings.
+* ``thevenin``: a saturated ramp (start t0, duration dt) behind a resistor Rd, fitted so that into
+  the lumped single Ceff it gives the table's delay and slew, and then solved exactly into the real
+  pi.
+* ``total_c``: the table at C1 + C2, as a ramp.
+
+The Thevenin fit takes Rd from the table's slew slope, Rd = (dS/dC) / ln((1 - a)/(1 - b)) for slew
+thresholds a and b, which is the resistor whose exponential into C grows the slew at the table's
+rate. dS/dC is the secant of the bilinear table's load interval at Ceff. With τ = Rd Ceff fixed,
+the slew gives one monotonic equation in τ/dt, which has a root whenever the table's slew is larger
+than Ceff dS/dC, and t0 then follows from the delay. We tried Rd from the delay slope first, as in a
+lumped exponential, and it had no solution on any of the twelve inv_8 review points, because a CMOS
+driver's delay grows faster with load relative to its slew than any ramp behind a resistor can. A
+fit that has no solution gives no value for that load and says why, and no source is clipped.
+
+RC responses are solved exactly. The source is a sum of ramps, and the pi's two modes give each
+node's ramp response in closed form, so the threshold crossings are found by root-finding on the
+exact waveform. Far ends of ramp and piecewise-linear near-end waveforms are solved the same way.
+
+The gate's method
+-----------------
+
+The gate judges one method with our tables, and the method is chosen on the grid and the review's
+loads alone: the one with the largest share of points (arc, load, edge) where both near-end delay
+and slew are inside the bound. ``thevenin`` had 87.0% of 2,820 points, against 85.5% for
+``per_threshold``, 75.5% for ``total_c`` and 69.9% for ``single_ceff`` (``make ceff-grid``, figures
+in ``reports/ceff_first_cells.md``). The held-out figures of every method are computed and
+reported as well, but play no part in the choice.
+
+``make check-ceff`` holds the worst near-end delay and slew error of every arc on its held-out loads
+to 5% or 2 ps. An arc that misses stands in ``signoff/pending`` as ``vane-load:ceff:CELL/PIN-OUTPUT``
+with its worst errors and the smallest held-out R at which it misses. It is still simulated and
+judged in every run, and fails the gate when either worst error grows past the recorded one by more
+than the listed margin of ``spec/limits.toml`` in both percent and picoseconds. A row whose arc
+passes fails the gate too, so it cannot stay on the list unseen.
+
 Results
 -------
 

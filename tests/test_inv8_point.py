@@ -17,18 +17,18 @@ SLEW_NS = 0.1
 LOAD_PF = 0.01
 
 
-def start_hand_deck(kit, run_dir):
-    """Start the committed deck on the kit's own inv_8 subcircuit; the caller waits."""
+def start_hand_deck(kit, run_dir, deck=HAND_DECK):
+    """Start a committed deck on the kit's own inv_8 subcircuit; the caller waits."""
     spice = kit.spice.read_text()
     match = re.search(r"^\.subckt " + CELL + r"\s.*?^\.ends", spice, re.M | re.S | re.I)
     assert match, f"{kit.spice}: no subcircuit {CELL}"
     (run_dir / "inv_8.spice").write_text(match.group(0) + "\n")
 
     # the deck names the kit under /opt/pdk
-    text = HAND_DECK.read_text().replace("/opt/pdk/", f"{kit.pdk_root}/")
-    (run_dir / "inv_8_point.sp").write_text(text)
-    with (run_dir / "inv_8_point.log").open("w") as log:
-        return subprocess.Popen(["ngspice", "-b", "inv_8_point.sp"], cwd=run_dir, stdout=log,
+    text = deck.read_text().replace("/opt/pdk/", f"{kit.pdk_root}/")
+    (run_dir / deck.name).write_text(text)
+    with (run_dir / deck.with_suffix(".log").name).open("w") as log:
+        return subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
                                 stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
 
 

@@ -5,10 +5,12 @@ rather than a lumped capacitor. It re-measures the cells in ngspice with its own
 own small Liberty library from those measurements, and compares the kit's tables, our tables and
 OpenSTA's delay calculation against direct transistor-level runs.
 
-The first path through the method is built: the kit's Liberty reader, the lumped-load
-characterisation of `inv_8`, `a2111oi_1`, `nand2_1` and `buf_1` on the kit's plain netlists at
-tt_025C_1v80, the Liberty writer and a Yosys mapping check. What the plan holds beyond that is
-listed, row by row, in `signoff/pending`.
+Built so far: the kit's Liberty reader, the lumped-load characterisation of `inv_8`, `a2111oi_1`,
+`nand2_1` and `buf_1` on the kit's plain netlists at tt_025C_1v80, the Liberty writer and a Yosys
+mapping check. On top of these come the pi loads of every arc, direct ngspice runs into them at both
+ends, four NLDM predictions from effective capacitance (ours and the kit's tables), and the
+`check-ceff` gate on held-out loads. What the plan holds beyond that is listed, row by row, in
+`signoff/pending`, together with the arcs that miss the gate and their measured errors.
 
 ## Set-up and use
 
@@ -25,6 +27,11 @@ tests run with
 `make commit-liberty` copies the per-cell files just built over the committed ones in
 `liberty/plain/`. `make lib CELLS=inv_8` re-measures one cell and merges the library again from the
 other cells' files. CI is `.ci/run`.
+
+`make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, predicts them
+from the tables and holds the near end to the bound in `spec/limits.toml`. Its last line is
+`check-ceff: PASS` or `check-ceff: FAIL`. `make ceff-grid` adds the full grid (about 4,700
+transients) and writes `reports/ceff_first_cells.md`.
 
 ## Tools
 
