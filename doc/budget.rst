@@ -7,8 +7,8 @@ wall-clock seconds on this project's 8-core machine.
 CI steps
 --------
 
-``.ci/run`` on a fresh clone of commit fd04ba5, with an empty ``HOME`` and ``CI=true``
-(2026-12-19). The sample is inv_8, a2111oi_1, nand2_1 and buf_1 on plain netlists.
+``.ci/run`` on a fresh clone of commit edf8456, with an empty ``HOME`` and ``CI=true``
+(2026-12-20). The sample is inv_8, a2111oi_1, nand2_1 and buf_1 on plain netlists.
 
 .. list-table::
    :header-rows: 1
@@ -18,17 +18,49 @@ CI steps
    * - tools (all were present, so nothing was installed)
      - 0
    * - venv and pip install
-     - 32
-   * - ``make test`` (61 tests, three of them with single-point ngspice decks)
-     - 13
+     - 29
+   * - ``make test`` (119 tests, five of them with ngspice decks)
+     - 22
    * - sample characterisation from an empty ``build/`` and the Liberty files
-     - 93
+     - 80
+   * - ``make check-ceff``: loads, 372 pi-load transients in 20 decks, predictions and the gate
+     - 31
    * - Yosys mapping
      - 0
-   * - ``signoff run signoff/plain.toml``, of which 106 s is the a2111oi fault build and its check
-     - 109
+   * - ``signoff run signoff/plain.toml`` with its three faults
+     - 93
    * - total
-     - 248
+     - 255
+
+The earlier run on commit fd04ba5 (2026-12-19) took 248 s without the check-ceff step, with 109 s
+for ``signoff``, 106 s of it the a2111oi fault.
+
+Pi-load runs
+------------
+
+``vane-load direct --sets review held_out grid`` for all four cells, in the working tree committed as 21098de, from an
+empty cache except the review set (2026-12-20). A point is one transient in one side state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Decks
+     - Points
+     - Core time (s)
+   * - grid
+     - 18
+     - 4,680
+     - 564
+   * - held-out (in CI, with the 12 review points)
+     - 20
+     - 372
+     - 134
+
+The whole run took 91 s on 8 cores, and the longest deck (a2111oi_1 B1 grid, rising output, 468
+points) took 69 s. A grid point costs 0.12 core-seconds with the model load included. The held-out
+decks are short, so their model loads take most of their 0.36 s per point. ``vane-load ceff`` on all
+three sets takes 77 s on one core, almost all of it the grid.
 
 Characterisation per deck
 -------------------------

@@ -14,6 +14,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
+from vane_load.characterise import corner_of, unit_scale
+from vane_load.kit import open_kit
 from vane_load.loads import library_units, read_loads
 from vane_load.waveform import (WaveformError, far_end, fit_thevenin, levels, measure, ramp, source_into_pi,
                                 through_crossings)
@@ -216,7 +218,6 @@ def our_liberty(cell, kind, build):
 
 
 def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
-    from vane_load.characterise import unit_scale
     build = Path(build)
     units = library_units(kit_header)
     loads_path = build / "loads" / f"{cell}.json"
@@ -255,8 +256,6 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
 
 
 def ceff(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", root=ROOT):
-    from vane_load.characterise import corner_of
-    from vane_load.kit import open_kit
     kit_name, _ = corner_of(kind, root)
     kit = open_kit(kit_name)
     names = [kit.cell(cell) for cell in cells]

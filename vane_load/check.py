@@ -14,7 +14,9 @@ from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.ceff import PREDICTIONS
+from vane_load.characterise import corner_of, unit_scale
 from vane_load.direct import read_direct
+from vane_load.kit import open_kit
 
 GATE_METHOD = "thevenin"
 FIGURES = ("near_delay", "near_slew")
@@ -136,9 +138,6 @@ def row(name, worst_errors, missing, miss_ohm=None):
 
 def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signoff" / "pending",
                method=GATE_METHOD, limits=None):
-    from vane_load.characterise import unit_scale
-    from vane_load.kit import open_kit
-    from vane_load.characterise import corner_of
     if method not in PREDICTIONS:
         raise CheckError(f"unknown method {method}; the methods are {', '.join(PREDICTIONS)}")
     limits = limits or spec.limits()
@@ -157,11 +156,11 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
         if not predicted_path.is_file():
             raise CheckError(f"{predicted_path}: not found; `vane-load ceff` writes it")
         predicted = json.loads(predicted_path.read_text())
-        predicted_arcs = {f"{arc['related_pin']}->{arc['pin']}:{arc['timing_sense']}": arc["loads"]
+        predicted_arcs = {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc["loads"]
                           for arc in predicted["arcs"]}
         for key, direct_loads in direct_arcs.items():
-            related, rest = key.split("->")
-            name = f"{cell}/{related}-{rest.split(':')[0]}"
+            related_pin, pin, _ = liberty.split_key(key)
+            name = f"{cell}/{related_pin}-{pin}"
             if key not in predicted_arcs:
                 raise CheckError(f"{predicted_path}: arc {key} is missing")
             worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_arcs[key], method, time_ps,

@@ -100,7 +100,9 @@ def main(argv=None):
         command.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
         command.add_argument("--build", default=str(ROOT / "build"))
         command.add_argument("--workers", type=int, default=None)
-        command.add_argument("--sets", nargs="+", default=["review", "held_out"])
+        if name in ("direct", "ceff"):
+            command.add_argument("--sets", nargs="+", default=["review", "held_out"],
+                                 help="load sets: review, held_out, grid")
         command.set_defaults(function=function)
     arguments = parser.parse_args(argv)
     try:

@@ -10,7 +10,7 @@ import os
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty
-from vane_load.characterise import START, DeckWriter, input_edge, open_stage, slowest
+from vane_load.characterise import START, DeckWriter, input_edge, open_stage, slowest, unit_scale
 from vane_load.loads import SETS, library_units, read_loads
 from vane_load.logic import sensitising_states
 from vane_load.runner import Deck, run_decks
@@ -107,7 +107,6 @@ def collect(header, loads, states, results, time_scale):
 
 
 def direct(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", workers=None, root=ROOT):
-    from vane_load.characterise import unit_scale
     unknown = set(sets) - set(SETS)
     if unknown:
         raise DirectError(f"unknown load sets {sorted(unknown)}; the sets are {', '.join(SETS)}")
@@ -163,7 +162,7 @@ def read_direct(path):
         data = json.loads(path.read_text())
         arcs = {}
         for arc in data["arcs"]:
-            key = f"{arc['related_pin']}->{arc['pin']}:{arc['timing_sense']}"
+            key = liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"])
             arcs[key] = arc["loads"]
             for load_id, edges in arc["loads"].items():
                 for edge in liberty.EDGES:

@@ -81,7 +81,19 @@ class Arc:
 
     @property
     def key(self):
-        return f"{self.related_pin}->{self.pin}:{self.timing_sense}"
+        return arc_key(self.related_pin, self.pin, self.timing_sense)
+
+
+def arc_key(related_pin, pin, sense):
+    """Name of an arc in every stage's files, such as 'A->Y:negative_unate'."""
+    return f"{related_pin}->{pin}:{sense}"
+
+
+def split_key(key):
+    """Related pin, pin and sense of an arc key."""
+    related_pin, rest = key.split("->")
+    pin, sense = rest.split(":")
+    return related_pin, pin, sense
 
 
 @dataclass

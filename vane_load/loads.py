@@ -14,7 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from vane_load import ROOT, VaneError, spec
+from vane_load import ROOT, VaneError, liberty, spec
+from vane_load.characterise import unit_scale
 
 SETS = ("review", "held_out", "grid")
 GRID_RESISTANCES_OHM = (0.0, 100.0, 400.0, 1600.0, 6400.0)
@@ -123,7 +124,6 @@ def arc_loads(cell, kit_arc, ohm, units, limits):
 
 
 def write_loads(cell, kit_cell, header, out_dir, limits):
-    from vane_load.characterise import unit_scale
     ohm = unit_scale(header.resistance_unit, "ohm")
     units = library_units(header)
     arcs = []
@@ -176,7 +176,8 @@ def read_loads(path, units=None):
     arcs = {}
     for a, arc in enumerate(_field(data, "arcs", path)):
         where = f"{path}: arc {a}"
-        key = f"{_field(arc, 'related_pin', where)}->{_field(arc, 'pin', where)}:{_field(arc, 'timing_sense', where)}"
+        key = liberty.arc_key(_field(arc, "related_pin", where), _field(arc, "pin", where),
+                              _field(arc, "timing_sense", where))
         loads = []
         for n, entry in enumerate(_field(arc, "loads", where)):
             lwhere = f"{path}: arc {key} load {n}"
