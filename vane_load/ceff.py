@@ -50,7 +50,7 @@ class TableModel:
     def slew_slope(self, slew, load):
         """dS/dC of the bilinear table at `load`: the secant of the load interval holding it."""
         index = self.slew_table.index_2
-        j = min(max(int(sum(index <= load)) - 1, 0), len(index) - 2)
+        j, _, _ = liberty.interval(index, load)
         low, high = index[j], index[j + 1]
         return (self.slew_table.lookup(slew, high)[0] - self.slew_table.lookup(slew, low)[0]) / (high - low)
 

@@ -42,15 +42,15 @@ class Table:
 
     def lookup(self, x, y):
         """Bilinear value at (x, y) on the table's own indices, and whether it was extrapolated."""
-        i, u, out_x = _interval(self.index_1, x)
-        j, v, out_y = _interval(self.index_2, y)
+        i, u, out_x = interval(self.index_1, x)
+        j, v, out_y = interval(self.index_2, y)
         z = self.values
         value = ((1 - u) * (1 - v) * z[i, j] + u * (1 - v) * z[i + 1, j]
                  + (1 - u) * v * z[i, j + 1] + u * v * z[i + 1, j + 1])
         return float(value), bool(out_x or out_y)
 
 
-def _interval(axis, point):
+def interval(axis, point):
     # linear extrapolation uses the first or last interval
     k = int(np.searchsorted(axis, point, side="right")) - 1
     k = min(max(k, 0), len(axis) - 2)
@@ -65,7 +65,7 @@ class OneAxisTable:
     values: np.ndarray
 
     def lookup(self, x, y=None):
-        i, u, outside = _interval(self.index_1, x)
+        i, u, outside = interval(self.index_1, x)
         return float((1 - u) * self.values[i] + u * self.values[i + 1]), bool(outside)
 
 
