@@ -45,8 +45,8 @@ def test_per_threshold_crossing_against_hand_calculation():
             return 0.01 + 0.02 * (1 - 0.02 / t * (1 - math.exp(-t / 0.02))) - c
         return brentq(residual, 0.01, 0.03, xtol=1e-15)
 
-    # by hand: C = 18.657 fF gives S = 75.97 ps, a 126.6 ps ramp, t = 25.32 ps = 1.266 tau, and
-    # 10 fF + 20 fF (1 - 0.790 (1 - exp(-1.266))) = 18.657 fF; t20 = 47.31 ps - 0.5 S = 9.33 ps
+    # the fixed point in numbers: C = 18.657 fF gives S = 75.97 ps, a 126.6 ps ramp, t = 25.32 ps = 1.266 tau,
+    # and 10 fF + 20 fF (1 - 0.790 (1 - exp(-1.266))) = 18.657 fF; t20 = 47.31 ps - 0.5 S = 9.33 ps
     c_first = fixed_point(0.2)
     t_first = 0.01 + 2.0 * c_first - 0.5 * (0.02 + 3.0 * c_first)
     assert c_first == pytest.approx(0.0186574, rel=1e-5)
