@@ -38,8 +38,9 @@ for ``signoff``, 106 s of it the a2111oi fault.
 Pi-load runs
 ------------
 
-``vane-load direct --sets review held_out grid`` for all four cells, in the working tree committed as 21098de, from an
-empty cache except the review set (2026-12-20). A point is one transient in one side state.
+``vane-load direct --sets review held_out grid`` for all four cells, in the working tree committed
+as 21098de, from an empty cache except the review set (2026-12-20). A point is one transient in one
+side state.
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ from vane_load.runner import Deck, run_decks
 
 # ngspice refuses a zero resistor; 1 mohm moves the far node by R C2, under 1e-3 ps at 1 pF
 ZERO_OHM = 1e-3
-VALUES = ("t_in", "near_delay", "near_first", "near_second", "far_delay", "far_first", "far_second")
+VALUES = ("t_in", "near_delay", "near_lower", "near_upper", "far_delay", "far_lower", "far_upper")
 
 
 class DirectError(VaneError):
