@@ -14,8 +14,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.characterise import corner_of, unit_scale
-from vane_load.kit import open_kit
+from vane_load.characterise import open_stage, unit_scale
 from vane_load.loads import library_units, read_loads
 from vane_load.waveform import (WaveformError, far_end, fit_thevenin, levels, measure, ramp, source_into_pi,
                                 through_crossings)
@@ -91,7 +90,6 @@ class NotConverged(CeffError):
     def __init__(self, level, iteration):
         super().__init__(f"Ceff for level {level:g} did not converge in {iteration.iterations} iterations; "
                          f"last iterates {[round(value, 7) for value in iteration.iterates]}")
-        self.iterates = iteration.iterates
 
 
 @dataclass
@@ -255,17 +253,27 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
     return out
 
 
+def read_predictions(path):
+    """Predictions of one cell and load set by arc key; a missing file stops with its path."""
+    path = Path(path)
+    if not path.is_file():
+        raise CeffError(f"{path}: not found; `vane-load ceff` writes it")
+    try:
+        arcs = json.loads(path.read_text())["arcs"]
+        return {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc["loads"] for arc in arcs}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CeffError(f"{path}: garbled predictions ({type(error).__name__}: {error})") from None
+
+
 def ceff(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", root=ROOT):
-    kit_name, _ = corner_of(kind, root)
-    kit = open_kit(kit_name)
-    names = [kit.cell(cell) for cell in cells]
-    header, kit_cells = liberty.read_liberty(kit.liberty(), names)
+    stage = open_stage(cells, kind, root)
     limits = spec.limits()
     out_dir = Path(build) / "ceff" / kind
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in names:
-        for load_set, data in predict_cell(cell, kind, sets, header, kit_cells[cell], build, limits).items():
+    for cell in stage.names:
+        for load_set, data in predict_cell(cell, kind, sets, stage.header, stage.kit_cells[cell], build,
+                                           limits).items():
             path = out_dir / f"{cell}.{load_set}.json"
             path.write_text(json.dumps(data, indent=1))
             written.append(path)

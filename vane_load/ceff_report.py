@@ -8,7 +8,7 @@ from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.characterise import corner_of, unit_scale
-from vane_load.ceff import PREDICTIONS, TABLE_SOURCES
+from vane_load.ceff import PREDICTIONS, TABLE_SOURCES, read_predictions
 from vane_load.check import FIGURES, GATE_METHOD, check_ceff, point_error
 from vane_load.direct import read_direct
 from vane_load.kit import open_kit
@@ -25,11 +25,7 @@ def _pairs(cells, kind, load_set, build):
     """(cell, arc key, load id, edge, direct figures, predictions, load) over one load set."""
     for cell in cells:
         _, direct_arcs = read_direct(build / "direct" / kind / f"{cell}.{load_set}.json")
-        predicted_path = build / "ceff" / kind / f"{cell}.{load_set}.json"
-        if not predicted_path.is_file():
-            raise ReportError(f"{predicted_path}: not found; `vane-load ceff --sets {load_set}` writes it")
-        predicted = {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc["loads"]
-                     for arc in json.loads(predicted_path.read_text())["arcs"]}
+        predicted = read_predictions(build / "ceff" / kind / f"{cell}.{load_set}.json")
         for key, loads in direct_arcs.items():
             for load_id, edges in loads.items():
                 for edge in liberty.EDGES:
@@ -158,31 +154,21 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
               "inv_8 A to Y at 0.1 ns input slew. The planning figures are the direct runs of the near-end "
               "planning run.", ""]
     review = json.loads(Path(REVIEW_CASES).read_text())
-    direct_review = {}
-    for cell in names:
-        path = build / "direct" / kind / f"{cell}.review.json"
-        if path.is_file():
-            for arc in read_direct(path)[1].values():
-                direct_review.update(arc)
-    predicted_review = {}
-    for cell in names:
-        path = build / "ceff" / kind / f"{cell}.review.json"
-        if path.is_file():
-            for arc in json.loads(path.read_text())["arcs"]:
-                predicted_review.update(arc["loads"])
+    review_runs = {(load_id, edge): (direct, predicted)
+                   for _, _, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build)}
     rows = []
     for case in review["cases"]:
         load_id = f"review:{case['name']}"
-        if load_id not in direct_review:
-            raise ReportError(f"review case {case['name']} has no direct run")
         for edge in liberty.EDGES:
-            direct = direct_review[load_id][edge]
+            if (load_id, edge) not in review_runs:
+                raise ReportError(f"review case {case['name']} has no direct run")
+            direct, predicted = review_runs[(load_id, edge)]
             planned = case["planning_ps"][edge]
             cells_of_row = [case["name"], edge,
                             f"{direct['near_delay'] * time_ps:.1f} ({planned[0]:.1f})",
                             f"{direct['near_slew'] * time_ps:.1f} ({planned[1]:.1f})"]
             for method in methods:
-                figures = predicted_review[load_id][edge]["ours"][method]
+                figures = predicted["ours"][method]
                 if "failure" in figures:
                     cells_of_row.append("no value")
                 else:

@@ -13,7 +13,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.ceff import PREDICTIONS
+from vane_load.ceff import PREDICTIONS, read_predictions
 from vane_load.characterise import corner_of, unit_scale
 from vane_load.direct import read_direct
 from vane_load.kit import open_kit
@@ -153,11 +153,7 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
         time_ps = unit_scale(direct_data["units"]["time"], "s") / 1e-12
         ohm = unit_scale(direct_data["units"]["resistance"], "ohm")
         predicted_path = build / "ceff" / kind / f"{cell}.held_out.json"
-        if not predicted_path.is_file():
-            raise CheckError(f"{predicted_path}: not found; `vane-load ceff` writes it")
-        predicted = json.loads(predicted_path.read_text())
-        predicted_arcs = {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc["loads"]
-                          for arc in predicted["arcs"]}
+        predicted_arcs = read_predictions(predicted_path)
         for key, direct_loads in direct_arcs.items():
             related_pin, pin, _ = liberty.split_key(key)
             name = f"{cell}/{related_pin}-{pin}"

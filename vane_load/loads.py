@@ -21,7 +21,6 @@ SETS = ("review", "held_out", "grid")
 GRID_RESISTANCES_OHM = (0.0, 100.0, 400.0, 1600.0, 6400.0)
 GRID_SHARES = (0.1, 0.3, 0.6)
 REVIEW_CASES = ROOT / "tests" / "cases" / "ceff" / "review_loads.json"
-UNIT_KEYS = ("time", "capacitance", "resistance")
 
 
 class LoadsError(VaneError):

@@ -195,7 +195,8 @@ def measure(waveform, edge_levels):
 
 
 def far_end(near, tau):
-    """Far end of a wire of time constant R C2 whose near end follows the waveform `near`."""
+    """Response of one RC of time constant tau to the waveform `near`: the far end of a wire R C2,
+    or a source behind Rd into one capacitor."""
     if tau == 0.0:
         return Imposed(near)
     return Response(Network([[-1.0 / tau]], [1.0 / tau]), near, 0)
@@ -209,8 +210,7 @@ def source_into_pi(source, rd, c1, r, c2):
     if rd <= 0 or c1 < 0 or c2 < 0 or c1 + c2 <= 0:
         raise WaveformError(f"source into a pi needs Rd > 0 and C > 0, got Rd {rd}, C1 {c1}, C2 {c2}")
     if r == 0.0:
-        tau = rd * (c1 + c2)
-        near = Response(Network([[-1.0 / tau]], [1.0 / tau]), source, 0)
+        near = far_end(source, rd * (c1 + c2))
         return near, near
     if c1 == 0:
         raise WaveformError("a pi with R > 0 needs C1 > 0")
