@@ -9,7 +9,7 @@ LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
 SETS ?= review held_out
 YOSYS_TMP ?= /tmp
 
-.PHONY: all measure cells lib commit-liberty yosys loads direct ceff check-ceff ceff-grid test signoff clean
+.PHONY: all measure cells lib commit-liberty yosys loads direct driver ceff check-ceff ceff-grid test signoff clean
 
 all: lib yosys
 
@@ -30,14 +30,17 @@ yosys: $(LIBRARY)
 	mkdir -p build/yosys
 	TMPDIR=$(YOSYS_TMP) LIBERTY=$(LIBRARY) yosys -q -l build/yosys/$(KIND).log -c tests/cases/yosys/map.tcl
 
-# pi loads of every arc, direct runs into them, and each method's predictions
+# pi loads of every arc, direct runs into them, the driver models, and each method's predictions
 loads:
 	$(VANE) loads --cells $(LIBRARY_CELLS)
 
 direct: loads
 	$(VANE) direct --netlist $(KIND) --cells $(LIBRARY_CELLS) --sets $(SETS)
 
-ceff: loads
+driver: loads
+	$(VANE) driver --netlist $(KIND) --cells $(LIBRARY_CELLS) --sets $(SETS)
+
+ceff: loads driver
 	$(VANE) ceff --netlist $(KIND) --cells $(LIBRARY_CELLS) --sets $(SETS)
 
 check-ceff: direct ceff
@@ -45,7 +48,7 @@ check-ceff: direct ceff
 
 # the full grid, outside CI, and the committed report
 ceff-grid:
-	$(MAKE) direct ceff SETS="review held_out grid"
+	$(MAKE) direct driver ceff SETS="review held_out grid"
 	$(VANE) report-ceff --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
 test:

@@ -116,10 +116,37 @@ def test_slew_slope(slew, load, expected):
 
 
 def test_every_method_is_registered():
-    assert sorted(PREDICTIONS) == ["per_threshold", "single_ceff", "thevenin", "total_c"]
+    assert sorted(PREDICTIONS) == ["driver_ceff", "driver_waveform", "per_threshold", "single_ceff", "thevenin", "total_c"]
 
 
 def test_charge_window_must_be_positive():
     from vane_load.ceff import CeffError
     with pytest.raises(CeffError):
         charge_ceff(0.01, 0.1, 0.02, 0.0)
+
+
+def test_driver_ceff_against_hand_calculation():
+    # D = 0.01 + 2 C and S = 0.02 + 3 C (ns, pF); Ck of 10, 20 and 40 fF with the ladder's shape 0.3 and 0.4
+    model = TableModel(linear_tables(), "fall", HEADER)
+    load = PiLoad("x", "held_out", 0.1, 0.02, 1.0, 0.03)
+    driver = {"ceff": {"first": 0.01, "delay": 0.02, "second": 0.04}, "shape": {"first": 0.3, "second": 0.4},
+              "waveform": {"near_delay": 0.5, "near_slew": 0.6, "far_delay": 0.07, "far_slew": 0.09}}
+    result = predict("driver_ceff", model, load, SETTINGS, driver)
+
+    # delay 10 ps + 40 ps; t_first = 30 ps - 0.3 x 50 ps = 15 ps; t_second = 90 ps + 0.6 x 140 ps = 174 ps
+    assert result["near_delay"] == pytest.approx(0.05)
+    assert result["near_slew"] == pytest.approx(0.174 - 0.015)
+    assert (result["far_delay"], result["far_slew"]) == (0.07, 0.09)
+
+    # fall tables twice the rise ones double the fall delay
+    scaled = TableModel(linear_tables(fall_scale=2.0), "fall", HEADER)
+    assert predict("driver_ceff", scaled, load, SETTINGS, driver)["near_delay"] == pytest.approx(0.10)
+
+
+def test_driver_predictions_without_a_model_say_why():
+    model = TableModel(linear_tables(), "rise", HEADER)
+    load = PiLoad("x", "held_out", 0.1, 0.02, 1.0, 0.03)
+    assert predict("driver_ceff", model, load, SETTINGS)["failure"] == "no driver model for this load"
+    failed = {"state": None, "failure": "state 1: leaves the driver table"}
+    assert predict("driver_ceff", model, load, SETTINGS, failed)["failure"] == "state 1: leaves the driver table"
+    assert predict("driver_waveform", model, load, SETTINGS, failed)["failure"] == "state 1: leaves the driver table"

@@ -1,7 +1,8 @@
 import pytest
 
 from vane_load import spec
-from vane_load.check import CheckError, Error, arc_errors, grew, judge, point_error, read_listed, worst
+from vane_load.check import (FIGURES, CheckError, Error, arc_errors, bounds_of, grew, judge, point_error, read_listed,
+                             worst)
 
 LIMITS = spec.limits()
 PCT = LIMITS["ceff"]["near_pct"]
@@ -50,44 +51,89 @@ def test_growth_margin(pct, ps, grows):
     assert grew(Error(pct, ps, 3.0, "h0", "rise"), -20.0, -5.0, 1.0, 0.5) == grows
 
 
+def figures(**changed):
+    values = {figure: error(0.5) for figure in FIGURES}
+    values.update(changed)
+    return values
+
+
+RECORDED = {"near_delay_pct": 3.0, "near_delay_ps": 1.0, "near_slew_pct": -30.0, "near_slew_ps": -8.0,
+            "far_delay_pct": 1.0, "far_delay_ps": 1.0, "far_slew_pct": 1.0, "far_slew_ps": 1.0, "missing": 0}
+
+
 def test_judge():
-    within = {"near_delay": error(0.9), "near_slew": error(0.8)}
-    miss = {"near_delay": error(0.9), "near_slew": Error(-30.0, -8.0, 4.0, "h1", "fall")}
-    recorded = {"delay_pct": 3.0, "delay_ps": 1.0, "slew_pct": -30.0, "slew_ps": -8.0}
+    within = figures(near_delay=error(0.9), near_slew=error(0.8))
+    miss = figures(near_delay=error(0.9), near_slew=Error(-30.0, -8.0, 4.0, "h1", "fall"))
     assert judge("c/A-Y", within, [], None, LIMITS)[0] == "pass"
     status, reason = judge("c/A-Y", miss, [], None, LIMITS, 1600.0)
-    assert status == "fail" and ("from R = 1600 ohm up (avoid the cell for high-R nets); worst near delay "
-                                 "+1.0% (+1.00 ps), near slew -30.0% (-8.00 ps)") in reason
-    assert judge("c/A-Y", miss, [], recorded, LIMITS)[0] == "listed"
-    assert judge("c/A-Y", within, [], recorded, LIMITS)[0] == "fail"
+    assert status == "fail" and ("from R = 1600 ohm up; worst near delay +1.0% (+1.00 ps), near slew -30.0% "
+                                 "(-8.00 ps), far delay +1.0% (+1.00 ps), far slew +1.0% (+1.00 ps)") in reason
+    assert judge("c/A-Y", miss, [], RECORDED, LIMITS)[0] == "listed"
+    assert judge("c/A-Y", within, [], RECORDED, LIMITS)[0] == "fail"
     grown = {**miss, "near_slew": Error(-31.5, -8.6, 4.3, "h1", "fall")}
-    assert judge("c/A-Y", grown, [], recorded, LIMITS)[0] == "fail"
+    assert judge("c/A-Y", grown, [], RECORDED, LIMITS)[0] == "fail"
     assert judge("c/A-Y", within, ["h2 rise: did not converge"], None, LIMITS)[0] == "fail"
 
 
+def test_judge_far_end():
+    far_miss = figures(far_delay=Error(12.0, 3.0, 1.2, "h3", "fall"))
+    assert judge("c/A-Y", far_miss, [], None, LIMITS)[0] == "fail"
+    recorded = {**RECORDED, "far_delay_pct": 12.0, "far_delay_ps": 3.0}
+    assert judge("c/A-Y", far_miss, [], recorded, LIMITS)[0] == "listed"
+    grown = figures(far_delay=Error(13.1, 3.6, 1.31, "h3", "fall"))
+    assert judge("c/A-Y", grown, [], recorded, LIMITS) == ("fail", "far_delay grew to +13.1% (+3.60 ps) from the "
+                                                           "recorded +12.0% (+3.00 ps)")
+
+
+def test_judge_counts_points_without_a_value():
+    recorded = {**RECORDED, "missing": 2}
+    miss = figures(near_slew=Error(-30.0, -8.0, 4.0, "h1", "fall"))
+    two = ["h0 rise: leaves the driver table", "h3 rise: leaves the driver table"]
+    assert judge("c/A-Y", miss, two, recorded, LIMITS)[0] == "listed"
+    status, reason = judge("c/A-Y", miss, two + ["h6 rise: leaves the driver table"], recorded, LIMITS)
+    assert status == "fail" and reason.startswith("gives no value on 3 points, 2 recorded")
+    assert "no value on 2 of 24 held-out points (first h0 rise: leaves the driver table)" in \
+        judge("c/A-Y", miss, two, None, LIMITS, None, 24)[1]
+
+
+def test_far_end_bound_has_no_floor():
+    bounds = bounds_of(LIMITS)
+    assert bounds["far_delay"] == (LIMITS["ceff"]["far_path_pct"], 0.0)
+    assert point_error(0.01101, 0.010, 1000.0, *bounds["far_delay"], "h0", "rise").ratio > 1.0
+    assert point_error(0.01099, 0.010, 1000.0, *bounds["far_delay"], "h0", "rise").ratio <= 1.0
+    assert bounds["near_slew"] == (PCT, FLOOR)
+
+
 def test_arc_errors_take_the_worst_edge_and_report_missing_values():
-    direct = {"h0": {"rise": {"near_delay": 0.1, "near_slew": 0.1}, "fall": {"near_delay": 0.05, "near_slew": 0.2}},
-              "h1": {"rise": {"near_delay": 0.1, "near_slew": 0.1}, "fall": {"near_delay": 0.1, "near_slew": 0.1}}}
+    def edge(delay, slew):
+        return {"near_delay": delay, "near_slew": slew, "far_delay": delay, "far_slew": slew}
+
+    direct = {"h0": {"rise": edge(0.1, 0.1), "fall": edge(0.05, 0.2)},
+              "h1": {"rise": edge(0.1, 0.1), "fall": edge(0.1, 0.1)}}
     predicted = {"h0": {"load": {"r": 0.8},
-                        "rise": {"ours": {"m": {"near_delay": 0.102, "near_slew": 0.13}}},
+                        "rise": {"ours": {"m": edge(0.102, 0.13)}},
                         "fall": {"ours": {"m": {"failure": "did not converge"}}}},
                  "h1": {"load": {"r": 0.4},
-                        "rise": {"ours": {"m": {"near_delay": 0.1, "near_slew": 0.1}}},
-                        "fall": {"ours": {"m": {"near_delay": 0.1, "near_slew": 0.1}}}}}
-    errors, missing, miss_r = arc_errors(direct, predicted, "m", 1000.0, PCT, FLOOR, "test")
+                        "rise": {"ours": {"m": edge(0.1, 0.1)}},
+                        "fall": {"ours": {"m": {**edge(0.1, 0.1), "far_slew": None,
+                                                "far_failure": "no far crossing"}}}}}
+    errors, missing, miss_r = arc_errors(direct, predicted, "m", 1000.0, bounds_of(LIMITS), "test")
     assert errors["near_slew"].pct == pytest.approx(30.0) and errors["near_slew"].edge == "rise"
-    assert missing == ["h0 fall: did not converge"]
+    assert errors["far_slew"].pct == pytest.approx(30.0)
+    assert missing == ["h0 fall: did not converge", "h1 fall: no far slew, no far crossing"]
     assert miss_r == 0.8
 
 
 def test_read_listed(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("vane-load:stage:x  not built\n"
-                       "vane-load:ceff:cell/A-Y  misses at high R; worst near delay +3.2% (+1.10 ps), "
-                       "near slew -45.1% (-20.30 ps)\n")
-    assert read_listed(pending) == {"cell/A-Y": {"delay_pct": 3.2, "delay_ps": 1.1, "slew_pct": -45.1,
-                                                  "slew_ps": -20.3}}
-    pending.write_text("vane-load:ceff:cell/A-Y  misses by a lot\n")
+                       "vane-load:ceff:cell/A-Y  no value on 4 of 24 held-out points (first h0 rise: x); "
+                       "worst near delay +3.2% (+1.10 ps), near slew -45.1% (-20.30 ps), far delay +58.1% "
+                       "(+20.95 ps), far slew +11.1% (+3.99 ps)\n")
+    assert read_listed(pending) == {"cell/A-Y": {
+        "near_delay_pct": 3.2, "near_delay_ps": 1.1, "near_slew_pct": -45.1, "near_slew_ps": -20.3,
+        "far_delay_pct": 58.1, "far_delay_ps": 20.95, "far_slew_pct": 11.1, "far_slew_ps": 3.99, "missing": 4}}
+    pending.write_text("vane-load:ceff:cell/A-Y  worst near delay +3.2% (+1.10 ps), near slew -45.1% (-20.30 ps)\n")
     with pytest.raises(CheckError, match="does not give"):
         read_listed(pending)
     with pytest.raises(CheckError, match="not found"):

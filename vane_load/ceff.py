@@ -137,14 +137,14 @@ def _ramp_at(model, load, ceff, detail):
 
 
 @prediction("single_ceff")
-def single_ceff(model, load, settings):
+def single_ceff(model, load, settings, driver):
     """Table at the Ceff matched by charge up to the delay threshold, as a single ramp."""
     iteration = _converged(model, load, model.levels.delay, settings)
     return _ramp_at(model, load, iteration.value, {"ceff": iteration.value, "iterations": iteration.iterations})
 
 
 @prediction("per_threshold")
-def per_threshold(model, load, settings):
+def per_threshold(model, load, settings, driver):
     """Delay at C50, and each slew threshold's crossing at the Ceff matched up to that threshold."""
     edge_levels = model.levels
     ceffs = {}
@@ -165,7 +165,7 @@ def per_threshold(model, load, settings):
 
 
 @prediction("thevenin")
-def thevenin(model, load, settings):
+def thevenin(model, load, settings, driver):
     """Ramp source behind Rd, fitted to the table at Ceff, solved into the real pi."""
     iteration = _converged(model, load, model.levels.delay, settings)
     ceff = iteration.value
@@ -179,16 +179,50 @@ def thevenin(model, load, settings):
 
 
 @prediction("total_c")
-def total_c(model, load, settings):
+def total_c(model, load, settings, driver):
     """Table at C1 + C2."""
     return _ramp_at(model, load, load.total, {})
 
 
-def predict(name, model, load, settings):
-    """One method's figures as a dict; a method that cannot give a value says why instead."""
+@prediction("driver_ceff")
+def driver_ceff(model, load, settings, driver):
+    """Table at the driver model's C_first, C_delay and C_second, with the far end of its waveform."""
+    if driver is None:
+        raise CeffError("no driver model for this load")
+    if "failure" in driver:
+        raise CeffError(driver["failure"])
+    ceffs = driver["ceff"]
+    shape = driver["shape"]
+    edge_levels = model.levels
+    delay = model.delay(load.slew, ceffs["delay"])
+    raw = {name: model.slew(load.slew, ceffs[name]) * edge_levels.derate for name in ("first", "second")}
+    t_first = model.delay(load.slew, ceffs["first"]) - shape["first"] * raw["first"]
+    t_second = model.delay(load.slew, ceffs["second"]) + (1.0 - shape["second"]) * raw["second"]
+    waveform = driver["waveform"]
+    return Prediction(delay, edge_levels.table_slew(t_first, t_second), waveform["far_delay"], waveform["far_slew"],
+                      detail={f"ceff_{name}": value for name, value in ceffs.items()})
+
+
+@prediction("driver_waveform")
+def driver_waveform(model, load, settings, driver):
+    """The driver model's own near-end and far-end waveform, solved into the pi."""
+    if driver is None:
+        raise CeffError("no driver model for this load")
+    if "waveform" not in driver:
+        raise CeffError(driver["failure"])
+    waveform = driver["waveform"]
+    return Prediction(waveform["near_delay"], waveform["near_slew"], waveform["far_delay"], waveform["far_slew"])
+
+
+def predict(name, model, load, settings, driver=None):
+    """One method's figures as a dict; a method that cannot give a value says why instead.
+
+    `driver` is the driver stage's entry for this load and edge, which only the driver-model
+    methods read.
+    """
     model.extrapolated = 0
     try:
-        result = PREDICTIONS[name](model, load, settings)
+        result = PREDICTIONS[name](model, load, settings, driver)
     except NotConverged as error:
         return {"failure": str(error), "not_converged": True}
     except (WaveformError, CeffError) as error:
@@ -215,8 +249,21 @@ def our_liberty(cell, kind, build):
     raise CeffError(f"{cell}: no Liberty at {built} or {committed}; `make lib CELLS=...` writes it")
 
 
+def read_driver(path):
+    """Driver-stage entries of one cell by arc key; a missing or garbled file stops with its path."""
+    path = Path(path)
+    if not path.is_file():
+        raise CeffError(f"{path}: not found; `vane-load driver` writes it")
+    try:
+        arcs = json.loads(path.read_text())["arcs"]
+        return {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc["loads"] for arc in arcs}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CeffError(f"{path}: garbled driver results ({type(error).__name__}: {error})") from None
+
+
 def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
     build = Path(build)
+    driven = read_driver(build / "driver" / kind / f"{cell}.json")
     units = library_units(kit_header)
     loads_path = build / "loads" / f"{cell}.json"
     if not loads_path.is_file():
@@ -238,16 +285,20 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
         if kit_arc.key not in arc_loads:
             raise CeffError(f"{loads_path}: no loads for arc {kit_arc.key}")
         tables = {"ours": ours[kit_arc.key].tables, "kit": kit_arc.tables}
+        if kit_arc.key not in driven:
+            raise CeffError(f"{build / 'driver' / kind / (cell + '.json')}: arc {kit_arc.key} is missing")
         for load_set in sets:
             figures = {}
             for load in (load for load in arc_loads[kit_arc.key] if load.set == load_set):
                 figures[load.id] = {"load": {"slew": load.slew, "c1": load.c1, "r": load.r, "c2": load.c2}}
+                driver = driven[kit_arc.key].get(load.id)
                 for edge in liberty.EDGES:
                     figures[load.id][edge] = {}
                     for source in TABLE_SOURCES:
                         model = TableModel(tables[source], edge, kit_header, rc_scale)
-                        figures[load.id][edge][source] = {name: predict(name, model, load, settings)
-                                                          for name in PREDICTIONS}
+                        figures[load.id][edge][source] = {
+                            name: predict(name, model, load, settings, driver[edge] if driver else None)
+                            for name in PREDICTIONS}
             out[load_set]["arcs"].append({"pin": kit_arc.pin, "related_pin": kit_arc.related_pin,
                                           "timing_sense": kit_arc.timing_sense, "loads": figures})
     return out

@@ -1,10 +1,12 @@
-"""`make check-ceff`: the near end of every arc on its held-out pi loads against direct runs.
+"""`make check-ceff`: every arc on its held-out pi loads against direct runs, at both ends.
 
 An arc passes when the gate's method, with our table, holds the worst near-end delay and slew
-within the bound of spec/limits.toml. An arc that misses must stand in signoff/pending under
-vane-load:ceff:CELL/PIN-OUTPUT with its recorded worst errors; it is still judged, and fails when
-either worst error grows past the recorded one by more than the listed margin. A row whose arc
-now passes fails too, because it no longer stands for a miss.
+within the near-end bound of spec/limits.toml and the worst far-end delay and slew within the
+path bound. An arc that misses must stand in signoff/pending under vane-load:ceff:CELL/PIN-OUTPUT
+with its recorded worst errors and the count of points without a value; it is still judged, and
+fails when a worst error grows past the recorded one by more than the listed margin or when more
+points lose their value. A row whose arc now passes fails too, because it no longer stands for a
+miss.
 """
 
 import json
@@ -18,11 +20,14 @@ from vane_load.characterise import corner_of, unit_scale
 from vane_load.direct import read_direct
 from vane_load.kit import open_kit
 
-GATE_METHOD = "thevenin"
-FIGURES = ("near_delay", "near_slew")
+GATE_METHOD = "driver_ceff"
+FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
 ROW_PREFIX = "vane-load:ceff:"
-RECORDED = re.compile(r"worst near delay (?P<delay_pct>[+-]?\d+(?:\.\d+)?)% \((?P<delay_ps>[+-]?\d+(?:\.\d+)?) ps\), "
-                      r"near slew (?P<slew_pct>[+-]?\d+(?:\.\d+)?)% \((?P<slew_ps>[+-]?\d+(?:\.\d+)?) ps\)")
+_NUMBER = r"[+-]?\d+(?:\.\d+)?"
+RECORDED = re.compile(r"worst " + ", ".join(
+    rf"{figure.replace('_', ' ')} (?P<{figure}_pct>{_NUMBER})% \((?P<{figure}_ps>{_NUMBER}) ps\)"
+    for figure in FIGURES))
+RECORDED_MISSING = re.compile(r"no value on (?P<missing>\d+) of (?P<points>\d+) held-out points")
 
 
 class CheckError(VaneError):
@@ -60,9 +65,16 @@ def worst(errors):
     return chosen
 
 
-def arc_errors(direct_loads, predicted_loads, method, time_ps, pct_bound, floor_ps, where):
-    """Worst near-end delay and slew error of one arc, the loads where the method gave no value, and
-    the smallest R of a load where it misses (None where it misses nowhere)."""
+def bounds_of(limits):
+    """(percentage, floor in ps) of every figure the gate judges."""
+    near = (spec.value(limits, "ceff", "near_pct"), spec.value(limits, "ceff", "near_floor_ps"))
+    far = (spec.value(limits, "ceff", "far_path_pct"), 0.0)
+    return {figure: near if figure.startswith("near") else far for figure in FIGURES}
+
+
+def arc_errors(direct_loads, predicted_loads, method, time_ps, bounds, where):
+    """Worst error of one arc in every figure, the points where the method gave no value, and the
+    smallest R of a load where it misses (None where it misses nowhere)."""
     errors = {figure: [] for figure in FIGURES}
     missing = []
     miss_resistances = []
@@ -74,8 +86,13 @@ def arc_errors(direct_loads, predicted_loads, method, time_ps, pct_bound, floor_
             if "failure" in figures:
                 missing.append(f"{load_id} {edge}: {figures['failure']}")
                 continue
+            absent = [figure for figure in FIGURES if figures.get(figure) is None]
+            if absent:
+                missing.append(f"{load_id} {edge}: no {absent[0].replace('_', ' ')}, "
+                               f"{figures.get('far_failure', 'not given')}")
+                continue
             for figure in FIGURES:
-                error = point_error(figures[figure], edges[edge][figure], time_ps, pct_bound, floor_ps, load_id, edge)
+                error = point_error(figures[figure], edges[edge][figure], time_ps, *bounds[figure], load_id, edge)
                 errors[figure].append(error)
                 if error.ratio > 1.0:
                     miss_resistances.append(predicted_loads[load_id]["load"]["r"])
@@ -84,7 +101,7 @@ def arc_errors(direct_loads, predicted_loads, method, time_ps, pct_bound, floor_
 
 
 def read_listed(path):
-    """Recorded worst errors of the arcs that signoff/pending lists as near-end misses."""
+    """Recorded worst errors and missing counts of the arcs that signoff/pending lists as misses."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: not found")
@@ -95,9 +112,12 @@ def read_listed(path):
         key, _, reason = line.partition(" ")
         match = RECORDED.search(reason)
         if match is None:
-            raise CheckError(f"{path}:{number}: row {key} does not give 'worst near delay X% (Y ps), "
-                             f"near slew X% (Y ps)'")
-        listed[key[len(ROW_PREFIX):]] = {name: float(value) for name, value in match.groupdict().items()}
+            raise CheckError(f"{path}:{number}: row {key} does not give 'worst "
+                             + ", ".join(f"{figure.replace('_', ' ')} X% (Y ps)" for figure in FIGURES) + "'")
+        recorded = {name: float(value) for name, value in match.groupdict().items()}
+        missing = RECORDED_MISSING.search(reason)
+        recorded["missing"] = int(missing["missing"]) if missing else 0
+        listed[key[len(ROW_PREFIX):]] = recorded
     return listed
 
 
@@ -106,34 +126,40 @@ def grew(error, recorded_pct, recorded_ps, margin_pct, margin_ps):
     return (abs(error.pct) - abs(recorded_pct) > margin_pct) and (abs(error.ps) - abs(recorded_ps) > margin_ps)
 
 
-def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None):
+def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=None):
     """Verdict of one arc: pass, listed (a recorded miss), or fail with the reason."""
     margin_pct = spec.value(limits, "ceff", "listed_margin_pct")
     margin_ps = spec.value(limits, "ceff", "listed_margin_ps")
-    misses = missing or any(error.ratio > 1.0 for error in worst_errors.values())
+    misses = missing or any(error is None or error.ratio > 1.0 for error in worst_errors.values())
     if recorded is None:
         if not misses:
             return "pass", ""
-        return "fail", (f"misses the near-end bound and is not listed; list it as "
-                        f"{row(name, worst_errors, missing, miss_ohm)}")
+        return "fail", f"misses and is not listed; list it as {row(name, worst_errors, missing, points, miss_ohm)}"
     if not misses:
         return "fail", f"passes, so its signoff/pending row {ROW_PREFIX}{name} must be removed"
-    if missing:
-        return "fail", f"gives no value on {len(missing)} points, first {missing[0]}"
-    for figure, stem in (("near_delay", "delay"), ("near_slew", "slew")):
+    if len(missing) > recorded["missing"]:
+        return "fail", (f"gives no value on {len(missing)} points, {recorded['missing']} recorded; "
+                        f"first {missing[0]}")
+    for figure in FIGURES:
         error = worst_errors[figure]
-        if grew(error, recorded[f"{stem}_pct"], recorded[f"{stem}_ps"], margin_pct, margin_ps):
+        if error is None:
+            return "fail", f"has no {figure.replace('_', ' ')} on any point"
+        if grew(error, recorded[f"{figure}_pct"], recorded[f"{figure}_ps"], margin_pct, margin_ps):
             return "fail", (f"{figure} grew to {error.text()} from the recorded "
-                            f"{recorded[f'{stem}_pct']:+.1f}% ({recorded[f'{stem}_ps']:+.2f} ps)")
+                            f"{recorded[f'{figure}_pct']:+.1f}% ({recorded[f'{figure}_ps']:+.2f} ps)")
     return "listed", "recorded miss"
 
 
-def row(name, worst_errors, missing, miss_ohm=None):
+def row(name, worst_errors, missing, points=None, miss_ohm=None):
+    parts = []
     if missing:
-        return f"{ROW_PREFIX}{name}  no value on {len(missing)} held-out points, first {missing[0]}"
-    where = f"misses from R = {miss_ohm:.0f} ohm up (avoid the cell for high-R nets); " if miss_ohm else ""
-    return (f"{ROW_PREFIX}{name}  {where}worst near delay {worst_errors['near_delay'].text()}, "
-            f"near slew {worst_errors['near_slew'].text()}")
+        parts.append(f"no value on {len(missing)} of {points} held-out points (first {missing[0]})")
+    if miss_ohm:
+        parts.append(f"misses from R = {miss_ohm:.0f} ohm up")
+    figures = ", ".join(f"{figure.replace('_', ' ')} {worst_errors[figure].text() if worst_errors[figure] else 'none'}"
+                        for figure in FIGURES)
+    parts.append(f"worst {figures}")
+    return f"{ROW_PREFIX}{name}  " + "; ".join(parts)
 
 
 def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signoff" / "pending",
@@ -141,8 +167,7 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
     if method not in PREDICTIONS:
         raise CheckError(f"unknown method {method}; the methods are {', '.join(PREDICTIONS)}")
     limits = limits or spec.limits()
-    pct_bound = spec.value(limits, "ceff", "near_pct")
-    floor_ps = spec.value(limits, "ceff", "near_floor_ps")
+    bounds = bounds_of(limits)
     kit_name, _ = corner_of(kind)
     kit = open_kit(kit_name)
     listed = read_listed(pending)
@@ -159,10 +184,11 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
             name = f"{cell}/{related_pin}-{pin}"
             if key not in predicted_arcs:
                 raise CheckError(f"{predicted_path}: arc {key} is missing")
-            worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_arcs[key], method, time_ps,
-                                                       pct_bound, floor_ps, f"{predicted_path}: arc {key}")
+            worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_arcs[key], method, time_ps, bounds,
+                                                       f"{predicted_path}: arc {key}")
             miss_ohm = miss_r * ohm if miss_r is not None else None
-            status, reason = judge(name, worst_errors, missing, listed.get(name), limits, miss_ohm)
+            points = len(direct_loads) * len(liberty.EDGES)
+            status, reason = judge(name, worst_errors, missing, listed.get(name), limits, miss_ohm, points)
             verdicts.append({"arc": name, "status": status, "reason": reason, "missing": missing,
                              "miss_ohm": miss_ohm,
                              **{figure: asdict(error) if error else None for figure, error in worst_errors.items()}})
@@ -171,7 +197,7 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
     for name in listed:
         if name.split("/")[0] in cells_run and name not in names:
             verdicts.append({"arc": name, "status": "fail", "reason": "listed in signoff/pending, but no such arc",
-                             "missing": [], "miss_ohm": None, "near_delay": None, "near_slew": None})
+                             "missing": [], "miss_ohm": None, **{figure: None for figure in FIGURES}})
     out = build / "check" / f"ceff_{kind}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"method": method, "kind": kind, "arcs": verdicts}, indent=1))
@@ -179,7 +205,7 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
 
 
 def summary(verdicts, method):
-    lines = [f"check-ceff: method {method}, near end on held-out pi loads, our tables against direct runs"]
+    lines = [f"check-ceff: method {method}, near and far end on held-out pi loads, our tables against direct runs"]
     for verdict in verdicts:
         figures = []
         for figure in FIGURES:

@@ -22,24 +22,47 @@ def characterise(arguments):
 
 
 def write(arguments):
-    from vane_load.writer import write_cell
+    from vane_load.writer import WriterError, write_cell
     kit_name, cells = _cells(arguments)
     build = Path(arguments.build)
-    for cell in cells:
-        out = write_cell(build / "measure" / arguments.netlist / f"{cell}.json",
-                         build / "liberty" / arguments.netlist, kit_name)
+    measured = [build / "measure" / arguments.netlist / f"{cell}.json" for cell in cells]
+
+    # every measurement before the first write
+    missing = [(name, path) for name, path in zip(arguments.cells, measured) if not path.is_file()]
+    if missing:
+        names = " ".join(name for name, _ in missing)
+        them = "it" if len(missing) == 1 else "them"
+        raise WriterError(f"{', '.join(str(path) for _, path in missing)}: not found; "
+                          f"`vane-load characterise --netlist {arguments.netlist} --cells {names}` "
+                          f"or `make measure KIND={arguments.netlist} CELLS=\"{names}\"` writes {them}")
+
+    for path in measured:
+        out = write_cell(path, build / "liberty" / arguments.netlist, kit_name)
         print(f"wrote {out}")
 
 
 def merge(arguments):
-    from vane_load.writer import merge as run
+    from vane_load.writer import WriterError, merge as run
     _, cells = _cells(arguments)
     build = Path(arguments.build)
     paths = []
-    for cell in cells:
+    missing = []
+    for name, cell in zip(arguments.cells, cells):
         built = build / "liberty" / arguments.netlist / f"{cell}.lib"
         committed = ROOT / "liberty" / arguments.netlist / f"{cell}.lib"
-        paths.append(built if built.is_file() else committed)
+        if built.is_file():
+            paths.append(built)
+        elif committed.is_file():
+            paths.append(committed)
+        else:
+            missing.append((name, built))
+    if missing:
+        names = " ".join(name for name, _ in missing)
+        them = "it" if len(missing) == 1 else "them"
+        raise WriterError(f"{', '.join(str(path) for _, path in missing)}: not found, nor committed under "
+                          f"{ROOT / 'liberty' / arguments.netlist}; "
+                          f"`vane-load write --netlist {arguments.netlist} --cells {names}` writes {them}")
+
     out = build / "liberty" / f"vane_load_{arguments.netlist}_tt_025C_1v80.lib"
     print(f"wrote {run(paths, out)} from {len(paths)} cells")
 
@@ -57,6 +80,12 @@ def loads(arguments):
 
 def direct(arguments):
     from vane_load.direct import direct as run
+    for path in run(arguments.cells, arguments.netlist, arguments.sets, Path(arguments.build), arguments.workers):
+        print(f"wrote {path}")
+
+
+def driver(arguments):
+    from vane_load.driver import driver as run
     for path in run(arguments.cells, arguments.netlist, arguments.sets, Path(arguments.build), arguments.workers):
         print(f"wrote {path}")
 
@@ -92,6 +121,8 @@ def main(argv=None):
                                  ("merge", merge, "merge per-cell Liberty files into one library"),
                                  ("loads", loads, "write the pi loads of every arc"),
                                  ("direct", direct, "simulate every arc into its pi loads"),
+                                 ("driver", driver, "build the driver model of every arc and solve it into "
+                                                    "its pi loads"),
                                  ("ceff", ceff, "predict every arc on its pi loads from the tables"),
                                  ("check-ceff", check_ceff, "hold the near end on held-out pi loads to the bound"),
                                  ("report-ceff", report_ceff, "write reports/ceff_first_cells.md")):
@@ -100,7 +131,7 @@ def main(argv=None):
         command.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
         command.add_argument("--build", default=str(ROOT / "build"))
         command.add_argument("--workers", type=int, default=None)
-        if name in ("direct", "ceff"):
+        if name in ("direct", "driver", "ceff"):
             command.add_argument("--sets", nargs="+", default=["review", "held_out"],
                                  help="load sets: review, held_out, grid")
         command.set_defaults(function=function)

@@ -102,7 +102,10 @@ def collect(header, loads, states, results, time_scale):
             figures[load.id][edge] = {
                 "near_delay": round(near_delay, 7), "near_slew": round(near_slew, 7),
                 "far_delay": round(far_delay, 7), "far_slew": round(far_slew, 7), "state": state,
-                "near_delay_by_state": [round(candidate[0], 7) for candidate in candidates]}
+                "near_delay_by_state": [round(candidate[0], 7) for candidate in candidates],
+                "by_state": [{"near_delay": round(candidate[0], 7), "near_slew": round(candidate[1], 7),
+                              "far_delay": round(candidate[3], 7), "far_slew": round(candidate[4], 7)}
+                             for candidate in candidates]}
     return figures
 
 

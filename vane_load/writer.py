@@ -10,6 +10,11 @@ from vane_load.kit import open_kit
 TEMPLATE = "vane_load_{rows}x{columns}"
 GENERATOR = "vane_load/writer.py"
 
+# fields of the measurement JSON
+MEASURED_FIELDS = ("cell", "kind", "kit_liberty", "pins", "arcs")
+PIN_FIELDS = ("capacitance", "rise_capacitance", "fall_capacitance")
+ARC_FIELDS = ("pin", "related_pin", "timing_sense", "timing_type", "index_1", "index_2") + liberty.TABLES
+
 
 class WriterError(VaneError):
     pass
@@ -135,9 +140,29 @@ def templates_of(measurements):
     return {(len(arc["index_1"]), len(arc["index_2"])) for data in measurements for arc in data["arcs"]}
 
 
+def _require(data, fields):
+    for field in fields:
+        if field not in data:
+            raise KeyError(field)
+
+
+def read_measured(path):
+    """Measurements of one cell as characterise writes them; a garbled file stops with its path."""
+    try:
+        measured = json.loads(Path(path).read_text())
+        _require(measured, MEASURED_FIELDS)
+        for pin in measured["pins"].values():
+            _require(pin, PIN_FIELDS)
+        for arc in measured["arcs"]:
+            _require(arc, ARC_FIELDS)
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise WriterError(f"{path}: garbled measurements ({type(error).__name__}: {error})") from None
+    return measured
+
+
 def write_cell(measure_path, out_dir, kit_name):
     """One complete Liberty file for one measured cell."""
-    measured = json.loads(Path(measure_path).read_text())
+    measured = read_measured(measure_path)
     kit = open_kit(kit_name)
     header, cells = liberty.read_liberty(measured["kit_liberty"], [measured["cell"]])
     kit_cell = cells[measured["cell"]]

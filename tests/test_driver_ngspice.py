@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from vane_load import spec
+from vane_load.characterise import open_stage
+from vane_load.driver import DriverError, driver, read_tables
+from vane_load.loads import write_loads
+from vane_load.solver import DriverTable, graded_axis, solve
+
+pytestmark = pytest.mark.ngspice
+
+CELLS = ["inv_8", "buf_1"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    stage = open_stage(CELLS, "plain")
+    for cell in stage.names:
+        write_loads(cell, stage.kit_cells[cell], stage.header, build / "loads", spec.limits())
+    driver(CELLS, "plain", ("held_out",), build)
+    return build
+
+
+def test_buf_1_gate_net_swings_rail_to_rail(built):
+    _, drives = read_tables(built / "driver" / "plain" / "sky130_fd_sc_hd__buf_1.npz")
+    recorded = {key: values for key, (times, values) in drives.items() if len(times) > 3}
+    assert len(recorded) == 6
+    for (_, edge, _), values in recorded.items():
+        # a_27_47# is the inverse of A: it falls for a rising X and rises for a falling X
+        first, last = (1.8, 0.0) if edge == "rise" else (0.0, 1.8)
+        assert abs(values[0] - first) < 0.036 and abs(values[-1] - last) < 0.036
+
+
+def light_load_solve(table, input_edge="rise"):
+    """inv_8 with its input moving in 10 ps into 0.5 fF, whose Miller kick overshoots the starting rail."""
+    times = graded_axis(np.array([60e-12]), np.array([200e-12]))
+    first, last = (0.0, 1.8) if input_edge == "rise" else (1.8, 0.0)
+    ramp = np.interp(times, [0.0, 20e-12, 20e-12 + 10e-12 / 0.6, 1.0], [first, first, last, last])
+    # an inverter's output starts where its input ends
+    return solve([table], [0], times, ramp, [0.5e-15], [0.0], [0.0], [last])
+
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+def test_light_load_overshoot_stays_inside_the_table(built, input_edge):
+    tables, _ = read_tables(built / "driver" / "plain" / "sky130_fd_sc_hd__inv_8.npz")
+    near, _, failures = light_load_solve(tables[0], input_edge)
+    assert failures == {}
+    if input_edge == "rise":
+        assert near.max() > 2.1
+    else:
+        assert near.min() < -0.2
+
+
+def test_a_table_narrowed_to_the_rails_stops_the_same_solve(built):
+    tables, _ = read_tables(built / "driver" / "plain" / "sky130_fd_sc_hd__inv_8.npz")
+    table = tables[0]
+    axis = np.linspace(0.0, 1.8, 73)
+    cap_axis = np.linspace(0.0, 1.8, 25)
+
+    def resample(values, old, new):
+        rows = np.array([np.interp(new, old, row) for row in values])
+        return np.array([np.interp(new, old, column) for column in rows.T]).T
+
+    narrowed = DriverTable(axis, resample(table.current, table.voltages, axis), cap_axis,
+                           resample(table.miller, table.cap_voltages, cap_axis),
+                           resample(table.output, table.cap_voltages, cap_axis))
+    _, _, failures = light_load_solve(narrowed, "rise")
+    assert list(failures) == [0]
+    assert "leaves the driver table (0 to 1.8 V)" in failures[0]
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(DriverError, match="not found; `vane-load driver` writes it"):
+        read_tables(tmp_path / "absent.npz")
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(DriverError, match="garbled driver tables"):
+        read_tables(garbled)
+    empty = tmp_path / "empty.npz"
+    np.savez(empty, voltages=np.zeros(3))
+    with pytest.raises(DriverError, match="holds no driver table"):
+        read_tables(empty)
