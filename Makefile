@@ -9,7 +9,7 @@ LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
 SETS ?= review held_out
 YOSYS_TMP ?= /tmp
 
-.PHONY: all measure cells lib commit-liberty yosys loads direct driver ceff check-ceff ceff-grid test signoff clean
+.PHONY: all measure cells lib commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid test signoff clean
 
 all: lib yosys
 
@@ -45,6 +45,9 @@ ceff: loads driver
 
 check-ceff: direct ceff
 	$(VANE) check-ceff --netlist $(KIND) --cells $(LIBRARY_CELLS)
+
+playback: direct driver
+	$(VANE) playback --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
 # the full grid, outside CI, and the committed report
 ceff-grid:

@@ -24,7 +24,7 @@ def built(tmp_path_factory):
 
 def test_buf_1_gate_net_swings_rail_to_rail(built):
     _, drives = read_tables(built / "driver" / "plain" / "sky130_fd_sc_hd__buf_1.npz")
-    recorded = {key: values for key, (times, values) in drives.items() if len(times) > 3}
+    recorded = {key: drive.values for key, drive in drives.items() if len(drive.times) > 3}
     assert len(recorded) == 6
     for (_, edge, _), values in recorded.items():
         # a_27_47# is the inverse of A: it falls for a rising X and rises for a falling X

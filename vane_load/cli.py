@@ -104,6 +104,14 @@ def check_ceff(arguments):
         raise CheckFailed()
 
 
+def playback(arguments):
+    from vane_load.playback_check import check_playback
+    text, passed = check_playback(arguments.cells, arguments.netlist, Path(arguments.build))
+    print(text)
+    if not passed:
+        raise CheckFailed()
+
+
 def report_ceff(arguments):
     from vane_load.ceff_report import write_report
     print(f"wrote {write_report(arguments.cells, arguments.netlist, Path(arguments.build))}")
@@ -124,7 +132,9 @@ def main(argv=None):
                                  ("driver", driver, "build the driver model of every arc and solve it into "
                                                     "its pi loads"),
                                  ("ceff", ceff, "predict every arc on its pi loads from the tables"),
-                                 ("check-ceff", check_ceff, "hold the near end on held-out pi loads to the bound"),
+                                 ("check-ceff", check_ceff, "hold both ends on held-out pi loads to the bounds"),
+                                 ("playback", playback, "play the driver models back in ngspice against transistor "
+                                                        "runs"),
                                  ("report-ceff", report_ceff, "write reports/ceff_first_cells.md")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--cells", nargs="+", required=True)

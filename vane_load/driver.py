@@ -318,22 +318,28 @@ class Circuit:
     tag: object
 
 
+def window(table, drive, c1, r, c2, vdd):
+    """End of the near-end edge and end of settling of one load, from the stage's drive at mid swing."""
+    current, _, output = table.at(drive.values[-1], vdd / 2)
+    if current == 0:
+        raise DriverError("the stage drives no current at mid swing")
+    lumped = vdd / 2 / abs(current) * (c1 + c2 + max(output, 0.0))
+    near = drive.settled + NEAR_WINDOW_TIME_CONSTANTS * lumped
+    return near, near + TAIL_TIME_CONSTANTS * (lumped + r * c2)
+
+
 def windows(circuits, tables, drives, vdd):
-    """Each circuit's end of the near-end edge and end of settling, from the table's drive at mid swing."""
     t_near = []
     t_end = []
     for circuit in circuits:
-        table = tables[circuit.arc_state.index]
-        drive = drives[(circuit.arc_state.index, circuit.edge, circuit.slew)]
-        current, _, output = table.at(drive.values[-1], vdd / 2)
-        current = abs(current)
-        if current <= 0:
-            raise DriverError(f"{circuit.arc_state.name} {circuit.edge}: the stage drives no current at mid swing")
-        resistance = vdd / 2 / current
-        lumped = resistance * (circuit.c1 + circuit.c2 + max(output, 0.0))
-        near = drive.settled + NEAR_WINDOW_TIME_CONSTANTS * lumped
+        try:
+            near, end = window(tables[circuit.arc_state.index],
+                               drives[(circuit.arc_state.index, circuit.edge, circuit.slew)],
+                               circuit.c1, circuit.r, circuit.c2, vdd)
+        except DriverError as error:
+            raise DriverError(f"{circuit.arc_state.name} {circuit.edge}: {error}") from None
         t_near.append(near)
-        t_end.append(near + TAIL_TIME_CONSTANTS * (lumped + circuit.r * circuit.c2))
+        t_end.append(end)
     return np.array(t_near), np.array(t_end)
 
 
@@ -504,7 +510,7 @@ def _stage_key(deck, loads_path, sets):
 
 
 def read_tables(path):
-    """Driver tables by arc-state index, and the gate waveforms by (index, edge, slew), from the stage's file."""
+    """Driver tables by arc-state index, and the gate-net drives by (index, edge, slew), from the stage's file."""
     path = Path(path)
     if not path.is_file():
         raise DriverError(f"{path}: not found; `vane-load driver` writes it")
@@ -516,8 +522,11 @@ def read_tables(path):
             drives = {}
             for name in arrays.files:
                 if name.startswith("drive.") and name.endswith(".t"):
-                    _, k, edge, slew = name[:-2].split(".", 3)
-                    drives[(int(k), edge, float(slew))] = (arrays[name], arrays[name[:-2] + ".v"])
+                    stem = name[:-2]
+                    _, k, edge, slew = stem.split(".", 3)
+                    t_input, settled = arrays[f"{stem}.marks"]
+                    drives[(int(k), edge, float(slew))] = Drive(arrays[name], arrays[f"{stem}.v"], float(t_input),
+                                                                float(settled))
     except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
         raise DriverError(f"{path}: garbled driver tables ({type(error).__name__}: {error})") from None
     except SolverError as error:
@@ -577,7 +586,9 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
         for k, table in tables.items():
             arrays.update({f"current.{k}": table.current, f"miller.{k}": table.miller, f"output.{k}": table.output})
         for (k, edge, slew), drive in drives.items():
-            arrays.update({f"drive.{k}.{edge}.{slew!r}.t": drive.times, f"drive.{k}.{edge}.{slew!r}.v": drive.values})
+            stem = f"drive.{k}.{edge}.{slew!r}"
+            arrays.update({f"{stem}.t": drive.times, f"{stem}.v": drive.values,
+                           f"{stem}.marks": np.array([drive.t_input, drive.settled])})
         np.savez_compressed(out_dir / f"{cell}.npz", **arrays)
         data = {"cell": cell, "kind": kind, "key": key, "sets": list(sets), "units": library_units(header),
                 "arc_states": [{"index": s.index, "arc": s.arc.key, "state_index": s.state_index, "state": s.state,
