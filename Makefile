@@ -9,7 +9,7 @@ LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
 SETS ?= review held_out
 YOSYS_TMP ?= /tmp
 
-.PHONY: all measure cells lib commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid test signoff clean
+.PHONY: all measure cells lib commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid driver-report test signoff clean
 
 all: lib yosys
 
@@ -53,6 +53,9 @@ playback: direct driver
 ceff-grid:
 	$(MAKE) direct driver ceff SETS="review held_out grid"
 	$(VANE) report-ceff --netlist $(KIND) --cells $(LIBRARY_CELLS)
+
+driver-report: check-ceff
+	$(VANE) report-driver --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
 test:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -22,10 +22,12 @@ First review
      - inv_8 on a pi of 310.7 fF, 1.6 kΩ, 724.9 fF: the delay at the converged Ceff is close, but
        a single ramp at Ceff misses the near-end slew by 45%, and a 400 Ω load misses the fall
        delay by 13%.
-     - Several near-end predictions are computed and the gate judges the one chosen on the grid.
-       Arcs that miss leave the validated set by name, with the R where they start to miss.
+     - Several near-end predictions are computed and reported, and the gate judges the table at the
+       driver model's effective capacitances. Arcs that miss leave the validated set by name, with
+       the R where they start to miss.
      - The six loads are named cases in ``tests/cases/ceff/review_loads.json`` and lead
-       ``reports/ceff_first_cells.md``; ``make check-ceff`` judges the held-out loads.
+       ``reports/ceff_first_cells.md``; ``make check-ceff`` judges the held-out loads, and
+       ``reports/driver_model_first_cells.md`` gives the gate's figures beside the NLDM methods.
    * - 2
      - The OpenSTA pi check compared our near capacitor with OpenSTA's C1, which is the far one
        plus the pin loads, and R = 0 comes back as one lumped capacitor.
@@ -75,6 +77,47 @@ First review
      - The comparison covers every R above 0.
      - ``reports/ceff_first_cells.md`` gives it for each grid R above 0; the findings stage that
        will rank it is not built yet (``vane-load:stage:findings``).
+   * - 11
+     - ebufn_4's enable arc has every transistor on Z gated by the inverse of A, which does not move,
+       and mux2i_2 S leaves A0 and A1 still, so "the gate net of the output transistors" would give
+       a flat waveform.
+     - Vd is the gate net of the output's channel-connected component that moves from rail to rail
+       in that arc, state and edge, found by switch-level evaluation before and after the input
+       switches; the other gates are held. Disable arcs are not modelled by the driver.
+     - ``tests/test_stage_nets.py`` checks every arc, state and edge of the four cells and fails a
+       made-up stage with two moving gates and one with none. ebufn_4 and mux2i_2 come with those
+       cells (``vane-load:cell`` rows).
+   * - 12
+     - Ck searches of about three solves each on 2,592 held-out points would add about 22 minutes
+       to CI on 2 cores.
+     - Each arc, state, edge and slew has one fixed 40-load ladder, the held-out loads use three
+       fixed slews, the solver is vectorised over every load of an arc and state, and the stage is
+       cached ahead of the table lookups.
+     - The driver and check-ceff steps of ``.ci/run``, measured in ``doc/budget.rst``.
+   * - 13
+     - fa_1 extracted is left out of the library for a missed bend, and ``signoff`` then prints
+       OPEN; a CI that took OPEN only with 'tool:' rows would push toward a false reason.
+     - CI accepts SIGNOFF PASS and SIGNOFF OPEN, because ``signoff`` refuses a missed delay, slew or
+       median as pending for Liberty models.
+     - ``.ci/run`` accepts both. The extracted library is not built yet
+       (``vane-load:netlist:extracted``).
+   * - 14
+     - On an NLDM-only library prima and ccs_ceff print dmp_ceff_elmore's figures to six digits
+       without a warning.
+     - CCS calculators run only on a library with output_current tables and are otherwise
+       reported as not run.
+     - Not built yet (``vane-load:test:ccs-calculators``, ``vane-load:stage:sta``).
+   * - 15
+     - A third signoff configuration for hdll needs a locked limits file, and the full hdll
+       comparison is about 30,000 transients.
+     - The hdll limits file joins the lock when that work starts, CI re-measures hdll inv_8 at tt
+       and signs off the rest from committed Liberty, and the full comparison runs outside CI.
+     - Not built yet (``vane-load:signoff:hdll``, ``vane-load:next:hdll-twins``).
+   * - 16
+     - inv_8 at 10 ps into 0.5 fF overshoots to 2.22 V and -0.34 V, outside a 0 to 1.8 V table.
+     - Every driver table spans -0.5 V to 2.3 V, and a solve that leaves it gives no value.
+     - ``tests/test_driver_ngspice.py``: our inv_8 model reaches 2.22 V and -0.34 V inside the table,
+       and the same solve on a table narrowed to 0 to 1.8 V stops.
 
 The review also timed ``alterparam`` with ``reset`` against ``alter`` and found that ``reset`` does
 not reload the models. Our decks use ``alterparam`` and ``reset`` at every point.
@@ -107,12 +150,14 @@ Second review
      - Listed arcs stay simulated, and check-ceff fails when a listed arc's error grows past its
        recorded value. The swap fault aims at an arc that stays validated.
      - ``tests/test_check.py`` holds the margin cases. The swap fault's entry in
-       ``signoff/plain.toml`` must fail a2111oi_1 D1, which the gate validates.
+       ``signoff/plain.toml`` must fail a2111oi_1 D1, which the driver-model gate validates and
+       whose rise and fall tables differ by 14 to 180 times the bound at its held-out loads.
    * - 3
      - No gate covers the far end of the pi loads, where R·C2 can dominate the path.
      - Far-end path delay and slew are gated on the held-out pi loads at 10%. The pi deck
        measures both ends already.
-     - Not built yet (``vane-load:gate:check-ceff-far``).
+     - ``make check-ceff`` holds the far end of the driver model's waveform at 10%
+       (``tests/test_check.py``, far-end cases).
    * - 4
      - CI runs the Ceff and wire gates on the sample only, so a cell outside it can degrade unseen.
      - The gates run on every cell of the written libraries, from the committed Liberty where a cell
@@ -124,4 +169,6 @@ Second review
        so their rows could never leave the pending list.
      - A driver model from measured output current is needed for those arcs. The next release's
        wire_load audit and hdll comparison stay on the list, as the plan says.
-     - Still open (``vane-load:method:driver-model``).
+     - ``make check-ceff`` judges the driver-model Ceff: inv_8, nand2_1, buf_1 and a2111oi_1 D1
+       pass at both ends; the stacked a2111oi_1 arcs A1, A2, B1 and C1 miss the far end and stay
+       listed until the two-port model exists (``vane-load:method:two-port``).

@@ -130,7 +130,7 @@ written per cell, related pin, output, load set and output edge, so that the gri
 do not set the critical path alone. Each point measures the input's delay-threshold crossing and
 the delay and slew thresholds at both ends. Every sensitising side state is simulated, and at each
 load and edge the state with the largest near-end delay is kept with its far-end figures, as in the
-tables. The state and every state's near-end delay are kept in ``build/direct/KIND/CELL.SET.json``.
+tables. The state and every state's four figures are kept in ``build/direct/KIND/CELL.SET.json``.
 
 The window runs to 20 ps + T + 2 max(d, 0) + 3 S + 5 R C2 + 20 ps, where d and S are the kit's delay
 and full-swing slew at total C, and the maximum step is min(T, S1) / 50, with S1 the kit's slew at
@@ -171,22 +171,93 @@ RC responses are solved exactly. The source is a sum of ramps, and the pi's two 
 node's ramp response in closed form, so the threshold crossings are found by root-finding on the
 exact waveform. Far ends of ramp and piecewise-linear near-end waveforms are solved the same way.
 
-The gate's method
------------------
+Driver model
+------------
 
-The gate judges one method with our tables, and the method is chosen on the grid and the review's
-loads alone: the one with the largest share of points (arc, load, edge) where both near-end delay
-and slew are inside the bound. ``thevenin`` had 87.0% of 2,820 points, against 85.5% for
-``per_threshold``, 75.5% for ``total_c`` and 69.9% for ``single_ceff`` (``make ceff-grid``, figures
-in ``reports/ceff_first_cells.md``). The held-out figures of every method are computed and
-reported as well, but play no part in the choice.
+The NLDM methods above cannot hold the near-end slew of a strong driver behind a shielding resistor,
+so the gate judges a prediction made with a driver model: each arc's output stage in one side state
+is a static current source I(Vd, Vo) with a Miller capacitance Cm(Vd, Vo) between its gate net and
+the output and an output capacitance Co(Vd, Vo). Into a pi load it obeys
 
-``make check-ceff`` holds the worst near-end delay and slew error of every arc on its held-out loads
-to 5% or 2 ps. An arc that misses stands in ``signoff/pending`` as ``vane-load:ceff:CELL/PIN-OUTPUT``
-with its worst errors and the smallest held-out R at which it misses. It is still simulated and
-judged in every run, and fails the gate when either worst error grows past the recorded one by more
-than the listed margin of ``spec/limits.toml`` in both percent and picoseconds. A row whose arc
-passes fails the gate too, so it cannot stay on the list unseen.
+    (C1 + Co) dVo/dt = I(Vd, Vo) + Cm dVd/dt - (Vo - Vf) / R,    C2 dVf/dt = (Vo - Vf) / R
+
+The output stage is the channel-connected component of the output in the kit's subcircuit: every
+transistor reached from the output through drains and sources, stopping at the rails. Vd is the one
+gate net of that component whose switch-level value changes when the related pin switches in that
+side state (``vane_load/stage_nets.py``). The other gates of the component keep their levels. A
+stage with no such net, or with more than one, stops the stage with the arc named. For inv_8,
+nand2_1 and a2111oi_1 Vd is the related pin; for buf_1 it is the internal net a_27_47#. An internal
+Vd is brought out as the last port of a copy of the subcircuit, and its waveform is recorded once per
+input slew and edge in a transient of the cell with its output held at the starting rail. A recorded
+waveform must start and end within 2% of the supply of its two rails.
+
+``decks/driver.sp`` builds every table of a cell in one ngspice session. Each arc and state has two
+instances on shared sources. The first gives the current, with a nested ``dc`` sweep of Vd and Vo
+from -0.5 V to 2.3 V on a 73 by 73 grid, and, with the small-signal source on Vd, Cm = Im(I)/ω. The
+second has the small-signal source on Vo and gives Co = -Im(I)/ω. The capacitances come from one
+``ac`` run at 100 MHz per operating point of a 25 by 25 grid over the same span, set with ``alter``.
+I is the current from the cell into the load. The span covers the overshoot of a fast input into a
+light load: our inv_8 model at 10 ps into 0.5 fF reaches 2.22 V and -0.34 V.
+
+``vane_load/solver.py`` solves the equation for many loads at once, as a vector of independent
+circuits, by the trapezoidal rule in charge form, so the Miller term enters as Cm times the step's
+change in Vd. Every circuit has 3,000 steps: 1,500 uniform ones up to t_near = t_Vd + 8 Rd Ctot, and
+1,500 growing ones to t_near + 12 (Rd Ctot + R C2), where t_Vd is the time Vd settles, Ctot = C1 +
+C2 + Co and Rd = (Vdd/2) / I at the final Vd and Vo = Vdd/2. Each step takes at most 12 Newton
+iterations to 0.1 µV. A circuit that leaves the table, whose iteration does not settle, or whose
+ends have not settled within 2% of the rail at the end stops, and its load gets no value with the
+reason; the other circuits go on. Nothing is extrapolated.
+
+Each arc, state, edge and input slew has a ladder of 40 lumped loads spaced geometrically over the
+kit's load index. The ladder and every pi load at that slew are solved in one call. For each of the
+first slew threshold, the delay threshold and the second slew threshold, Ck is the ladder load whose
+crossing time equals the pi's, by linear interpolation between ladder points. A crossing outside the
+ladder gives no value. The state is the one whose model is slowest into the pi (the first wins a
+tie), which is decided from the models alone. With D(C) and S(C) the table's delay and slew, S' = S
+times the slew derate, and f(C) = (t50 - t_first) / (t_second - t_first) the shape of the model's
+lumped response, interpolated on the ladder,
+
+    delay = D(C50)
+    t_first = D(C_first) - f(C_first) S'(C_first),    t_second = D(C_second) + (1 - f(C_second)) S'(C_second)
+
+and the slew is (t_second - t_first) / derate. This is ``driver_ceff``, with our tables or the
+kit's. Its far end is the far end of the model's own waveform, which is also reported as
+``driver_waveform``. The tables, the gate waveforms and every load's Ck are in
+``build/driver/KIND/CELL.npz`` and ``CELL.json``, keyed by the hash of the deck, the loads and the
+solver's code, so a change to the table lookups does not repeat the solves.
+
+``decks/driver_playback.sp`` plays a model back in ngspice: table2d code models give I, Cm and Co
+by bilinear interpolation of the same tables, a B source adds Cm dVd/dt - Co dVo/dt, and the deck
+fails when the gate net or the output leaves the table, because table2d holds its last value there.
+In pytest the playback and our solver agree within 1% on a made-up stage, and a doubled Cm or the
+other edge misses. ``make playback`` plays one arc and state per cell back into the held-out loads
+h0, h1 and h2 at both edges and holds the result to the gate's bounds against the transistor runs
+of the same state.
+
+A series stack breaks the static model, because its internal charge does not follow the output at
+once. On a2111oi_1 the PMOS chain nodes a_217_297#, a_316_297# and a_420_297# stay on Y while it
+falls in the A1, A2 and B1 states, and a_217_297# in the C1 states, and the model's far end misses
+by 58%, 53%, 35% and 12% of the far-end delay. In the A1 and A2 states the stack also gives a Cm of
+up to 4.8 fF, which drives the lightest ladder loads below -0.5 V, so four held-out points of each
+have no value. The two-port model, which carries a stack node as a second state, is not built yet;
+D1, whose PMOS X4 cuts the chain off Y, holds the gate.
+
+The gate
+--------
+
+``make check-ceff`` judges ``driver_ceff`` with our tables on every arc's held-out loads: the worst
+near-end delay and slew within 5% or 2 ps, and the worst far-end delay and slew within 10%, from
+``spec/limits.toml``. An arc that misses stands in ``signoff/pending`` as
+``vane-load:ceff:CELL/PIN-OUTPUT`` with its four worst errors, the count of held-out points without
+a value and the smallest held-out R at which it misses. It is still simulated and judged in every
+run, and fails the gate when a worst error grows past the recorded one by more than the listed
+margin in both percent and picoseconds, or when more points lose their value. A row whose arc passes
+fails the gate too, so it cannot stay on the list unseen.
+
+Before the driver model the gate judged the NLDM method with the largest share of grid and review
+points inside the near-end bound: ``thevenin`` had 87.0% of 2,820 points, against 85.5% for
+``per_threshold``, 75.5% for ``total_c`` and 69.9% for ``single_ceff`` (``make ceff-grid`` on
+388b232, ``reports/ceff_first_cells.md``).
 
 Results
 -------

@@ -83,7 +83,7 @@ def selection(cells, kind, build, time_ps, limits):
                 if "failure" in figures:
                     continue
                 ratios = [point_error(figures[figure], direct[figure], time_ps, pct, floor, load_id, edge).ratio
-                          for figure in FIGURES]
+                          for figure in ("near_delay", "near_slew")]
                 inside[method][0] += max(ratios) <= 1.0
     return inside
 
@@ -128,26 +128,27 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
              "largest size. The near-end bound is "
              f"{limits['ceff']['near_pct']:g}% or {limits['ceff']['near_floor_ps']:g} ps, whichever is larger.",
              "",
-             "## The gate's method",
+             "## Share of points inside the near-end bound",
              "",
-             "The method is chosen on the grid and the review's loads: the one with the largest share of points "
-             "(arc, load, edge) where our table's near-end delay and slew are both inside the bound.",
+             "Points (arc, load, edge) of the grid and the review's loads where our table's near-end delay and "
+             "slew are both inside the bound, for every method.",
              "",
              table(["method", "points inside", "share"],
                    [[method, f"{hit} of {count}", f"{hit / count * 100:.1f}%"] for method, (hit, count) in inside.items()]),
              "",
-             f"The gate uses `{GATE_METHOD}`.",
+             f"The gate uses `{GATE_METHOD}`, the table at the driver model's effective capacitances, with the far "
+             "end of the model's own waveform (reports/driver_model_first_cells.md).",
              "",
              "## check-ceff on the held-out loads",
              "",
-             table(["arc", "verdict", "worst near delay", "worst near slew", "misses from R"],
+             table(["arc", "verdict", *(f"worst {figure.replace('_', ' ')}" for figure in FIGURES), "misses from R"],
                    [[verdict["arc"].split("__")[1], verdict["status"],
                      *(f"{verdict[figure]['pct']:+.1f}% ({verdict[figure]['ps']:+.2f} ps)" if verdict[figure] else "n/a"
                        for figure in FIGURES),
                      f"{verdict['miss_ohm']:.0f} ohm" if verdict["miss_ohm"] else "none"] for verdict in verdicts]),
              "",
-             "An arc that misses is listed in signoff/pending with its errors, and the finding for it is to avoid "
-             "the cell for high-R nets from the R given here, the smallest held-out R at which it misses.",
+             "An arc that misses is listed in signoff/pending with its errors and the smallest held-out R at which "
+             "it misses.",
              ""]
 
     lines += ["## The design review's loads", "",

@@ -117,6 +117,11 @@ def report_ceff(arguments):
     print(f"wrote {write_report(arguments.cells, arguments.netlist, Path(arguments.build))}")
 
 
+def report_driver(arguments):
+    from vane_load.driver_report import write_report
+    print(f"wrote {write_report(arguments.cells, arguments.netlist, Path(arguments.build))}")
+
+
 class CheckFailed(VaneError):
     pass
 
@@ -135,7 +140,8 @@ def main(argv=None):
                                  ("check-ceff", check_ceff, "hold both ends on held-out pi loads to the bounds"),
                                  ("playback", playback, "play the driver models back in ngspice against transistor "
                                                         "runs"),
-                                 ("report-ceff", report_ceff, "write reports/ceff_first_cells.md")):
+                                 ("report-ceff", report_ceff, "write reports/ceff_first_cells.md"),
+                                 ("report-driver", report_driver, "write reports/driver_model_first_cells.md")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--cells", nargs="+", required=True)
         command.add_argument("--netlist", default="plain", choices=["plain", "extracted"])

@@ -20,7 +20,7 @@ from vane_load import ROOT, VaneError, liberty
 from vane_load.characterise import START, fill, input_edge, open_stage, slowest, unit_scale
 from vane_load.loads import library_units, read_loads
 from vane_load.logic import sensitising_states
-from vane_load.runner import Deck, run_decks
+from vane_load.runner import Deck, cache_key, run_decks
 from vane_load.solver import DriverTable, SolverError, crossings, graded_axis, solve
 from vane_load.stage_nets import RAIL_LEVELS, moving_gate, read_subcircuit
 from vane_load.waveform import levels
@@ -501,7 +501,8 @@ def effective(ladder, rungs, load_figures):
 
 
 def _stage_key(deck, loads_path, sets):
-    digest = hashlib.sha256(deck.text.encode())
+    """Hash of the deck with its netlist and models, the loads and the code that solves them."""
+    digest = hashlib.sha256(cache_key(deck).encode())
     digest.update(Path(loads_path).read_bytes())
     digest.update(" ".join(sets).encode())
     for module in ("driver.py", "solver.py", "stage_nets.py", "waveform.py"):

@@ -8,9 +8,11 @@ OpenSTA's delay calculation against direct transistor-level runs.
 Built so far: the kit's Liberty reader, the lumped-load characterisation of `inv_8`, `a2111oi_1`,
 `nand2_1` and `buf_1` on the kit's plain netlists at tt_025C_1v80, the Liberty writer and a Yosys
 mapping check. On top of these come the pi loads of every arc, direct ngspice runs into them at both
-ends, four NLDM predictions from effective capacitance (ours and the kit's tables), and the
-`check-ceff` gate on held-out loads. What the plan holds beyond that is listed, row by row, in
-`signoff/pending`, together with the arcs that miss the gate and their measured errors.
+ends, four NLDM predictions from effective capacitance (ours and the kit's tables), a driver model of
+every arc from its measured output current with its ngspice playback, and the `check-ceff` gate on
+held-out loads, which judges our tables at the driver model's effective capacitances. What the plan
+holds beyond that is listed, row by row, in `signoff/pending`, together with the arcs that miss the
+gate and their measured errors.
 
 ## Set-up and use
 
@@ -28,9 +30,11 @@ tests run with
 `liberty/plain/`. `make lib CELLS=inv_8` re-measures one cell and merges the library again from the
 other cells' files. CI is `.ci/run`.
 
-`make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, predicts them
-from the tables and holds the near end to the bound in `spec/limits.toml`. Its last line is
-`check-ceff: PASS` or `check-ceff: FAIL`. `make ceff-grid` adds the full grid (about 4,700
+`make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, builds the
+driver models (`make driver`), predicts the loads from the tables and holds both ends to the bounds
+in `spec/limits.toml`. Its last line is `check-ceff: PASS` or `check-ceff: FAIL`. `make playback`
+plays one driver model per cell back in ngspice against the transistor runs. `make driver-report`
+writes `reports/driver_model_first_cells.md`, and `make ceff-grid` adds the full grid (about 4,700
 transients) and writes `reports/ceff_first_cells.md`.
 
 ## Tools
