@@ -7,7 +7,7 @@ wall-clock seconds on this project's 8-core machine.
 CI steps
 --------
 
-``.ci/run`` on a fresh clone of commit edf8456, with an empty ``HOME`` and ``CI=true``
+``.ci/run`` on a fresh clone of commit 0349a60, with an empty ``HOME`` and ``CI=true``
 (2026-12-20). The sample is inv_8, a2111oi_1, nand2_1 and buf_1 on plain netlists.
 
 .. list-table::
@@ -18,22 +18,69 @@ CI steps
    * - tools (all were present, so nothing was installed)
      - 0
    * - venv and pip install
-     - 29
-   * - ``make test`` (119 tests, five of them with ngspice decks)
-     - 22
+     - 30
+   * - ``make test`` (166 tests, seven files of them with ngspice decks)
+     - 47
    * - sample characterisation from an empty ``build/`` and the Liberty files
-     - 80
-   * - ``make check-ceff``: loads, 372 pi-load transients in 20 decks, predictions and the gate
-     - 31
+     - 85
+   * - ``make driver``: the pi loads, one driver deck per cell and the solves
+     - 66
+   * - ``make check-ceff``: 372 pi-load transients in 20 decks, predictions and the gate
+     - 36
+   * - ``make playback``: 24 playback decks
+     - 8
    * - Yosys mapping
      - 0
    * - ``signoff run signoff/plain.toml`` with its three faults
-     - 93
+     - 105
    * - total
-     - 255
+     - 377
 
-The earlier run on commit fd04ba5 (2026-12-19) took 248 s without the check-ceff step, with 109 s
-for ``signoff``, 106 s of it the a2111oi fault.
+The run on commit edf8456 (2026-12-20), before the driver model, took 255 s, with 31 s for
+check-ceff and 93 s for ``signoff``.
+
+Driver models
+-------------
+
+``vane-load driver`` for all four cells on commit 0349a60 (2026-12-20). Each cell has one deck: the
+73 by 73 ``dc`` sweep and 625 ``ac`` points for every arc and state at once, and the internal
+gate-net transient where the cell has one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc states
+     - Deck time (s)
+   * - a2111oi_1
+     - 11
+     - 37
+   * - buf_1
+     - 1
+     - 7
+   * - nand2_1
+     - 2
+     - 6
+   * - inv_8
+     - 1
+     - 6
+
+The solves run in one process after the decks: 27 s for the held-out and review loads of the 15 arc
+states (one call of about 1.8 s per arc state, each with its 40-load ladders at every slew and both
+edges), and 46 s with the grid loads as well, measured with the decks taken from the cache. The
+step's 66 s in CI is the a2111oi_1 deck followed by the solves. ``vane-load ceff`` on the review and
+held-out sets, the Ceff stage that reads these results, takes 7 s on one core; with the grid it
+takes about 80 s.
+
+Estimate for 2 cores
+--------------------
+
+From the core times above: venv 30 s, tests about 55 s, characterisation at least half its 429
+core-seconds (about 230 s), the driver step about 75 s (the a2111oi_1 deck beside the other three,
+then the serial solves), check-ceff about 80 s (134 core-seconds of pi-load decks), playback 8 s,
+and ``signoff`` about 300 s, of which the a2111oi fault's re-measurement of a2111oi_1 (335
+core-seconds) is most. That is about 13 minutes against the 60-minute limit. It is an estimate from
+the 8-core runs; no 2-core machine has been run.
 
 Pi-load runs
 ------------

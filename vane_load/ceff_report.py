@@ -233,7 +233,13 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
 
     lines += ["## Loads without a value", ""]
     if failures:
-        lines += [table(["set", "arc", "load", "edge", "tables", "method", "reason"], [list(f) for f in failures]), ""]
+        groups = {}
+        for load_set, arc, load_id, edge, source, method, reason in failures:
+            groups.setdefault((load_set, arc, edge, source, method), []).append((load_id, reason))
+        lines += ["Grouped by set, arc, edge, tables and method, with the first load's reason.", "",
+                  table(["set", "arc", "edge", "tables", "method", "loads", "first reason"],
+                        [[*group, len(members), f"{members[0][0]}: {members[0][1]}"]
+                         for group, members in groups.items()]), ""]
     else:
         lines += ["Every method gave a value on every load, and every Ceff iteration converged.", ""]
     out = Path(out)
