@@ -15,7 +15,7 @@ from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.characterise import open_stage, unit_scale
-from vane_load.loads import library_units, read_loads
+from vane_load.loads import cell_loads, library_units
 from vane_load.waveform import (WaveformError, far_end, fit_thevenin, levels, measure, ramp, source_into_pi,
                                 through_crossings)
 
@@ -249,26 +249,11 @@ def our_liberty(cell, kind, build):
     raise CeffError(f"{cell}: no Liberty at {built} or {committed}; `make lib CELLS=...` writes it")
 
 
-def read_driver(path):
-    """Driver-stage entries of one cell by arc key; a missing or garbled file stops with its path."""
-    path = Path(path)
-    if not path.is_file():
-        raise CeffError(f"{path}: not found; `vane-load driver` writes it")
-    try:
-        arcs = json.loads(path.read_text())["arcs"]
-        return {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc["loads"] for arc in arcs}
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise CeffError(f"{path}: garbled driver results ({type(error).__name__}: {error})") from None
-
-
 def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
     build = Path(build)
     driven = read_driver(build / "driver" / kind / f"{cell}.json")
     units = library_units(kit_header)
-    loads_path = build / "loads" / f"{cell}.json"
-    if not loads_path.is_file():
-        raise CeffError(f"{loads_path}: not found; `vane-load loads --cells {cell}` writes it")
-    arc_loads = read_loads(loads_path, units)
+    loads_path, arc_loads = cell_loads(build, cell, kit_header)
     ours_path = our_liberty(cell, kind, build)
     our_header, our_cells = liberty.read_liberty(ours_path, [cell])
     if library_units(our_header) != units:
@@ -304,16 +289,25 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
     return out
 
 
-def read_predictions(path):
-    """Predictions of one cell and load set by arc key; a missing file stops with its path."""
+def _arcs_by_key(path, what, command):
     path = Path(path)
     if not path.is_file():
-        raise CeffError(f"{path}: not found; `vane-load ceff` writes it")
+        raise CeffError(f"{path}: not found; `{command}` writes it")
     try:
         arcs = json.loads(path.read_text())["arcs"]
         return {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc["loads"] for arc in arcs}
     except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise CeffError(f"{path}: garbled predictions ({type(error).__name__}: {error})") from None
+        raise CeffError(f"{path}: garbled {what} ({type(error).__name__}: {error})") from None
+
+
+def read_predictions(path):
+    """Predictions of one cell and load set by arc key; a missing or garbled file stops with its path."""
+    return _arcs_by_key(path, "predictions", "vane-load ceff")
+
+
+def read_driver(path):
+    """Driver-stage entries of one cell by arc key; a missing or garbled file stops with its path."""
+    return _arcs_by_key(path, "driver results", "vane-load driver")
 
 
 def ceff(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", root=ROOT):

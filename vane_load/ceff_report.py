@@ -105,12 +105,18 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports" / "ceff_first_cells.md"):
-    limits = spec.limits()
+def report_cells(cells, kind, build):
+    """The kit's names of the cells, and the library's units as the direct runs give them."""
     kit = open_kit(corner_of(kind)[0])
     names = [kit.cell(cell) for cell in cells]
+    units = read_direct(Path(build) / "direct" / kind / f"{names[0]}.held_out.json")[0]["units"]
+    return names, units
+
+
+def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports" / "ceff_first_cells.md"):
+    limits = spec.limits()
     build = Path(build)
-    units = read_direct(build / "direct" / kind / f"{names[0]}.held_out.json")[0]["units"]
+    names, units = report_cells(cells, kind, build)
     time_ps = unit_scale(units["time"], "s") / 1e-12
     ohm = unit_scale(units["resistance"], "ohm")
     errors, failures = collect(names, kind, build, ("review", "held_out", "grid"))

@@ -21,20 +21,26 @@ def characterise(arguments):
         print(f"wrote {path}")
 
 
+def _stop_on_missing(missing, where, command):
+    """Stop with every missing (cell, path) named, and the command that writes them."""
+    from vane_load.writer import WriterError
+    if missing:
+        names = " ".join(name for name, _ in missing)
+        them = "it" if len(missing) == 1 else "them"
+        raise WriterError(f"{', '.join(str(path) for _, path in missing)}: not found{where}; {command(names)} "
+                          f"writes {them}")
+
+
 def write(arguments):
-    from vane_load.writer import WriterError, write_cell
+    from vane_load.writer import write_cell
     kit_name, cells = _cells(arguments)
     build = Path(arguments.build)
     measured = [build / "measure" / arguments.netlist / f"{cell}.json" for cell in cells]
 
     # every measurement before the first write
     missing = [(name, path) for name, path in zip(arguments.cells, measured) if not path.is_file()]
-    if missing:
-        names = " ".join(name for name, _ in missing)
-        them = "it" if len(missing) == 1 else "them"
-        raise WriterError(f"{', '.join(str(path) for _, path in missing)}: not found; "
-                          f"`vane-load characterise --netlist {arguments.netlist} --cells {names}` "
-                          f"or `make measure KIND={arguments.netlist} CELLS=\"{names}\"` writes {them}")
+    _stop_on_missing(missing, "", lambda names: f"`vane-load characterise --netlist {arguments.netlist} --cells "
+                     f"{names}` or `make measure KIND={arguments.netlist} CELLS=\"{names}\"`")
 
     for path in measured:
         out = write_cell(path, build / "liberty" / arguments.netlist, kit_name)
@@ -42,7 +48,7 @@ def write(arguments):
 
 
 def merge(arguments):
-    from vane_load.writer import WriterError, merge as run
+    from vane_load.writer import merge as run
     _, cells = _cells(arguments)
     build = Path(arguments.build)
     paths = []
@@ -56,12 +62,8 @@ def merge(arguments):
             paths.append(committed)
         else:
             missing.append((name, built))
-    if missing:
-        names = " ".join(name for name, _ in missing)
-        them = "it" if len(missing) == 1 else "them"
-        raise WriterError(f"{', '.join(str(path) for _, path in missing)}: not found, nor committed under "
-                          f"{ROOT / 'liberty' / arguments.netlist}; "
-                          f"`vane-load write --netlist {arguments.netlist} --cells {names}` writes {them}")
+    _stop_on_missing(missing, f", nor committed under {ROOT / 'liberty' / arguments.netlist}",
+                     lambda names: f"`vane-load write --netlist {arguments.netlist} --cells {names}`")
 
     out = build / "liberty" / f"vane_load_{arguments.netlist}_tt_025C_1v80.lib"
     print(f"wrote {run(paths, out)} from {len(paths)} cells")

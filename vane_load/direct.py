@@ -11,7 +11,7 @@ from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty
 from vane_load.characterise import START, DeckWriter, input_edge, open_stage, slowest, unit_scale
-from vane_load.loads import SETS, library_units, read_loads
+from vane_load.loads import SETS, cell_loads, library_units
 from vane_load.logic import sensitising_states
 from vane_load.runner import Deck, run_decks
 
@@ -121,10 +121,7 @@ def direct(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
     plans = []
     all_decks = []
     for cell in stage.names:
-        loads_path = build / "loads" / f"{cell}.json"
-        if not loads_path.is_file():
-            raise DirectError(f"{loads_path}: not found; `vane-load loads --cells {cell}` writes it")
-        arc_loads = read_loads(loads_path, library_units(header))
+        loads_path, arc_loads = cell_loads(build, cell, header)
         netlist, port_order = stage.netlist(cell, kind, build)
         for kit_arc in stage.kit_cells[cell].arcs:
             if kit_arc.key not in arc_loads:

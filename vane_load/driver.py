@@ -18,7 +18,7 @@ import numpy as np
 
 from vane_load import ROOT, VaneError, liberty
 from vane_load.characterise import START, fill, input_edge, open_stage, slowest, unit_scale
-from vane_load.loads import library_units, read_loads
+from vane_load.loads import cell_loads, library_units
 from vane_load.logic import sensitising_states
 from vane_load.runner import Deck, cache_key, run_decks
 from vane_load.solver import DriverTable, SolverError, crossings, graded_axis, solve
@@ -547,10 +547,7 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
     plans = []
     decks = []
     for cell in stage.names:
-        loads_path = build / "loads" / f"{cell}.json"
-        if not loads_path.is_file():
-            raise DriverError(f"{loads_path}: not found; `vane-load loads --cells {cell}` writes it")
-        every_load = read_loads(loads_path, library_units(header))
+        loads_path, every_load = cell_loads(build, cell, header)
         arc_loads = {key: [load for load in loads if load.set in sets] for key, loads in every_load.items()}
         netlist, port_order = stage.netlist(cell, kind, build)
         text = netlist.read_text()

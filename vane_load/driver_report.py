@@ -4,11 +4,9 @@ NLDM method and the driver model's own waveform."""
 from pathlib import Path
 
 from vane_load import ROOT, liberty, spec
-from vane_load.ceff_report import _pairs, arc_name, run_name, table
-from vane_load.characterise import corner_of, unit_scale
+from vane_load.ceff_report import _pairs, arc_name, report_cells, run_name, table
+from vane_load.characterise import unit_scale
 from vane_load.check import FIGURES, GATE_METHOD, bounds_of, point_error
-from vane_load.direct import read_direct
-from vane_load.kit import open_kit
 
 GENERATOR = "vane_load/driver_report.py"
 NLDM_METHOD = "thevenin"
@@ -43,10 +41,8 @@ def cell_text(error):
 
 def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports" / "driver_model_first_cells.md"):
     limits = spec.limits()
-    kit = open_kit(corner_of(kind)[0])
-    names = [kit.cell(cell) for cell in cells]
     build = Path(build)
-    units = read_direct(build / "direct" / kind / f"{names[0]}.held_out.json")[0]["units"]
+    names, units = report_cells(cells, kind, build)
     time_ps = unit_scale(units["time"], "s") / 1e-12
     bounds = bounds_of(limits)
     found, missing = worst_errors(names, kind, build, time_ps, bounds)

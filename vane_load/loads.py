@@ -167,6 +167,14 @@ def _positive(entry, key, where, allow_zero=False):
     return float(value)
 
 
+def cell_loads(build, cell, header):
+    """Path and loads of one cell under build/loads, checked against the library's units."""
+    path = Path(build) / "loads" / f"{cell}.json"
+    if not path.is_file():
+        raise LoadsError(f"{path}: not found; `vane-load loads --cells {cell}` writes it")
+    return path, read_loads(path, library_units(header))
+
+
 def read_loads(path, units=None):
     """Loads of one cell by arc key, checked on the way in; a garbled file stops with its path."""
     data = _read_json(path)

@@ -9,7 +9,7 @@ from vane_load.characterise import open_stage, unit_scale
 from vane_load.check import FIGURES, bounds_of, point_error, worst
 from vane_load.direct import read_direct
 from vane_load.driver import read_tables, window
-from vane_load.loads import library_units, read_loads
+from vane_load.loads import cell_loads
 from vane_load.playback import LEVELS, play_back
 from vane_load.waveform import levels
 
@@ -45,7 +45,7 @@ def check_cell(stage, cell, kind, build, limits):
     index = matching[0]["index"]
     key = matching[0]["arc"]
     tables, drives = read_tables(build / "driver" / kind / f"{cell}.npz")
-    loads = {load.id: load for load in read_loads(build / "loads" / f"{cell}.json", library_units(header))[key]}
+    loads = {load.id: load for load in cell_loads(build, cell, header)[1][key]}
     _, direct = read_direct(build / "direct" / kind / f"{cell}.held_out.json")
     bounds = bounds_of(limits)
     time_ps = time_scale / 1e-12
