@@ -5,7 +5,7 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from vane_load.ceff import charge_ceff
-from vane_load.waveform import (Levels, Pwl, Thevenin, WaveformError, crossing, far_end, fit_thevenin, measure,
+from vane_load.waveform import (Levels, Pwl, WaveformError, crossing, far_end, fit_thevenin, measure,
                                 ramp, ramp_rc_crossing, source_into_pi, through_crossings)
 
 LEVELS = Levels(0.2, 0.5, 0.8, 1.0)

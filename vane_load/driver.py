@@ -22,7 +22,7 @@ from vane_load.loads import cell_loads, library_units
 from vane_load.logic import sensitising_states
 from vane_load.runner import Deck, cache_key, run_decks
 from vane_load.solver import DriverTable, SolverError, crossings, graded_axis, solve
-from vane_load.stage_nets import RAIL_LEVELS, moving_gate, read_subcircuit
+from vane_load.stage_nets import moving_gate, read_subcircuit
 from vane_load.waveform import levels
 
 GRID_POINTS = 73
@@ -399,7 +399,7 @@ def slowest_state(delays):
     return slowest([(delay, 0.0, s) for s, delay in enumerate(delays)])[2]
 
 
-def model_cell(cell, kind, sets, states, transient, arc_loads, kit_cell, values, header, scales, vdd):
+def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, vdd):
     """Tables, drives and every load's figures and effective capacitances for one cell."""
     time_scale, cap_scale, ohm = scales
     tables = tables_of(values, states)
@@ -578,8 +578,8 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for cell, states, transient, arc_loads, deck, key in plans:
-        tables, drives, arcs = model_cell(cell, kind, sets, states, transient, arc_loads, stage.kit_cells[cell],
-                                          results[deck.name], header, scales, stage.corner.vdd)
+        tables, drives, arcs = model_cell(states, transient, arc_loads, stage.kit_cells[cell], results[deck.name],
+                                          header, scales, stage.corner.vdd)
         arrays = {"voltages": voltage_axis(GRID_POINTS), "cap_voltages": voltage_axis(CAP_GRID_POINTS)}
         for k, table in tables.items():
             arrays.update({f"current.{k}": table.current, f"miller.{k}": table.miller, f"output.{k}": table.output})
