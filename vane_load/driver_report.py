@@ -59,7 +59,8 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
              f"{limits['ceff']['far_path_pct']:g}%.",
              "",
              f"The gate's prediction (`{GATE_METHOD}`) is the table at the driver model's C_first, C_delay and "
-             "C_second, found on the 40-load ladder, with the far end of the model's own waveform. "
+             "C_second, found on the 40-load ladder, with the far end of the model's own waveform, so its far end is "
+             "the same with either table. "
              f"`{NLDM_METHOD}` is the NLDM method with the largest share of grid and review points inside the "
              "near-end bound (reports/ceff_first_cells.md). `driver_waveform` is the "
              "model's own waveform, which does not read a table.",
