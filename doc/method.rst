@@ -267,3 +267,8 @@ The plain library of inv_8, a2111oi_1, nand2_1 and buf_1 was signed off by
 (2026-12-19): SIGNOFF PASS, with 81 of 81 arcs items inside 5% or 2 ps and
 ``kit_median_error_tt_plain_pct`` at 12.85 against the 25% bound. The committed inv_8 Liberty gives
 A a capacitance of 16.45 fF, against 17.65 fF in the kit's tt Liberty.
+
+On the held-out loads the gate's prediction with our tables holds inv_8, nand2_1 A and B, buf_1 and
+a2111oi_1 D1 at both ends, with the worst near-end figure at 0.69 of the bound (a2111oi_1 A2 slew),
+while the kit's tables at the same effective capacitances miss every arc by 12 to 50%
+(``make driver-report`` on a2fd3fe, ``reports/driver_model_first_cells.md``).
