@@ -270,6 +270,7 @@ A a capacitance of 16.45 fF, against 17.65 fF in the kit's tt Liberty.
 
 On the held-out loads the gate's prediction with our tables holds inv_8, nand2_1 A and B, buf_1 and
 a2111oi_1 D1 at both ends. Its worst near-end error on any arc is 0.69 of the bound (a2111oi_1 A2
-slew), so the four listed arcs miss at the far end only. With the kit's tables at the same effective
+slew). The four listed arcs miss at the far end, and A1 and A2 also on the held-out points that
+have no value. With the kit's tables at the same effective
 capacitances the worst near-end error of each arc lies between 16.1% (nand2_1 A) and 49.5%
 (a2111oi_1 C1) (``make driver-report`` on a2fd3fe, ``reports/driver_model_first_cells.md``).
