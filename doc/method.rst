@@ -235,12 +235,13 @@ h0, h1 and h2 at both edges and holds the result to the gate's bounds against th
 of the same state.
 
 A series stack breaks the static model, because its internal charge does not follow the output at
-once. On a2111oi_1 the PMOS chain nodes a_217_297#, a_316_297# and a_420_297# stay on Y while it
-falls in the A1, A2 and B1 states, and a_217_297# in the C1 states, and the model's far end misses
-by 58%, 53%, 35% and 12% of the far-end delay. In the A1 and A2 states the stack also gives a Cm of
-up to 4.8 fF, which drives the lightest ladder loads below -0.5 V, so four held-out points of each
-have no value. The two-port model, which carries a stack node as a second state, is not built yet;
-D1, whose PMOS X4 cuts the chain off Y, holds the gate.
+once. On a2111oi_1 the PMOS chain nodes a_217_297#, a_316_297# and a_420_297# all stay on Y while it
+falls in the A1 and A2 states, a_217_297# and a_316_297# in the B1 states and a_217_297# in the C1
+states, and the model's far end misses by 58%, 53%, 35% and 12% of the far-end delay. In the A1 and
+A2 states the stack also raises Cm to 5.4 fF and 5.8 fF, against 1.4 to 2.9 fF in the other states,
+which drives the lightest ladder loads below -0.5 V, so four held-out points of each have no value.
+The two-port model, which carries a stack node as a second state, is not built yet. D1, whose PMOS
+X4 cuts the chain off Y, holds the gate.
 
 The gate
 --------
@@ -271,6 +272,5 @@ A a capacitance of 16.45 fF, against 17.65 fF in the kit's tt Liberty.
 On the held-out loads the gate's prediction with our tables holds inv_8, nand2_1 A and B, buf_1 and
 a2111oi_1 D1 at both ends. Its worst near-end error on any arc is 0.69 of the bound (a2111oi_1 A2
 slew). The four listed arcs miss at the far end, and A1 and A2 also on the held-out points that
-have no value. With the kit's tables at the same effective
-capacitances the worst near-end error of each arc lies between 16.1% (nand2_1 A) and 49.5%
-(a2111oi_1 C1) (``make driver-report`` on a2fd3fe, ``reports/driver_model_first_cells.md``).
+have no value. With the kit's tables at the same effective capacitances the worst near-end error of
+each arc lies between 16.1% (nand2_1 A) and 49.5% (a2111oi_1 C1) (``make driver-report`` on a2fd3fe, ``reports/driver_model_first_cells.md``).
