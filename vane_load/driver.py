@@ -364,6 +364,19 @@ def solve_circuits(circuits, tables, drives, vdd):
     return times, near, far, failures
 
 
+def level_volts(header, edge, vdd):
+    """Output voltages at the first, delay and second levels of an edge, in the order it crosses them."""
+    edge_levels = levels(header, edge)
+    return {name: vdd * (getattr(edge_levels, name) if edge == "rise" else 1.0 - getattr(edge_levels, name))
+            for name in ("first", "delay", "second")}
+
+
+def ladder_of(arc):
+    """The fixed lumped loads of an arc: spaced geometrically over the kit's load index."""
+    index = arc.tables["cell_rise"].index_2
+    return np.geomspace(index[0], index[-1], LADDER_LOADS)
+
+
 def edge_crossings(times, waves, circuits, header, vdd):
     """Crossing times at the first, delay and second levels of each circuit's output edge (NaN for none)."""
     result = {name: np.full(len(circuits), np.nan) for name in ("first", "delay", "second")}
@@ -371,10 +384,7 @@ def edge_crossings(times, waves, circuits, header, vdd):
         rows = np.array([n for n, circuit in enumerate(circuits) if circuit.edge == edge], dtype=int)
         if not len(rows):
             continue
-        edge_levels = levels(header, edge)
-        for name in result:
-            progress = getattr(edge_levels, name)
-            volts = progress * vdd if edge == "rise" else (1.0 - progress) * vdd
+        for name, volts in level_volts(header, edge, vdd).items():
             result[name][rows] = crossings(times[rows], waves[rows], volts, edge == "rise")
     return result
 
@@ -417,8 +427,7 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
     figures = {}
     for arc_state in states:
         arc = arc_state.arc
-        index = arc.tables["cell_rise"].index_2
-        ladder = np.geomspace(index[0], index[-1], LADDER_LOADS)
+        ladder = ladder_of(arc)
         circuits = []
         for edge in liberty.EDGES:
             for slew in sorted({load.slew for load in arc_loads[arc.key]}):
@@ -448,8 +457,7 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
     arcs = []
     for arc in kit_cell.arcs:
         members = [arc_state for arc_state in states if arc_state.arc is arc]
-        index = arc.tables["cell_rise"].index_2
-        ladder = np.geomspace(index[0], index[-1], LADDER_LOADS)
+        ladder = ladder_of(arc)
         loads = {}
         for load in arc_loads[arc.key]:
             entry = {"load": {"set": load.set, "slew": load.slew, "c1": load.c1, "r": load.r, "c2": load.c2}}

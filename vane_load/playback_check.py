@@ -8,7 +8,7 @@ from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.characterise import open_stage, unit_scale
 from vane_load.check import FIGURES, bounds_of, point_error, worst
 from vane_load.direct import read_direct
-from vane_load.driver import read_tables, window
+from vane_load.driver import level_volts, read_tables, window
 from vane_load.loads import cell_loads
 from vane_load.playback import LEVELS, play_back
 from vane_load.waveform import levels
@@ -58,8 +58,7 @@ def check_cell(stage, cell, kind, build, limits):
             pi = (load.c1 * cap_scale, load.r * ohm, load.c2 * cap_scale)
             t_near, t_end = window(tables[index], drive, *pi, vdd)
             edge_levels = levels(header, edge)
-            volts = [vdd * (getattr(edge_levels, name) if edge == "rise" else 1.0 - getattr(edge_levels, name))
-                     for name in LEVELS]
+            volts = [level_volts(header, edge, vdd)[name] for name in LEVELS]
             [times] = play_back(tables[index], (drive.times, drive.values), [pi], 0.0 if edge == "rise" else vdd,
                                 edge, volts, (t_near, t_end), build / "runs" / kind / "playback", build / "cache",
                                 f"{cell}.{load_id}.{edge}")
