@@ -3,13 +3,15 @@
 PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 VANE = PYTHONPATH=$(CURDIR) $(PYTHON) -m vane_load.cli
 KIND ?= plain
-LIBRARY_CELLS = inv_8 a2111oi_1 nand2_1 buf_1
+LIBRARY_CELLS = inv_8 a2111oi_1 nand2_1 buf_1 mux2i_2 fa_1 xnor3_1 ebufn_4
+# the cells CI measures again; the others come from their committed per-cell Liberty
+SAMPLE_CELLS = inv_8 a2111oi_1 ebufn_4 mux2i_2
 CELLS ?= $(LIBRARY_CELLS)
 LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
 SETS ?= review held_out
 YOSYS_TMP ?= /tmp
 
-.PHONY: all measure cells lib commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid driver-report test signoff clean
+.PHONY: all measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid driver-report test signoff clean
 
 all: lib yosys
 
@@ -21,6 +23,9 @@ cells: measure
 
 lib: cells
 	$(VANE) merge --netlist $(KIND) --cells $(LIBRARY_CELLS)
+
+sample:
+	$(MAKE) lib CELLS="$(SAMPLE_CELLS)"
 
 # copy the per-cell files just built over the committed ones
 commit-liberty:

@@ -12,6 +12,7 @@ vvnb vnb 0 0
 @SOURCES@
 xdut @PORTS@ @CELL@
 cload @OUTPUT@ 0 {cload}
+@EXTRA@
 .control
 set num_threads=1
 @POINTS@

@@ -14,6 +14,7 @@ xdut @PORTS@ @CELL@
 cnear @OUTPUT@ 0 {c1}
 rwire @OUTPUT@ far {rw}
 cfar far 0 {c2}
+@EXTRA@
 .control
 set num_threads=1
 @POINTS@

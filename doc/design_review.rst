@@ -44,12 +44,15 @@ First review
      - The kit indexes ebufn_4's tables by total net capacitance, Z's own 5.20 fF included.
      - Our three-state tables use the same index, and the simulated load is the index less our
        measured Z capacitance.
-     - Not built yet (``vane-load:cell:sky130_fd_sc_hd__ebufn_4``).
+     - ``tests/test_ebufn4.py`` holds one A to Z point against a hand deck at the index less Z's
+       capacitance and shows the 22.3 ps shift at the whole index. ``signoff`` arcs loads with the
+       whole index, so its ebufn_4 misses stand in ``signoff/pending`` as a ``tool:`` row.
    * - 5
      - The mux2i fault could not fail because mux2i_2 was not in the CI sample, and inverting the
        binate S arc contradicts nothing.
      - mux2i_2 joins the sample and the fault inverts the negative_unate A0 arc.
-     - Not built yet (``vane-load:fault:mux2i_a0_sense``).
+     - The ``mux2i_a0_sense`` entry in ``signoff/plain.toml``, caught by the liberty check's
+       ``sky130_fd_sc_hd__mux2i_2/tt/senses`` item.
    * - 6
      - Df of inv_8 cell_fall is -381% or 4,695% at slow slews into light loads, where the kit's
        delays are negative or near zero.
@@ -61,7 +64,9 @@ First review
        means, and ``signoff`` does not simulate disable arcs.
      - The definition goes into this documentation, and our disable table is checked at one point
        by a second simulation.
-     - Not built yet (``vane-load:gate:disable-table``).
+     - ``doc/method.rst`` (three-state outputs) and ``tests/test_ebufn4.py``, which simulates both
+       disable delays at one interior grid point in a hand deck and holds them to the table bound
+       in ``spec/limits.toml``.
    * - 8
      - A cache keyed by the model file's path and size misses a change in a file it includes.
      - The key hashes every file of the model section's include tree.
@@ -84,9 +89,10 @@ First review
      - Vd is the gate net of the output's channel-connected component that moves from rail to rail
        in that arc, state and edge, found by switch-level evaluation before and after the input
        switches; the other gates are held. Disable arcs are not modelled by the driver.
-     - ``tests/test_stage_nets.py`` checks every arc, state and edge of the four cells and fails a
-       made-up stage with two moving gates and one with none. ebufn_4 and mux2i_2 come with those
-       cells (``vane-load:cell`` rows).
+     - ``tests/test_stage_nets.py`` checks every arc, state and edge of the cells, ebufn_4's enable
+       arc (TE_B for a rising Z, a_214_47# for a falling one) and mux2i_2 S in both senses, and
+       fails a made-up stage with two moving gates on the conducting path and one with none.
+       ``make check-ceff`` validates ebufn_4's enable arc and both mux2i_2 S arcs.
    * - 12
      - Ck searches of about three solves each on 2,592 held-out points would add about 22 minutes
        to CI on 2 cores.
@@ -162,8 +168,9 @@ Second review
      - CI runs the Ceff and wire gates on the sample only, so a cell outside it can degrade unseen.
      - The gates run on every cell of the written libraries, from the committed Liberty where a cell
        is not re-measured.
-     - check-ceff runs on all four cells of the plain library, which CI re-measures. The rest is
-       not built yet (``vane-load:gate:every-cell``).
+     - check-ceff and the driver models run on all eight cells of the plain library. CI
+       re-measures inv_8, a2111oi_1, ebufn_4 and mux2i_2 and reads the other four from their
+       committed Liberty. The wire gate is not built yet (``vane-load:gate:every-cell``).
    * - 5
      - The plan expects strong drivers to miss the near-end slew bound whatever NLDM method is used,
        so their rows could never leave the pending list.

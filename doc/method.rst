@@ -46,6 +46,57 @@ The spread between states is kept in the measurement file as ``rise_state_spread
 ``fall_state_spread`` of each arc. It says how much a single state would misrepresent the table,
 which matters to every stage that simulates one state only.
 
+Split arcs
+----------
+
+The kit splits every arc that is not unate into a positive and a negative timing group without
+``when`` (mux2i_2 S, fa_1 SUM from each input, every input of xnor3_1), and so do we. Each group
+is sensitised by its own states: mux2i_2 S is positive unate with A0 A1 = 10 and negative unate
+with 01, and fa_1 SUM follows A where B and CIN agree and inverts it where they differ.
+
+Three-state outputs
+-------------------
+
+ebufn_4's Z floats while TE_B is high (``three_state : "(TE_B)"``). Its data arc A to Z is
+simulated only in states that enable Z. The input edge of the other two arcs comes from the
+three-state condition, not from the sense: TE_B falls for both edges of the enable arc and rises for
+both edges of the disable arc. The reader stops when the ``timing_sense`` of a three-state arc
+contradicts the condition.
+
+For the enable arc Z starts at the rail opposite to where A will drive it, held there by an
+initial condition on the floating net (``.ic``), and delay and slew are measured as for any arc.
+For the disable arc A first drives Z (low for ``cell_rise``, which Liberty reads as 0 to Z, and high
+for ``cell_fall``), and a 10 kΩ resistor pulls Z towards the other rail. Z starts where the cell
+holds it against the resistor, found by an operating point before each transient. The delay runs
+from TE_B's delay-threshold crossing to the point where Z has moved 10% of the supply away from
+that level. A point whose output starts nearer the resistor's rail than its own stops the stage.
+ebufn_4 holds Z at 0.125 V against the pull-up and at 1.417 V against the pull-down, because its
+pull-up path (hvt PMOS in series with the TE_B header) is the weaker one. The output only drifts afterwards, so the disable arc has no transition
+tables. The delay grows with R C, by about 0.105 R C, so it depends on load, while the kit's
+disable tables are nearly flat near 42 ps and follow a definition of their own. We therefore do not
+rank the kit's disable tables against ours, and ``signoff`` does not simulate disable arcs, so
+``tests/test_ebufn4.py`` checks our table at one point with a hand-written deck.
+
+Z's own capacitance is measured with TE_B high, as charge over swing like an input pin's: a source
+ramps Z from rail to rail in each state that disables it (A = 0 and A = 1), and ``capacitance`` is
+the mean over states and edges. OpenSTA adds every pin's capacitance on a net to the load, the
+driver's own Z included, and the kit indexes ebufn_4's tables the same way (its first load index,
+5.70 fF, is Z's 5.20 fF plus 0.50 fF). Our ebufn_4 tables are therefore indexed by total net
+capacitance: the simulated capacitor is the index less our measured Z capacitance, and every table
+lookup on an external load (``vane_load/ceff.py``) adds the pin's capacitance of that library
+first. The capacitance decks run before the arc decks, because every load of the arc decks
+depends on them. Our Z capacitance is 5.58 fF: 5.13 fF with A low and 6.03 fF with A high, where
+the internal node between the output PMOS and the header follows Z. An ``ac`` analysis of the same
+netlist at 100 MHz, averaged over the swing, gives 5.58 fF too (``tests/test_ebufn4.py``).
+
+``signoff`` arcs places a capacitor equal to the index on Z, where OpenSTA's
+``total_output_net_capacitance`` already holds Z's own capacitance (``report_dcalc`` on ebufn_4
+with ``set_load 0`` reports 0.005580 pF). Every ebufn_4 point it simulates is therefore 5.58 fF
+heavier than our table, and the items that fall outside its bound stand in ``signoff/pending`` as a
+``tool:`` row. The hand deck in ``tests/test_ebufn4.py`` holds one A to Z point both ways: at
+53.1 ps and 43.9 fF the rise delay is 237.2 ps at the index less Z's capacitance, as in our table,
+and 259.4 ps at the whole index.
+
 Grid and simulation control
 ---------------------------
 
@@ -182,17 +233,26 @@ the output and an output capacitance Co(Vd, Vo). Into a pi load it obeys
     (C1 + Co) dVo/dt = I(Vd, Vo) + Cm dVd/dt - (Vo - Vf) / R,    C2 dVf/dt = (Vo - Vf) / R
 
 The output stage is the channel-connected component of the output in the kit's subcircuit: every
-transistor reached from the output through drains and sources, stopping at the rails. Vd is the one
+transistor reached from the output through drains and sources, stopping at the rails. Vd is the
 gate net of that component whose switch-level value changes when the related pin switches in that
-side state (``vane_load/stage_nets.py``). The other gates of the component keep their levels. A
-stage with no such net, or with more than one, stops the stage with the arc named. For inv_8,
-nand2_1 and a2111oi_1 Vd is the related pin; for buf_1 it is the internal net a_27_47#. An internal
+side state and output edge, and which gates the path that then conducts to the rail the output
+moves to (``vane_load/stage_nets.py``). The other gates of the component keep their levels after
+the edge. A stage with no such net, or with more than one, stops the stage with the arc named. For
+inv_8, nand2_1, a2111oi_1 and mux2i_2 A0 and A1 Vd is the related pin. It is an internal net for
+buf_1 (a_27_47#), fa_1 (a_76_199# for COUT, a_995_47# for SUM), xnor3_1 (a_78_199#) and ebufn_4's
+data arc (a_27_47#). Two gates can flip at once: when TE_B falls, the header's TE_B and the footer's
+a_214_47# both change, so ebufn_4's enable arc takes TE_B for a rising Z and a_214_47# for a
+falling Z. mux2i_2 S takes S for the negative arc and its inverse a_27_47# for the positive one.
+Disable arcs have no driver model. An internal
 Vd is brought out as the last port of a copy of the subcircuit, and its waveform is recorded once per
 input slew and edge in a transient of the cell with its output held at the starting rail. A recorded
 waveform must start and end within 2% of the supply of its two rails.
 
-``decks/driver.sp`` builds every table of a cell in one ngspice session. Each arc and state has two
-instances on shared sources. The first gives the current, with a nested ``dc`` sweep of Vd and Vo
+``decks/driver.sp`` builds every table of a cell in one ngspice session. Each distinct output-stage
+table has two instances on shared sources. Models whose output, stage transistors, Vd and held gate
+levels match share one table, because the rest of the cell reaches the output only through those
+gates: fa_1 needs 2 tables for its 36 arc, state and edge models and xnor3_1 needs 1. The internal
+gate waveforms run in one deck per related pin, so the cores share them. The first gives the current, with a nested ``dc`` sweep of Vd and Vo
 from -0.5 V to 2.3 V on a 73 by 73 grid, and, with the small-signal source on Vd, Cm = Im(I)/ω. The
 second has the small-signal source on Vo and gives Co = -Im(I)/ω. The capacitances come from one
 ``ac`` run at 100 MHz per operating point of a 25 by 25 grid over the same span, set with ``alter``.
@@ -249,7 +309,8 @@ The gate
 ``make check-ceff`` judges ``driver_ceff`` with our tables on every arc's held-out loads: the worst
 near-end delay and slew within 5% or 2 ps, and the worst far-end delay and slew within 10%, from
 ``spec/limits.toml``. An arc that misses stands in ``signoff/pending`` as
-``vane-load:ceff:CELL/PIN-OUTPUT`` with its four worst errors, the count of held-out points without
+``vane-load:ceff:CELL/PIN-OUTPUT`` (with ``~pos`` or ``~neg`` after a split arc, as in
+``fa_1/A-SUM~neg``) with its four worst errors, the count of held-out points without
 a value and the smallest held-out R at which it misses. It is still simulated and judged in every
 run, and fails the gate when a worst error grows past the recorded one by more than the listed
 margin in both percent and picoseconds, or when more points lose their value. A row whose arc passes

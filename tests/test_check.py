@@ -138,3 +138,25 @@ def test_read_listed(tmp_path):
         read_listed(pending)
     with pytest.raises(CheckError, match="not found"):
         read_listed(tmp_path / "none")
+
+
+@pytest.mark.parametrize("keys", [["S->Y:negative_unate", "S->Y:positive_unate", "A0->Y:negative_unate"],
+                                  ["A0->Y:negative_unate", "S->Y:positive_unate", "S->Y:negative_unate"]])
+def test_split_arcs_are_named_by_sense(keys):
+    from vane_load.check import arc_name
+    assert arc_name("S->Y:negative_unate", keys) == "S-Y~neg"
+    assert arc_name("S->Y:positive_unate", keys) == "S-Y~pos"
+    assert arc_name("A0->Y:negative_unate", keys) == "A0-Y"
+
+
+def test_listed_rows_are_read_by_their_prefix(tmp_path):
+    from vane_load.check import read_listed
+    figures = "worst near delay -1.0% (-2.00 ps), near slew -11.2% (-7.26 ps), far delay +1.0% (+1.00 ps), " \
+              "far slew +2.0% (+1.00 ps)"
+    path = tmp_path / "pending"
+    path.write_text(f"vane-load:ceff:cell/A-Y  misses; {figures}\n"
+                    f"vane-load:playback:cell/B-Y/state0  misses; {figures.replace('-11.2', '-9.9')}\n")
+    assert list(read_listed(path)) == ["cell/A-Y"]
+    playback = read_listed(path, "vane-load:playback:")
+    assert list(playback) == ["cell/B-Y/state0"]
+    assert playback["cell/B-Y/state0"]["near_slew_pct"] == -9.9

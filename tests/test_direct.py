@@ -6,6 +6,7 @@ import pytest
 from vane_load.direct import ZERO_OHM, DirectError, PiDeckWriter, collect, read_direct
 from vane_load.liberty import Table
 from vane_load.loads import PiLoad
+from vane_load.logic import EdgeSetup
 
 HEADER = SimpleNamespace(slew_lower={"rise": 20.0, "fall": 20.0}, slew_upper={"rise": 80.0, "fall": 80.0},
                          output_threshold={"rise": 50.0, "fall": 50.0}, input_threshold={"rise": 50.0, "fall": 50.0},
@@ -18,12 +19,14 @@ CORNER = SimpleNamespace(vdd=1.8, process="tt", temp=25.0)
 def kit_arc():
     table = Table([0.01, 1.0], [0.001, 1.0], [[0.02, 0.5], [0.1, 0.6]])
     tables = {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    return SimpleNamespace(timing_sense="negative_unate", tables=tables)
+    return SimpleNamespace(timing_sense="negative_unate", related_pin="A", pin="Y", tables=tables)
 
 
 def point(load):
     writer = PiDeckWriter(HEADER, CORNER, "models.lib", 1e-9, 1e-12)
-    lines, width = writer.pi_point("h0.s0", kit_arc(), "A", "fall", {}, load, ["A"], "Y", 1000.0)
+    # the input rises for a falling output through a negative-unate arc
+    setup = EdgeSetup("rise", [{}], 1)
+    lines, width = writer.pi_point("h0.s0", kit_arc(), setup, "fall", {}, load, ["A"], 1000.0)
     return lines, width
 
 
@@ -33,7 +36,6 @@ def test_pi_point_places_near_and_far_capacitors():
     assert "alterparam c1=1.000000e-14" in lines
     assert "alterparam rw=1.600000e+03" in lines
     assert "alterparam c2=4.000000e-14" in lines
-    # the input rises for a falling output through a negative-unate arc
     assert "meas tran t_in when v(a)=0.9 rise=1" in lines
     assert "meas tran near_delay when v(y)=0.9 fall=1" in lines
     assert "meas tran far_upper when v(far)=1.44 fall=1" in lines
@@ -55,7 +57,7 @@ SLOW = [0.0, 0.08, 0.075, 0.09, 0.32, 0.28, 0.36]
 @pytest.mark.parametrize("order", [(FAST, SLOW), (SLOW, FAST)])
 def test_collect_keeps_the_slowest_state(order):
     values = {"fall": {"h0.s0": order[0], "h0.s1": order[1]}}
-    figures = collect(HEADER, [PiLoad("h0", "held_out", 0.1, 0.01, 1.0, 0.02)], [{}, {}], values, 1.0)
+    figures = collect(HEADER, [PiLoad("h0", "held_out", 0.1, 0.01, 1.0, 0.02)], {"fall": [{}, {}]}, values, 1.0)
     chosen = figures["h0"]["fall"]
     assert chosen["near_delay"] == pytest.approx(0.08)
     assert chosen["near_slew"] == pytest.approx(0.015)

@@ -1,9 +1,13 @@
 import json
+from pathlib import Path
 
 import pytest
 
 from vane_load.ceff import CeffError, read_driver
-from vane_load.driver import DriverError, effective, ladder_ceff, load_entry, slowest_state
+from vane_load.characterise import open_stage
+from vane_load.driver import (DriverDeckWriter, DriverError, arc_models, arc_states, by_related_pin, effective,
+                              ladder_ceff, load_entry, plan_transient, slowest_state)
+from vane_load.stage_nets import read_subcircuit
 
 LADDER = [1.0, 2.0, 4.0, 8.0]
 TIMES = [10.0, 12.0, 16.0, 24.0]
@@ -52,22 +56,23 @@ def test_effective_capacitances_and_shape_from_the_ladder():
 
 
 def test_load_entry_takes_the_slowest_state_and_reports_failures():
-    members = [type("Member", (), {"state_index": s})() for s in range(2)]
     figures = {"t": {"first": 11.0, "delay": 14.0, "second": 24.0}, "near_delay": 0.02, "near_slew": 0.03,
                "far_delay": 0.04, "far_slew": 0.05}
     slower = dict(figures, near_delay=0.021)
     rungs = {0: [rung(10.0 + n, 11.0 + 2 * n, 14.0 + 4 * n) for n in range(4)],
              1: [rung(10.0, 11.0, 14.0), rung(12.0, 14.0, 18.0), rung(16.0, 19.0, 24.0), rung(24.0, 28.0, 34.0)]}
-    entry = load_entry(members, [figures, slower], LADDER, lambda member, n: rungs[member.state_index][n])
-    assert entry["state"] == 1
+
+    # an edge served by states 2 and 5 of its own list
+    entry = load_entry([2, 5], [figures, slower], LADDER, lambda position, n: rungs[position][n])
+    assert entry["state"] == 5
     assert entry["waveform"]["near_delay"] == 0.021
     assert entry["ceff"]["delay"] == 2.0
 
-    failed = load_entry(members, [figures, {"failure": "state 1: leaves the driver table"}], LADDER, None)
+    failed = load_entry([0, 1], [figures, {"failure": "state 1: leaves the driver table"}], LADDER, None)
     assert failed == {"state": None, "failure": "state 1: leaves the driver table"}
 
     rungs[1][2] = {"failure": "leaves the driver table"}
-    broken = load_entry(members, [figures, slower], LADDER, lambda member, n: rungs[member.state_index][n])
+    broken = load_entry([0, 1], [figures, slower], LADDER, lambda position, n: rungs[position][n])
     assert broken["failure"] == "ladder load 4: leaves the driver table"
     assert broken["waveform"]["near_delay"] == 0.021
 
@@ -82,3 +87,91 @@ def test_read_driver_missing_and_garbled(tmp_path):
     path.write_text("{")
     with pytest.raises(CeffError, match="garbled driver results"):
         read_driver(path)
+
+
+def kit_cell_of(cell):
+    stage = open_stage([cell], "plain")
+    [name] = stage.names
+    kit_cell = stage.kit_cells[name]
+    _, devices = read_subcircuit(Path(stage.kit.spice).read_text(), name)
+    return name, kit_cell, devices
+
+
+def ebufn_4():
+    return kit_cell_of("ebufn_4")
+
+
+def test_the_enable_arc_has_a_model_per_edge():
+    # rising Z: A = 1 and TE_B itself on the header; falling Z: A = 0 and its inverse a_214_47# on the
+    # footer, with TE_B held at its level after the edge, low
+    name, kit_cell, devices = ebufn_4()
+    [arc] = [arc for arc in kit_cell.arcs if arc.timing_type == "three_state_enable"]
+    rise, fall = arc_models(name, kit_cell, arc, devices)
+    assert (rise.state, rise.moving, rise.internal, rise.related_level, list(rise.edges)) == (
+        {"A": 1}, "TE_B", False, None, ["rise"])
+    assert (rise.edges["rise"].in_edge, rise.edges["rise"].start, rise.edges["rise"].output_start) == ("fall", 1, 0)
+    assert (fall.state, fall.moving, fall.internal, fall.related_level, list(fall.edges)) == (
+        {"A": 0}, "a_214_47#", True, 0, ["fall"])
+    assert (fall.edges["fall"].in_edge, fall.edges["fall"].start, fall.edges["fall"].output_start) == ("fall", 0, 1)
+
+
+def test_a_models_both_edges_and_the_disable_arc_has_none():
+    # TE_B and a_214_47# end at the same levels after either edge of A, so one model of a_27_47#
+    # serves both
+    name, kit_cell, devices = ebufn_4()
+    models = arc_states(name, kit_cell, devices)
+    assert [(model.arc.key, model.moving, list(model.edges)) for model in models] == [
+        ("A->Z:positive_unate", "a_27_47#", ["rise", "fall"]),
+        ("TE_B->Z:negative_unate", "TE_B", ["rise"]),
+        ("TE_B->Z:negative_unate", "a_214_47#", ["fall"])]
+    assert [model.index for model in models] == [0, 1, 2]
+
+
+def test_a_disable_arc_is_refused():
+    name, kit_cell, devices = ebufn_4()
+    [arc] = [arc for arc in kit_cell.arcs if arc.timing_type == "three_state_disable"]
+    with pytest.raises(DriverError, match=r"TE_B->Z:positive_unate is a three_state_disable arc, which has no "
+                                          r"driver model"):
+        arc_models(name, kit_cell, arc, devices)
+
+
+def test_mux2i_2_s_positive_has_a_model_per_edge():
+    # S gates Y's stage beside its inverse a_27_47#, and the deck sets S at its level after the edge
+    name, kit_cell, devices = kit_cell_of("mux2i_2")
+    [arc] = [arc for arc in kit_cell.arcs if arc.key == "S->Y:positive_unate"]
+    assert [(model.moving, model.related_level, list(model.edges)) for model in
+            arc_models(name, kit_cell, arc, devices)] == [("a_27_47#", 1, ["rise"]), ("a_27_47#", 0, ["fall"])]
+
+
+@pytest.mark.parametrize("cell, tables", [
+    ("fa_1", [0] * 6 + [1] * 12), ("xnor3_1", [0] * 12), ("mux2i_2", list(range(7))), ("ebufn_4", [0, 1, 2]),
+    ("a2111oi_1", list(range(11)))])
+def test_models_share_a_table_where_the_stage_sees_the_same_gates(cell, tables):
+    # fa_1's six COUT models drive the inverter on a_76_199# and its twelve SUM models the one on
+    # a_995_47#; mux2i_2's S->Y negative model sweeps a_27_47# with S, so it shares with no other
+    name, kit_cell, devices = kit_cell_of(cell)
+    assert [model.table for model in arc_states(name, kit_cell, devices)] == tables
+
+
+def test_fa_1_decks_hold_two_tables_and_a_gate_deck_per_related_pin():
+    name, kit_cell, devices = kit_cell_of("fa_1")
+    stage = open_stage(["fa_1"], "plain")
+    netlist_text = Path(stage.kit.spice).read_text()
+    port_order, _ = read_subcircuit(netlist_text, name)
+    states = arc_states(name, kit_cell, devices)
+    writer = DriverDeckWriter(stage)
+    text, expected = writer.deck(name, netlist_text, "cell.sp", port_order, states)
+    assert sorted(point for point in expected if point.startswith("dc.")) == ["dc.0", "dc.1"]
+    assert expected["ac.0.0"] == 4
+    assert [line.split()[-1] for line in text.splitlines() if line.startswith("x")] == [
+        "sky130_fd_sc_hd__fa_1__a_76_199_"] * 2 + ["sky130_fd_sc_hd__fa_1__a_995_47_"] * 2
+
+    slews = {arc.key: [0.05, 0.4] for arc in kit_cell.driven_arcs}
+    transient = plan_transient(states, slews, stage.header, stage.writer.time_scale)
+    groups = by_related_pin(transient.waveforms)
+    assert {pin: len(waveforms) for pin, waveforms in groups.items()} == {"A": 24, "B": 24, "CIN": 24}
+    recorded = []
+    for waveforms in groups.values():
+        _, expected = writer.gate_deck(name, netlist_text, "cell.sp", port_order, transient, waveforms)
+        recorded += expected
+    assert sorted(recorded) == sorted(f"tran.{waveform.key}" for waveform in transient.waveforms)

@@ -3,7 +3,8 @@ import re
 import pytest
 
 from vane_load import liberty
-from vane_load.characterise import Corner, DeckWriter
+from vane_load.characterise import ArcPlan, Corner, DeckWriter
+from vane_load.logic import EdgeSetup
 
 VDD = 1.8
 
@@ -27,7 +28,9 @@ def inverter_arc():
 def falling_point(header):
     writer = DeckWriter(header, Corner("tt", "tt", VDD, 25.0),
                         "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice", 1e-9, 1e-12)
-    lines, count = writer.point("p0", inverter_arc(), "A", "fall", {}, 0.3, 0.01, ["A"], "Y")
+    edges = {"rise": EdgeSetup("fall", [{}], 0), "fall": EdgeSetup("rise", [{}], 1)}
+    plan = ArcPlan(inverter_arc(), edges, [0.3], [0.01])
+    lines, count = writer.point("p0", plan, "fall", {}, 0.3, 0.01, ["A"])
     assert count == 4
     return lines
 

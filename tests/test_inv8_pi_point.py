@@ -9,6 +9,7 @@ from vane_load.characterise import corner_of, unit_scale
 from vane_load.direct import PiDeckWriter, collect
 from vane_load.kit import open_kit
 from vane_load.loads import PiLoad
+from vane_load.logic import arc_edges
 
 pytestmark = pytest.mark.ngspice
 
@@ -27,14 +28,15 @@ def product_results(kit, corner, build):
     [arc] = cells[CELL].arcs
     results = {}
     for edge in liberty.EDGES:
-        lines, width = writer.pi_point(f"{LOAD.id}.s0", arc, "A", edge, {}, LOAD, ["A"], "Y",
+        setup = arc_edges(cells[CELL], arc)[edge]
+        lines, width = writer.pi_point(f"{LOAD.id}.s0", arc, setup, edge, {}, LOAD, ["A"],
                                        unit_scale(header.resistance_unit, "ohm"))
         text = writer.deck(f"{CELL}.A.Y", CELL, netlist, netlists.ports(netlist.read_text(), CELL), ["A"], "Y",
                            lines)
         deck = runner.Deck(f"{CELL}.A.Y.{edge}", text, {f"{LOAD.id}.s0": width}, includes=[netlist],
                            models=(str(writer.models), corner.process))
         results[edge] = runner.run_deck(deck, build / "runs" / edge, build / "cache")
-    figures = collect(header, [LOAD], [{}], results, 1e-9)[LOAD.id]
+    figures = collect(header, [LOAD], {edge: [{}] for edge in liberty.EDGES}, results, 1e-9)[LOAD.id]
     return {f"{edge}_{name}": figures[edge][name] * 1e-9 for edge in liberty.EDGES
             for name in ("near_delay", "near_slew", "far_delay", "far_slew")}
 

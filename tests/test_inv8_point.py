@@ -6,8 +6,9 @@ from pathlib import Path
 import pytest
 
 from vane_load import liberty, netlists, runner
-from vane_load.characterise import DeckWriter, corner_of, unit_scale
+from vane_load.characterise import ArcPlan, DeckWriter, corner_of, unit_scale
 from vane_load.kit import open_kit
+from vane_load.logic import arc_edges
 
 pytestmark = pytest.mark.ngspice
 
@@ -49,11 +50,12 @@ def product_results(kit, corner, build):
     port_order = netlists.ports(netlist.read_text(), CELL)
 
     [arc] = cell.arcs
+    plan = ArcPlan(arc, arc_edges(cell, arc), [SLEW_NS], [LOAD_PF])
     inputs = [pin.name for pin in cell.inputs]
     body = []
     points = {}
     for edge in liberty.EDGES:
-        lines, width = writer.point(edge, arc, "A", edge, {}, SLEW_NS, LOAD_PF, inputs, "Y")
+        lines, width = writer.point(edge, plan, edge, {}, SLEW_NS, LOAD_PF, inputs)
         body += lines
         points[edge] = width
     text = writer.deck(f"{CELL}.A.Y", CELL, netlist, port_order, inputs, "Y", body)

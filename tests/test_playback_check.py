@@ -2,7 +2,8 @@ import pytest
 
 from vane_load import spec
 from vane_load.characterise import open_stage
-from vane_load.playback_check import PlaybackCheckError, check_cell
+from vane_load.logic import arc_edges
+from vane_load.playback_check import SAMPLE, PlaybackCheckError, check_cell
 
 
 def test_a_cell_without_a_sample_fails(tmp_path):
@@ -15,3 +16,12 @@ def test_a_missing_driver_model_fails(tmp_path):
     stage = open_stage(["inv_8"], "plain")
     with pytest.raises(PlaybackCheckError, match="not found; `vane-load driver` writes it"):
         check_cell(stage, stage.names[0], "plain", tmp_path, spec.limits())
+
+
+def test_every_sample_names_a_driven_arc_and_a_state_of_both_edges():
+    stage = open_stage(list(SAMPLE), "plain")
+    for cell in stage.names:
+        key, state_index = SAMPLE[cell.split("__", 1)[1]]
+        [arc] = [arc for arc in stage.kit_cells[cell].driven_arcs if arc.key == key]
+        for setup in arc_edges(stage.kit_cells[cell], arc).values():
+            assert state_index < len(setup.states)

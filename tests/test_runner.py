@@ -124,3 +124,10 @@ def test_run_deck(tmp_path):
     assert values["p0"] == [pytest.approx(0.5e-9, rel=1e-6), pytest.approx(0.8e-9, rel=1e-6)]
     stored = list(cache.iterdir())
     assert [path.name for path in stored] == [f"{runner.cache_key(fixed)}.json"]
+
+
+def test_decks_with_one_name_fail(tmp_path):
+    decks = [runner.Deck("cell.A.Y.held_out.rise", "* one\n.end\n", {}),
+             runner.Deck("cell.A.Y.held_out.rise", "* two\n.end\n", {})]
+    with pytest.raises(runner.RunError, match="share a name"):
+        runner.run_decks(decks, tmp_path / "runs", tmp_path / "cache")

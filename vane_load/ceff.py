@@ -27,29 +27,34 @@ class CeffError(VaneError):
 
 
 class TableModel:
-    """Delay and slew tables of one arc and output edge, looked up in the library's units."""
+    """Delay and slew tables of one arc and output edge, looked up in the library's units.
 
-    def __init__(self, tables, edge, header, rc_scale=1.0):
+    Every load is external. A three-state output's tables are indexed by total net capacitance,
+    so `offset` (that library's capacitance of the pin) is added before each lookup.
+    """
+
+    def __init__(self, tables, edge, header, rc_scale=1.0, offset=0.0):
         self.delay_table = tables[f"cell_{edge}"]
         self.slew_table = tables[f"{edge}_transition"]
         self.levels = levels(header, edge)
         self.rc_scale = rc_scale
+        self.offset = offset
         self.extrapolated = 0
 
     def delay(self, slew, load):
-        value, outside = self.delay_table.lookup(slew, load)
+        value, outside = self.delay_table.lookup(slew, load + self.offset)
         self.extrapolated += outside
         return value
 
     def slew(self, slew, load):
-        value, outside = self.slew_table.lookup(slew, load)
+        value, outside = self.slew_table.lookup(slew, load + self.offset)
         self.extrapolated += outside
         return value
 
     def slew_slope(self, slew, load):
         """dS/dC of the bilinear table at `load`: the secant of the load interval holding it."""
         index = self.slew_table.index_2
-        j, _, _ = liberty.interval(index, load)
+        j, _, _ = liberty.interval(index, load + self.offset)
         low, high = index[j], index[j + 1]
         return (self.slew_table.lookup(slew, high)[0] - self.slew_table.lookup(slew, low)[0]) / (high - low)
 
@@ -249,6 +254,16 @@ def our_liberty(cell, kind, build):
     raise CeffError(f"{cell}: no Liberty at {built} or {committed}; `make lib CELLS=...` writes it")
 
 
+def own_capacitance(cell, pin, path):
+    """A three-state output's own capacitance in that library, which its load index includes; else 0."""
+    output = cell.pins[pin]
+    if output.three_state is None:
+        return 0.0
+    if output.capacitance is None:
+        raise CeffError(f"{path}: three-state output {cell.name}/{pin} has no capacitance")
+    return output.capacitance
+
+
 def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
     build = Path(build)
     driven = read_driver(build / "driver" / kind / f"{cell}.json")
@@ -264,12 +279,14 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
     settings = settings_of(limits)
     out = {load_set: {"cell": cell, "kind": kind, "set": load_set, "units": units, "our_liberty": str(ours_path),
                       "arcs": []} for load_set in sets}
-    for kit_arc in kit_cell.arcs:
+    for kit_arc in kit_cell.driven_arcs:
         if kit_arc.key not in ours:
             raise CeffError(f"{ours_path}: arc {kit_arc.key} is missing")
         if kit_arc.key not in arc_loads:
             raise CeffError(f"{loads_path}: no loads for arc {kit_arc.key}")
         tables = {"ours": ours[kit_arc.key].tables, "kit": kit_arc.tables}
+        offsets = {"ours": own_capacitance(our_cells[cell], kit_arc.pin, ours_path),
+                   "kit": own_capacitance(kit_cell, kit_arc.pin, kit_header.path)}
         if kit_arc.key not in driven:
             raise CeffError(f"{build / 'driver' / kind / (cell + '.json')}: arc {kit_arc.key} is missing")
         for load_set in sets:
@@ -280,7 +297,7 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
                 for edge in liberty.EDGES:
                     figures[load.id][edge] = {}
                     for source in TABLE_SOURCES:
-                        model = TableModel(tables[source], edge, kit_header, rc_scale)
+                        model = TableModel(tables[source], edge, kit_header, rc_scale, offsets[source])
                         figures[load.id][edge][source] = {
                             name: predict(name, model, load, settings, driver[edge] if driver else None)
                             for name in PREDICTIONS}

@@ -6,6 +6,7 @@ point has its own stop time and maximum step, estimated from the kit's table at 
 table entry is the slowest side state at each point, and its slew goes with it.
 """
 
+import itertools
 import json
 import os
 import re
@@ -16,11 +17,16 @@ import numpy as np
 
 from vane_load import ROOT, VaneError, liberty, netlists, spec
 from vane_load.kit import open_kit
-from vane_load.logic import sensitising_states
+from vane_load.logic import FunctionError, arc_edges, compile_function, input_edge
 from vane_load.runner import Deck, run_decks
 
 GRID_POINTS = 10
 START = 20e-12
+# disable arcs: the pull resistor and the share of the swing the output must move through it
+PULL_OHM = 10e3
+DISABLE_MOVE = 0.1
+# the pull resistor of every other point, which leaks under 1e-11 of the output's current
+FLOATING_OHM = 1e12
 CAPACITANCE_SLEW_INDEX = 4
 SUPPLIES = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
@@ -40,15 +46,6 @@ def unit_scale(text, base):
 def log_grid(low, high, count=GRID_POINTS):
     values = np.geomspace(low, high, count)
     return [float(f"{value:.6g}") for value in values]
-
-
-def input_edge(output_edge, sense):
-    """Input edge that gives `output_edge` through an arc of `sense` (and the reverse)."""
-    if sense == "positive_unate":
-        return output_edge
-    if sense == "negative_unate":
-        return "fall" if output_edge == "rise" else "rise"
-    raise CharacteriseError(f"timing_sense {sense} needs a split arc")
 
 
 def slowest(candidates):
@@ -82,28 +79,28 @@ def corner_of(kind, root=ROOT):
 @dataclass
 class ArcPlan:
     arc: liberty.Arc
-    states: list
+    edges: dict
     slews: list
     loads: list
 
 
 def plan_arcs(cell, kit_cell):
     plans = []
-    inputs = [pin.name for pin in kit_cell.inputs]
     for arc in kit_cell.arcs:
-        if arc.timing_type != "combinational":
-            raise CharacteriseError(f"{cell}: timing_type {arc.timing_type} is not characterised yet")
-        function = kit_cell.pins[arc.pin].function
-        if function is None:
-            raise CharacteriseError(f"{cell}: pin {arc.pin} has no function")
-        states = sensitising_states(function, arc.related_pin, inputs, arc.timing_sense)
-        if not states:
-            raise CharacteriseError(f"{cell}: arc {arc.key} has no sensitising state")
+        try:
+            edges = arc_edges(kit_cell, arc)
+        except FunctionError as error:
+            raise CharacteriseError(str(error)) from None
         reference = arc.tables["cell_rise"]
-        plans.append(ArcPlan(arc, states,
+        plans.append(ArcPlan(arc, edges,
                              log_grid(reference.index_1[0], reference.index_1[-1]),
                              log_grid(reference.index_2[0], reference.index_2[-1])))
     return plans
+
+
+def floating_outputs(kit_cell):
+    """Output pins with a three_state condition, whose tables are indexed by total net capacitance."""
+    return [pin for pin in kit_cell.outputs if pin.three_state is not None]
 
 
 class DeckWriter:
@@ -118,6 +115,10 @@ class DeckWriter:
         self.time_scale = time_scale
         self.cap_scale = cap_scale
         self.template = (ROOT / "decks" / self.template_name).read_text()
+
+    @property
+    def settings(self):
+        return self.header, self.corner, self.models, self.time_scale, self.cap_scale
 
     def sources(self, pin, in_edge, state, slew, inputs):
         """Control lines that set every input source, and the input's full-swing ramp time."""
@@ -135,49 +136,105 @@ class DeckWriter:
                 lines += [f"alterparam {stem}_v0={level}", f"alterparam {stem}_v1={level}"]
         return lines, ramp
 
-    def _transient(self, kit_arc, pin, in_edge, state, slew, load, inputs):
-        """Control lines that set up and run one transient, and its stop time."""
-        edge = input_edge(in_edge, kit_arc.timing_sense)
-        sources, ramp = self.sources(pin, in_edge, state, slew, inputs)
-        lines = [f"alterparam cload={load * self.cap_scale:.6e}"] + sources
+    def output_lines(self, output, setup):
+        """Control lines that set a three-state output's start level and its pull resistor.
 
-        # window and step from the kit's own delay and slew at this point
-        delay, _ = kit_arc.tables[f"cell_{edge}"].lookup(slew, load)
-        out_slew, _ = kit_arc.tables[f"{edge}_transition"].lookup(slew, load)
-        out_ramp = self.header.ramp_time(max(out_slew, 1e-4), edge) * self.time_scale
-        stop = START + ramp + 2 * max(delay, 0.0) * self.time_scale + 3 * out_ramp + 20e-12
+        A floating output starts at its rail. A pulled output starts where the cell holds it against
+        the resistor, which an operating point finds first, because `.ic` would otherwise start it
+        at the rail and the transient would begin with the output still settling.
+        """
+        vdd = self.corner.vdd
+        stem = output.lower()
+        if setup.pull is None:
+            return [f"alterparam {stem}_ic={vdd * setup.start:g}", f"alterparam {stem}_rpull={FLOATING_OHM:g}",
+                    f"alterparam {stem}_vpull={vdd * setup.start:g}"]
+        return [f"alterparam {stem}_rpull={PULL_OHM:g}", f"alterparam {stem}_vpull={vdd * setup.pull:g}",
+                "reset", "op", f"let held = v({stem})", f"alterparam {stem}_ic=$&held"]
+
+    def _transient(self, plan, edge, state, slew, index, inputs, in_edge=None, offset=0.0, floating=False):
+        """Control lines that set up and run one transient, and its stop time.
+
+        `index` is the table's load, at which the kit's tables are read for the window, and the
+        simulated capacitor is the index less `offset` (a three-state output's own capacitance).
+        """
+        kit_arc = plan.arc
+        setup = plan.edges[edge]
+        in_edge = in_edge or setup.in_edge
+        sources, ramp = self.sources(kit_arc.related_pin, in_edge, state, slew, inputs)
+        external = index - offset
+        if external <= 0:
+            raise CharacteriseError(f"{kit_arc.cell}: arc {kit_arc.key}: load index {index:g} is not above the "
+                                    f"output's own capacitance {offset:g}")
+        lines = [f"alterparam cload={external * self.cap_scale:.6e}"] + sources
+        if floating:
+            lines += self.output_lines(kit_arc.pin, setup)
+
+        # window and step from the kit's own delay and slew at this point; a disable arc's output
+        # moves through the pull resistor instead
+        delay, _ = kit_arc.tables[f"cell_{edge}"].lookup(slew, index)
+        if setup.pull is None:
+            out_slew, _ = kit_arc.tables[f"{edge}_transition"].lookup(slew, index)
+            out_ramp = self.header.ramp_time(max(out_slew, 1e-4), edge) * self.time_scale
+            stop = START + ramp + 2 * max(delay, 0.0) * self.time_scale + 3 * out_ramp + 20e-12
+        else:
+            out_ramp = PULL_OHM * index * self.cap_scale
+            stop = START + ramp + 2 * abs(delay) * self.time_scale + out_ramp + 50e-12
         step = max(min(ramp, out_ramp) / 50, 5e-14)
         lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
         return lines, stop
 
-    def point(self, identifier, kit_arc, pin, edge, state, slew, load, inputs, output):
+    def point(self, identifier, plan, edge, state, slew, index, inputs, offset=0.0, floating=False):
         """Control lines of one lumped-load point and its expected value count."""
         header = self.header
         vdd = self.corner.vdd
-        in_edge = input_edge(edge, kit_arc.timing_sense)
-        lines, _ = self._transient(kit_arc, pin, in_edge, state, slew, load, inputs)
-        v_in = header.input_threshold[in_edge] / 100 * vdd
+        setup = plan.edges[edge]
+        pin = plan.arc.related_pin
+        node = plan.arc.pin.lower()
+        lines, _ = self._transient(plan, edge, state, slew, index, inputs, offset=offset, floating=floating)
+        v_in = header.input_threshold[setup.in_edge] / 100 * vdd
+        lines.append(f"meas tran tin when v({pin.lower()})={v_in:.6g} {setup.in_edge}=1")
+        if setup.pull is not None:
+            # disable: the output moves a share of the swing away from where it was held
+            move = DISABLE_MOVE * vdd * (1 if edge == "rise" else -1)
+            lines += [f"meas tran zstart find v({node}) at={START:.4e}",
+                      f"let zmove = zstart + {move:g}",
+                      f"meas tran tout when v({node})=$&zmove {edge}=1",
+                      f"echo POINT {identifier} $&tin $&tout $&zstart",
+                      "destroy all"]
+            return lines, 3
         v_out = header.output_threshold[edge] / 100 * vdd
         v_lo = header.slew_lower[edge] / 100 * vdd
         v_hi = header.slew_upper[edge] / 100 * vdd
-        node = output.lower()
-        lines += [f"meas tran tin when v({pin.lower()})={v_in:.6g} {in_edge}=1",
-                  f"meas tran tout when v({node})={v_out:.6g} {edge}=1",
+        lines += [f"meas tran tout when v({node})={v_out:.6g} {edge}=1",
                   f"meas tran tlo when v({node})={v_lo:.6g} {edge}=1",
                   f"meas tran thi when v({node})={v_hi:.6g} {edge}=1",
                   f"echo POINT {identifier} $&tin $&tout $&tlo $&thi",
                   "destroy all"]
         return lines, 4
 
-    def capacitance_point(self, identifier, pin, in_edge, state, slew, load, inputs, kit_arc):
+    def capacitance_point(self, identifier, plan, edge, in_edge, slew, index, inputs, offset=0.0,
+                          floating=False):
         """Control lines that integrate the pin's source current over one full swing."""
-        lines, stop = self._transient(kit_arc, pin, in_edge, state, slew, load, inputs)
+        pin = plan.arc.related_pin
+        lines, stop = self._transient(plan, edge, plan.edges[edge].states[0], slew, index, inputs, in_edge,
+                                      offset, floating)
         lines += [f"meas tran q integ i(v{pin.lower()}) from=0 to={stop:.4e}",
                   f"echo POINT {identifier} $&q",
                   "destroy all"]
         return lines, 1
 
-    def deck(self, name, cell, netlist, port_order, inputs, output, body):
+    def floating_lines(self, outputs):
+        """Netlist lines of each three-state output: its start level and a pull resistor."""
+        lines = []
+        for output in outputs:
+            stem = output.lower()
+            lines += [f".param {stem}_ic=0 {stem}_rpull={FLOATING_OHM:g} {stem}_vpull=0",
+                      f"rpull_{stem} {stem} {stem}_pull {{{stem}_rpull}}",
+                      f"vpull_{stem} {stem}_pull 0 {{{stem}_vpull}}",
+                      f".ic v({stem})={{{stem}_ic}}"]
+        return lines
+
+    def deck(self, name, cell, netlist, port_order, inputs, output, body, floating=()):
         nets = {port: SUPPLIES.get(port, port.lower()) for port in port_order}
         params = []
         sources = []
@@ -192,6 +249,7 @@ class DeckWriter:
             "OPTIONS": "method=gear", "VDD": f"{self.corner.vdd:g}", "PARAMS": "\n".join(params),
             "SOURCES": "\n".join(sources), "PORTS": " ".join(nets[port] for port in port_order),
             "OUTPUT": output.lower(), "POINTS": "\n".join(body),
+            "EXTRA": "\n".join(self.floating_lines(floating)),
         }
         return fill(self.template, values)
 
@@ -205,13 +263,19 @@ def fill(template, values):
     return re.sub(r"@([A-Z]+)@", replace, template)
 
 
-def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root):
+def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root, offsets=None):
     """Decks of one cell, one per related pin and output, and what each point stands for.
 
-    The netlist is included by a path relative to the deck's run folder, so the deck text and its
-    cache key do not depend on where the project is checked out.
+    `offsets` holds the measured capacitance of each three-state output, which its tables' load
+    index includes. The netlist is included by a path relative to the deck's run folder, so the deck
+    text and its cache key do not depend on where the project is checked out.
     """
     inputs = [pin.name for pin in kit_cell.inputs]
+    floating = [pin.name for pin in floating_outputs(kit_cell)]
+    offsets = offsets or {}
+    missing = [name for name in floating if name not in offsets]
+    if missing:
+        raise CharacteriseError(f"{cell}: three-state outputs {missing} have no measured capacitance")
     groups = {}
     for plan in plans:
         groups.setdefault((plan.arc.related_pin, plan.arc.pin), []).append(plan)
@@ -219,32 +283,110 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root):
     meaning = {}
     for (pin, output), group in groups.items():
         name = f"{cell}.{pin}.{output}"
+        options = {"offset": offsets.get(output, 0.0), "floating": output in floating}
         body = []
         expected = {}
         for a, plan in enumerate(group):
             for edge in liberty.EDGES:
-                for s, state in enumerate(plan.states):
+                for s, state in enumerate(plan.edges[edge].states):
                     for i, slew in enumerate(plan.slews):
                         for j, load in enumerate(plan.loads):
                             identifier = f"a{a}.{edge}.s{s}.{i}.{j}"
-                            lines, width = writer.point(identifier, plan.arc, pin, edge, state, slew, load,
-                                                        inputs, output)
+                            lines, width = writer.point(identifier, plan, edge, state, slew, load, inputs,
+                                                        **options)
                             body += lines
                             expected[identifier] = width
                             meaning[(name, identifier)] = (plan, edge, s, i, j)
-        first = group[0]
+
+        # each input edge in the first arc and output edge of the group that has it
         for in_edge in liberty.EDGES:
+            found = [(plan, edge) for plan in group for edge in liberty.EDGES if plan.edges[edge].in_edge == in_edge]
+            if not found:
+                raise CharacteriseError(f"{cell}: no arc of {pin} to {output} switches {pin} with a {in_edge}")
+            plan, edge = found[0]
             identifier = f"cap.{in_edge}"
-            lines, width = writer.capacitance_point(identifier, pin, in_edge, first.states[0],
-                                                    first.slews[CAPACITANCE_SLEW_INDEX], first.loads[0],
-                                                    inputs, first.arc)
+            lines, width = writer.capacitance_point(identifier, plan, edge, in_edge,
+                                                    plan.slews[CAPACITANCE_SLEW_INDEX], plan.loads[0], inputs,
+                                                    **options)
             body += lines
             expected[identifier] = width
         relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
-        text = writer.deck(name, cell, relative, port_order, inputs, output, body)
+        text = writer.deck(name, cell, relative, port_order, inputs, output, body, [output] if options["floating"]
+                           else [])
         decks.append(Deck(name, text, expected, includes=[netlist],
                           models=(str(writer.models), writer.corner.process)))
     return decks, meaning
+
+
+class OutputCapacitanceWriter(DeckWriter):
+    template_name = "output_cap.sp"
+
+
+def disabled_states(kit_cell, output):
+    """Every assignment of the inputs under which the three-state output floats."""
+    disabled, _ = compile_function(output.three_state)
+    inputs = [pin.name for pin in kit_cell.inputs]
+    states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1), repeat=len(inputs))]
+    return [state for state in states if disabled(state)]
+
+
+def output_capacitance_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root):
+    """One deck per three-state output: the output driven by a ramp in every state that disables it.
+
+    The charge drawn from the output's source over one full swing, divided by the swing, is the
+    pin's capacitance, as for the inputs. The ramp is the input capacitance's slew of the output's
+    first arc.
+    """
+    inputs = [pin.name for pin in kit_cell.inputs]
+    decks = []
+    for output in floating_outputs(kit_cell):
+        plan = next((plan for plan in plans if plan.arc.pin == output.name), None)
+        if plan is None:
+            raise CharacteriseError(f"{cell}: three-state output {output.name} has no arc")
+        slew = plan.slews[CAPACITANCE_SLEW_INDEX]
+        states = disabled_states(kit_cell, output)
+        if not states:
+            raise CharacteriseError(f"{cell}: three_state {output.three_state!r} of {output.name} is never true")
+        name = f"{cell}.{output.name}.capacitance"
+        body = []
+        expected = {}
+        for s, state in enumerate(states):
+            for edge in liberty.EDGES:
+                sources, ramp = writer.sources(output.name, edge, {**state, output.name: 0}, slew,
+                                               inputs + [output.name])
+                stop = START + ramp + 50e-12
+                step = ramp / 100
+                identifier = f"cap.s{s}.{edge}"
+                body += sources + ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                                   f"meas tran q integ i(v{output.name.lower()}) from=0 to={stop:.4e}",
+                                   f"echo POINT {identifier} $&q", "destroy all"]
+                expected[identifier] = 1
+        relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
+        text = writer.deck(name, cell, relative, port_order, inputs + [output.name], output.name, body)
+        decks.append(Deck(name, text, expected, includes=[netlist],
+                          models=(str(writer.models), writer.corner.process)))
+    return decks
+
+
+def output_capacitances(kit_cell, decks, results, vdd, cap_scale):
+    """Capacitance of each three-state output: every disabled state's charge over swing, and their mean."""
+    pins = {}
+    for deck in decks:
+        output = deck.name.split(".")[1]
+        states = disabled_states(kit_cell, kit_cell.pins[output])
+        by_state = []
+        for s, state in enumerate(states):
+            found = results.get(deck.name, {})
+            missing = [f"cap.s{s}.{edge}" for edge in liberty.EDGES if f"cap.s{s}.{edge}" not in found]
+            if missing:
+                raise CharacteriseError(f"{deck.name}: no result for {', '.join(missing)}")
+            by_state.append({"state": state, **{f"{edge}_capacitance": round(
+                abs(found[f"cap.s{s}.{edge}"][0]) / vdd / cap_scale, 7) for edge in liberty.EDGES}})
+        rise = sum(entry["rise_capacitance"] for entry in by_state) / len(by_state)
+        fall = sum(entry["fall_capacitance"] for entry in by_state) / len(by_state)
+        pins[output] = {"capacitance": round((rise + fall) / 2, 7), "rise_capacitance": round(rise, 7),
+                        "fall_capacitance": round(fall, 7), "by_state": by_state}
+    return pins
 
 
 def state_spread(points, plan):
@@ -257,7 +399,8 @@ def state_spread(points, plan):
             "delay_by_state": [round(delay, 7) for delay in delays]}
 
 
-def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, writer):
+def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, writer, outputs=None):
+    """The measurement file of one cell; `outputs` holds each three-state output's capacitance."""
     time_scale = writer.time_scale
     cap_scale = writer.cap_scale
     vdd = writer.corner.vdd
@@ -266,14 +409,25 @@ def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, write
         entry = {"pin": plan.arc.pin, "related_pin": plan.arc.related_pin,
                  "timing_type": plan.arc.timing_type, "timing_sense": plan.arc.timing_sense,
                  "index_1": plan.slews, "index_2": plan.loads,
-                 "states": plan.states}
+                 "states": {edge: setup.states for edge, setup in plan.edges.items()}}
         collected = {edge: {} for edge in liberty.EDGES}
         for (name, identifier), (owner, edge, s, i, j) in meaning.items():
             if owner is not plan:
                 continue
-            t_in, t_out, t_lo, t_hi = results[name][identifier]
-            collected[edge].setdefault((i, j), []).append(
-                ((t_out - t_in) / time_scale, header.table_slew(t_lo, t_hi) / time_scale, s))
+            values = results[name][identifier]
+            setup = plan.edges[edge]
+            if setup.pull is None:
+                t_in, t_out, t_lo, t_hi = values
+                slew = header.table_slew(t_lo, t_hi) / time_scale
+            else:
+                t_in, t_out, z_start = values
+                # the cell must hold the output nearer its own rail than the resistor's
+                if abs(z_start - vdd * setup.start) >= vdd / 2:
+                    raise CharacteriseError(f"{cell}: arc {plan.arc.key} {edge} point {identifier}: the output "
+                                            f"starts at {z_start:.4g} V, nearer the pull rail than "
+                                            f"{vdd * setup.start:g} V")
+                slew = None
+            collected[edge].setdefault((i, j), []).append(((t_out - t_in) / time_scale, slew, s))
         for edge in liberty.EDGES:
             shape = (len(plan.slews), len(plan.loads))
             delay = np.zeros(shape)
@@ -284,7 +438,8 @@ def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, write
             if len(collected[edge]) != shape[0] * shape[1]:
                 raise CharacteriseError(f"{cell}: arc {plan.arc.key} {edge}: points are missing")
             entry[f"cell_{edge}"] = delay.round(7).tolist()
-            entry[f"{edge}_transition"] = slew.round(7).tolist()
+            if plan.edges[edge].pull is None:
+                entry[f"{edge}_transition"] = slew.round(7).tolist()
             entry[f"{edge}_state"] = chosen.tolist()
             entry[f"{edge}_state_spread"] = state_spread(collected[edge], plan)
         arcs.append(entry)
@@ -296,6 +451,7 @@ def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, write
         pins.setdefault(pin, {key: round(value, 7) for key, value in capacitance.items()})
     for pin in pins.values():
         pin["capacitance"] = round((pin["rise_capacitance"] + pin["fall_capacitance"]) / 2, 7)
+    pins.update(outputs or {})
     return {"cell": cell, "kind": kind, "kit_liberty": header.path, "corner": writer.corner.__dict__,
             "area": kit_cell.area, "pins": pins, "arcs": arcs}
 
@@ -334,22 +490,37 @@ def open_stage(cells, kind, root=ROOT, writer_class=DeckWriter):
 def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=ROOT):
     stage = open_stage(cells, kind, root)
     build = Path(build)
-    all_decks = []
-    per_cell = {}
+    run_root = build / "runs" / kind
+    cache = build / "cache"
+    planned = {}
     for name in stage.names:
         netlist, port_order = stage.netlist(name, kind, build)
-        plans = plan_arcs(name, stage.kit_cells[name])
+        planned[name] = (netlist, port_order, plan_arcs(name, stage.kit_cells[name]))
+
+    # three-state outputs first, because their capacitance is part of every load index
+    capacitance_decks = {name: output_capacitance_decks(name, stage.kit_cells[name], plans,
+                                                        OutputCapacitanceWriter(*stage.writer.settings),
+                                                        netlist, port_order, run_root)
+                         for name, (netlist, port_order, plans) in planned.items()}
+    results = run_decks([deck for decks in capacitance_decks.values() for deck in decks], run_root, cache, workers)
+    outputs = {name: output_capacitances(stage.kit_cells[name], decks, results, stage.corner.vdd,
+                                         stage.writer.cap_scale) for name, decks in capacitance_decks.items()}
+
+    all_decks = []
+    per_cell = {}
+    for name, (netlist, port_order, plans) in planned.items():
+        offsets = {output: pin["capacitance"] for output, pin in outputs[name].items()}
         decks, meaning = cell_decks(name, stage.kit_cells[name], plans, stage.writer, netlist, port_order,
-                                    build / "runs" / kind)
+                                    run_root, offsets)
         per_cell[name] = (plans, decks, meaning)
         all_decks += decks
-    results = run_decks(all_decks, build / "runs" / kind, build / "cache", workers)
+    results = run_decks(all_decks, run_root, cache, workers)
     out_dir = build / "measure" / kind
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name, (plans, decks, meaning) in per_cell.items():
         data = assemble(name, kind, stage.header, stage.kit_cells[name], plans, decks, meaning, results,
-                        stage.writer)
+                        stage.writer, outputs[name])
         path = out_dir / f"{name}.json"
         path.write_text(json.dumps(data, indent=1))
         written.append(path)

@@ -100,14 +100,14 @@ def arc_errors(direct_loads, predicted_loads, method, time_ps, bounds, where):
     return worst_errors, missing, min(miss_resistances, default=None)
 
 
-def read_listed(path):
+def read_listed(path, prefix=ROW_PREFIX):
     """Recorded worst errors and missing counts of the arcs that signoff/pending lists as misses."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: not found")
     listed = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith(ROW_PREFIX):
+        if not line.startswith(prefix):
             continue
         key, _, reason = line.partition(" ")
         match = RECORDED.search(reason)
@@ -117,7 +117,7 @@ def read_listed(path):
         recorded = {name: float(value) for name, value in match.groupdict().items()}
         missing = RECORDED_MISSING.search(reason)
         recorded["missing"] = int(missing["missing"]) if missing else 0
-        listed[key[len(ROW_PREFIX):]] = recorded
+        listed[key[len(prefix):]] = recorded
     return listed
 
 
@@ -126,7 +126,7 @@ def grew(error, recorded_pct, recorded_ps, margin_pct, margin_ps):
     return (abs(error.pct) - abs(recorded_pct) > margin_pct) and (abs(error.ps) - abs(recorded_ps) > margin_ps)
 
 
-def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=None):
+def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=None, prefix=ROW_PREFIX):
     """Verdict of one arc: pass, listed (a recorded miss), or fail with the reason."""
     margin_pct = spec.value(limits, "ceff", "listed_margin_pct")
     margin_ps = spec.value(limits, "ceff", "listed_margin_ps")
@@ -134,9 +134,10 @@ def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=N
     if recorded is None:
         if not misses:
             return "pass", ""
-        return "fail", f"misses and is not listed; list it as {row(name, worst_errors, missing, points, miss_ohm)}"
+        return "fail", ("misses and is not listed; list it as "
+                        + row(name, worst_errors, missing, points, miss_ohm, prefix))
     if not misses:
-        return "fail", f"passes, so its signoff/pending row {ROW_PREFIX}{name} must be removed"
+        return "fail", f"passes, so its signoff/pending row {prefix}{name} must be removed"
     if len(missing) > recorded["missing"]:
         return "fail", (f"gives no value on {len(missing)} points, {recorded['missing']} recorded; "
                         f"first {missing[0]}")
@@ -150,7 +151,7 @@ def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=N
     return "listed", "recorded miss"
 
 
-def row(name, worst_errors, missing, points=None, miss_ohm=None):
+def row(name, worst_errors, missing, points=None, miss_ohm=None, prefix=ROW_PREFIX):
     parts = []
     if missing:
         parts.append(f"no value on {len(missing)} of {points} held-out points (first {missing[0]})")
@@ -159,7 +160,14 @@ def row(name, worst_errors, missing, points=None, miss_ohm=None):
     figures = ", ".join(f"{figure.replace('_', ' ')} {worst_errors[figure].text() if worst_errors[figure] else 'none'}"
                         for figure in FIGURES)
     parts.append(f"worst {figures}")
-    return f"{ROW_PREFIX}{name}  " + "; ".join(parts)
+    return f"{prefix}{name}  " + "; ".join(parts)
+
+
+def arc_name(key, keys):
+    """'A-Y' for an arc, with '~pos' or '~neg' where the kit splits the pair by sense ('S-Y~neg')."""
+    related_pin, pin, sense = liberty.split_key(key)
+    split = sum(liberty.split_key(other)[:2] == (related_pin, pin) for other in keys) > 1
+    return f"{related_pin}-{pin}" + (f"~{sense[:3]}" if split else "")
 
 
 def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signoff" / "pending",
@@ -180,8 +188,7 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
         predicted_path = build / "ceff" / kind / f"{cell}.held_out.json"
         predicted_arcs = read_predictions(predicted_path)
         for key, direct_loads in direct_arcs.items():
-            related_pin, pin, _ = liberty.split_key(key)
-            name = f"{cell}/{related_pin}-{pin}"
+            name = f"{cell}/{arc_name(key, direct_arcs)}"
             if key not in predicted_arcs:
                 raise CheckError(f"{predicted_path}: arc {key} is missing")
             worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_arcs[key], method, time_ps, bounds,

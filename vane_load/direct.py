@@ -10,9 +10,9 @@ import os
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty
-from vane_load.characterise import START, DeckWriter, input_edge, open_stage, slowest, unit_scale
+from vane_load.characterise import START, DeckWriter, floating_outputs, open_stage, slowest, unit_scale
 from vane_load.loads import SETS, cell_loads, library_units
-from vane_load.logic import sensitising_states
+from vane_load.logic import FunctionError, arc_edges
 from vane_load.runner import Deck, run_decks
 
 # ngspice refuses a zero resistor; 1 mohm moves the far node by R C2, under 1e-3 ps at 1 pF
@@ -27,15 +27,24 @@ class DirectError(VaneError):
 class PiDeckWriter(DeckWriter):
     template_name = "pi_load.sp"
 
-    def pi_point(self, identifier, kit_arc, pin, edge, state, load, inputs, output, ohm):
+    def floating_lines(self, outputs):
+        # the far node starts where the output does
+        lines = super().floating_lines(outputs)
+        return lines + [f".ic v(far)={{{output.lower()}_ic}}" for output in outputs]
+
+    def pi_point(self, identifier, kit_arc, setup, edge, state, load, inputs, ohm, floating=False):
         """Control lines of one pi-load point and its expected value count."""
         header = self.header
         vdd = self.corner.vdd
-        in_edge = input_edge(edge, kit_arc.timing_sense)
+        pin = kit_arc.related_pin
+        output = kit_arc.pin
+        in_edge = setup.in_edge
         sources, ramp = self.sources(pin, in_edge, state, load.slew, inputs)
         r_ohm = load.r * ohm if load.r > 0 else ZERO_OHM
         lines = [f"alterparam c1={load.c1 * self.cap_scale:.6e}", f"alterparam rw={r_ohm:.6e}",
                  f"alterparam c2={load.c2 * self.cap_scale:.6e}"] + sources
+        if floating:
+            lines += self.output_lines(output, setup)
 
         # window from the kit's delay and slew at total C, plus the wire's own time constant;
         # step from the fastest edge the near end can show, the kit's slew at C1 alone
@@ -64,37 +73,43 @@ class PiDeckWriter(DeckWriter):
 def _arc_decks(stage, cell, kit_arc, loads, load_set, netlist, port_order, run_root, ohm):
     kit_cell = stage.kit_cells[cell]
     inputs = [pin.name for pin in kit_cell.inputs]
-    states = sensitising_states(kit_cell.pins[kit_arc.pin].function, kit_arc.related_pin, inputs,
-                                kit_arc.timing_sense)
-    if not states:
-        raise DirectError(f"{cell}: arc {kit_arc.key} has no sensitising state")
+    try:
+        edges = arc_edges(kit_cell, kit_arc)
+    except FunctionError as error:
+        raise DirectError(str(error)) from None
+    floating = kit_arc.pin in [pin.name for pin in floating_outputs(kit_cell)]
     decks = []
     for edge in liberty.EDGES:
-        name = f"{cell}.{kit_arc.related_pin}.{kit_arc.pin}.{load_set}.{edge}"
+        # split arcs share their pins, so the sense is part of the name
+        name = f"{cell}.{kit_arc.related_pin}.{kit_arc.pin}.{kit_arc.timing_sense}.{load_set}.{edge}"
         body = []
         expected = {}
         for load in loads:
-            for s, state in enumerate(states):
+            for s, state in enumerate(edges[edge].states):
                 identifier = f"{load.id}.s{s}"
-                lines, width = stage.writer.pi_point(identifier, kit_arc, kit_arc.related_pin, edge, state,
-                                                     load, inputs, kit_arc.pin, ohm)
+                lines, width = stage.writer.pi_point(identifier, kit_arc, edges[edge], edge, state, load, inputs,
+                                                     ohm, floating)
                 body += lines
                 expected[identifier] = width
         relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
-        text = stage.writer.deck(name, cell, relative, port_order, inputs, kit_arc.pin, body)
+        text = stage.writer.deck(name, cell, relative, port_order, inputs, kit_arc.pin, body,
+                                 [kit_arc.pin] if floating else [])
         decks.append(Deck(name, text, expected, includes=[netlist],
                           models=(str(stage.writer.models), stage.corner.process)))
-    return decks, states
+    return decks, {edge: setup.states for edge, setup in edges.items()}
 
 
 def collect(header, loads, states, results, time_scale):
-    """Per load and edge: the slowest state's near and far delay and slew, and every state's figures."""
+    """Per load and edge: the slowest state's near and far delay and slew, and every state's figures.
+
+    `states` holds the side states of each output edge.
+    """
     figures = {}
     for load in loads:
         figures[load.id] = {}
         for edge, values in results.items():
             candidates = []
-            for s in range(len(states)):
+            for s in range(len(states[edge])):
                 t_in, near, near_low, near_high, far, far_low, far_high = values[f"{load.id}.s{s}"]
                 candidates.append(((near - t_in) / time_scale, header.table_slew(near_low, near_high) / time_scale,
                                    s, (far - t_in) / time_scale, header.table_slew(far_low, far_high) / time_scale))
@@ -123,7 +138,7 @@ def direct(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
     for cell in stage.names:
         loads_path, arc_loads = cell_loads(build, cell, header)
         netlist, port_order = stage.netlist(cell, kind, build)
-        for kit_arc in stage.kit_cells[cell].arcs:
+        for kit_arc in stage.kit_cells[cell].driven_arcs:
             if kit_arc.key not in arc_loads:
                 raise DirectError(f"{loads_path}: no loads for arc {kit_arc.key}")
             for load_set in sets:

@@ -1,5 +1,8 @@
 """Driver models: each arc's output stage as a current source I(Vd, Vo) with a Miller capacitance
-Cm and an output capacitance Co, tabulated in one ngspice session per cell.
+Cm and an output capacitance Co, tabulated in one ngspice deck per cell, with the waveforms of
+internal gate nets recorded in one deck per related pin. A model belongs to one arc and side state
+and serves the output edges that share its moving gate; models whose stages see the same gate
+levels share one table.
 
 The stage solves the model into a fixed ladder of lumped loads and into every pi load of an arc,
 state, edge and input slew in one vector, and reads each pi load's effective capacitances off the
@@ -17,12 +20,12 @@ from pathlib import Path
 import numpy as np
 
 from vane_load import ROOT, VaneError, liberty
-from vane_load.characterise import START, fill, input_edge, open_stage, slowest, unit_scale
+from vane_load.characterise import START, fill, open_stage, slowest, unit_scale
 from vane_load.loads import cell_loads, library_units
-from vane_load.logic import sensitising_states
+from vane_load.logic import FunctionError, arc_edges
 from vane_load.runner import Deck, cache_key, run_decks
 from vane_load.solver import DriverTable, SolverError, crossings, graded_axis, solve
-from vane_load.stage_nets import moving_gate, read_subcircuit
+from vane_load.stage_nets import moving_gate, read_subcircuit, table_key
 from vane_load.waveform import levels
 
 GRID_POINTS = 73
@@ -43,42 +46,106 @@ class DriverError(VaneError):
 
 
 @dataclass
+class EdgeUse:
+    """One output edge served by a model: the state's place in that edge's state list, the related
+    pin's edge, the moving gate's and the output's levels before the edge, and the levels of the
+    stage's other gates after it."""
+    state_index: int
+    in_edge: str
+    start: int
+    output_start: int
+    held: dict
+
+
+@dataclass
 class ArcState:
-    """One arc in one sensitising state, and the gate net that drives its output stage."""
+    """One output-stage model of an arc: a side state, the gate net Vd that drives the stage and the
+    output edges it serves.
+
+    Where Vd is internal the related pin sits at `related_level` in the deck. `table` numbers the
+    model's table in the table deck, which arc_states sets.
+    """
     index: int
     arc: liberty.Arc
-    state_index: int
     state: dict
     moving: str
     internal: bool
-    start: dict
+    related_level: int | None
+    edges: dict
+    table: int | None = None
 
-    @property
-    def name(self):
-        return f"{self.arc.key} state {self.state_index}"
+    def pins(self):
+        """Levels of the cell's inputs in the table deck, Vd aside."""
+        if self.internal:
+            return {**self.state, self.arc.related_pin: self.related_level}
+        return dict(self.state)
+
+    def label(self, edge):
+        return f"{self.arc.key} state {self.edges[edge].state_index}"
+
+
+def arc_models(cell, kit_cell, arc, devices, first_index=0):
+    """The models of one arc, one per state and moving gate, each serving the edges that share it."""
+    if arc.timing_type == "three_state_disable":
+        raise DriverError(f"{cell}: arc {arc.key} is a three_state_disable arc, which has no driver model "
+                          f"because the cell lets go of its output")
+    try:
+        setups = arc_edges(kit_cell, arc)
+    except FunctionError as error:
+        raise DriverError(str(error)) from None
+    models = []
+    for edge in liberty.EDGES:
+        setup = setups[edge]
+        related_start = 0 if setup.in_edge == "rise" else 1
+        for s, state in enumerate(setup.states):
+            where = f"{cell}: arc {arc.key} state {state} output {edge}"
+            stage = moving_gate(devices, arc.pin, state, arc.related_pin, start_level=related_start, edge=edge,
+                                where=where)
+
+            # The deck forces an internal Vd with a source of its own and sets the related pin at its
+            # level after the edge, which it reaches before Vd moves. Both edges share one model where
+            # the stage's other gates end at the same levels, so the related pin gates none of them,
+            # and always where Vd is the related pin.
+            related_level = 1 - related_start if stage.internal else None
+            shared = [model for model in models if model.state == state and model.moving == stage.moving
+                      and edge not in model.edges
+                      and (not stage.internal or all(use.held == stage.held for use in model.edges.values()))]
+            if shared:
+                model = shared[0]
+            else:
+                model = ArcState(first_index + len(models), arc, state, stage.moving, stage.internal, related_level,
+                                 {})
+                models.append(model)
+            model.edges[edge] = EdgeUse(s, setup.in_edge, stage.start, setup.start, stage.held)
+    return models
 
 
 def arc_states(cell, kit_cell, devices):
-    """Every combinational arc and sensitising state of a cell, with its output stage's moving gate."""
-    inputs = [pin.name for pin in kit_cell.inputs]
+    """The models of every arc that drives the output, with their tables numbered; three-state disable
+    arcs have none."""
     found = []
-    for arc in kit_cell.arcs:
-        if arc.timing_type != "combinational":
-            raise DriverError(f"{cell}: timing_type {arc.timing_type} has no driver model yet")
-        states = sensitising_states(kit_cell.pins[arc.pin].function, arc.related_pin, inputs, arc.timing_sense)
-        if not states:
-            raise DriverError(f"{cell}: arc {arc.key} has no sensitising state")
-        for s, state in enumerate(states):
-            stages = {}
-            for edge in liberty.EDGES:
-                start = 0 if input_edge(edge, arc.timing_sense) == "rise" else 1
-                where = f"{cell}: arc {arc.key} state {state} output {edge}"
-                stages[edge] = moving_gate(devices, arc.pin, state, arc.related_pin, start, where)
-            if stages["rise"].moving != stages["fall"].moving:
-                raise DriverError(f"{cell}: arc {arc.key} state {state}: the moving gate differs between edges")
-            found.append(ArcState(len(found), arc, s, state, stages["rise"].moving, stages["rise"].internal,
-                                  {edge: stages[edge].start for edge in liberty.EDGES}))
+    for arc in kit_cell.driven_arcs:
+        found += arc_models(cell, kit_cell, arc, devices, len(found))
+
+    # One table per (output, stage transistors, Vd, levels of the stage's other gates). The deck fixes
+    # those gates, and the rest of the cell reaches Vo only through them, so I(Vd, Vo), Cm and Co
+    # are the same for every model with that key: all 18 of fa_1 come down to two tables. The Vd
+    # waveforms stay per model, edge and slew.
+    keys = []
+    for model in found:
+        key = table_key(devices, model.arc.pin, model.moving, model.pins())
+        if key not in keys:
+            keys.append(key)
+        model.table = keys.index(key)
     return found
+
+
+def table_models(arc_states):
+    """The first model of each table, in table order."""
+    first = {}
+    for arc_state in arc_states:
+        first.setdefault(arc_state.table, arc_state)
+    return [first[table] for table in sorted(first)]
 
 
 def copy_name(cell, net):
@@ -123,13 +190,15 @@ class Transient:
 
 
 class DriverDeckWriter:
-    """Text of one cell's driver deck: its dc sweep, its ac grid and its gate-waveform transient."""
+    """Text of one cell's driver decks: the dc sweep and ac grid of its tables, and the transients that
+    record its internal gate waveforms."""
 
     def __init__(self, stage):
         self.stage = stage
         self.template = (ROOT / "decks" / "driver.sp").read_text()
 
     def _nodes(self, port_order, arc_state, output, moving_node, related_node):
+        outputs = {pin.name for pin in self.stage.kit_cells[arc_state.arc.cell].outputs}
         nodes = []
         for port in port_order:
             if port in RAIL_NETS:
@@ -140,8 +209,12 @@ class DriverDeckWriter:
                 nodes.append(related_node)
             elif port in arc_state.state:
                 nodes.append("vpwr" if arc_state.state[port] else "vgnd")
+            elif port in outputs:
+                # another output of the cell is left unloaded, as in the characterisation decks
+                nodes.append(f"{output}_{port.lower()}")
             else:
-                raise DriverError(f"port {port} of {arc_state.name} is neither a rail, an input nor the output")
+                raise DriverError(f"port {port} of {arc_state.arc.key} state {arc_state.state} is neither a rail, "
+                                  f"an input nor an output")
         if arc_state.internal:
             nodes.append(moving_node)
         return nodes
@@ -149,38 +222,62 @@ class DriverDeckWriter:
     def _subcircuit(self, cell, arc_state):
         return copy_name(cell, arc_state.moving) if arc_state.internal else cell
 
-    def deck(self, cell, netlist_text, relative_netlist, port_order, arc_states, transient):
-        vdd = self.stage.corner.vdd
+    def _fill(self, cell, netlist_text, relative_netlist, arc_states, instances, points):
         copies = sorted({arc_state.moving for arc_state in arc_states if arc_state.internal})
+        values = {
+            "CELL": cell, "MODELS": str(self.stage.writer.models), "CORNER": self.stage.corner.process,
+            "NETLIST": str(relative_netlist), "COPIES": "".join(port_copy(netlist_text, cell, net) for net in copies),
+            "TEMP": f"{self.stage.corner.temp:g}", "OPTIONS": "method=gear", "VDD": f"{self.stage.corner.vdd:g}",
+            "INSTANCES": "\n".join(instances), "POINTS": "\n".join(points),
+        }
+        return fill(self.template, values)
+
+    def deck(self, cell, netlist_text, relative_netlist, port_order, arc_states):
+        """The table deck: the dc sweep and ac grid of every table, each on its first model."""
+        arc_states = table_models(arc_states)
         instances = []
         for arc_state in arc_states:
-            k = arc_state.index
-            related_level = "vpwr" if arc_state.start["rise"] else "vgnd"
+            k = arc_state.table
+            related_level = "vpwr" if arc_state.related_level else "vgnd"
             for side, gate in (("g", "dg"), ("o", "do")):
                 related = related_level if arc_state.internal else gate
                 nodes = self._nodes(port_order, arc_state, f"y{k}{side}", gate, related)
                 instances.append(f"x{k}{side} {' '.join(nodes)} {self._subcircuit(cell, arc_state)}")
                 instances.append(f"vam{k}{side} y{k}{side} o{side} 0")
-        for waveform in transient.waveforms:
+        points, expected = self._control(arc_states)
+        return self._fill(cell, netlist_text, relative_netlist, arc_states, instances, points), expected
+
+    def gate_deck(self, cell, netlist_text, relative_netlist, port_order, transient, waveforms):
+        """A gate deck: one transient on the cell's time axis that records some of its internal gate
+        waveforms.
+
+        The gate decks are apart from the table deck because every dc and ac point would otherwise
+        solve the recording copies of the cell too, and fa_1 has 108 of those against two tables.
+        """
+        vdd = self.stage.corner.vdd
+        instances = []
+        for waveform in waveforms:
             arc_state = waveform.arc_state
             key = waveform.key
-            in_edge = input_edge(waveform.edge, arc_state.arc.timing_sense)
-            v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-            out_start = 0.0 if waveform.edge == "rise" else vdd
+            use = arc_state.edges[waveform.edge]
+            v0, v1 = (0.0, vdd) if use.in_edge == "rise" else (vdd, 0.0)
+            out_start = use.output_start * vdd
             nodes = self._nodes(port_order, arc_state, f"q{key}", f"w{key}", f"p{key}")
             instances += [f"x{key} {' '.join(nodes)} {self._subcircuit(cell, arc_state)}",
                           f"vq{key} q{key} 0 {out_start:g}",
                           f"vp{key} p{key} 0 pwl(0 {v0:g} {START:.4e} {v0:g} {START + waveform.ramp:.6e} {v1:g})"]
-        points, expected = self._control(arc_states, transient)
-        values = {
-            "CELL": cell, "MODELS": str(self.stage.writer.models), "CORNER": self.stage.corner.process,
-            "NETLIST": str(relative_netlist), "COPIES": "".join(port_copy(netlist_text, cell, net) for net in copies),
-            "TEMP": f"{self.stage.corner.temp:g}", "OPTIONS": "method=gear", "VDD": f"{vdd:g}",
-            "INSTANCES": "\n".join(instances), "POINTS": "\n".join(points),
-        }
-        return fill(self.template, values), expected
 
-    def _control(self, arc_states, transient):
+        # internal gate waveforms, output held at its first rail
+        points = [f"tran {transient.step:.6e} {transient.stop:.6e} 0 {transient.step:.6e}", "linearize"]
+        expected = {}
+        for waveform in waveforms:
+            key = waveform.key
+            points += [f"let w{key} = v(w{key})", f"echo POINT tran.{key} $&w{key}"]
+            expected[f"tran.{key}"] = transient.steps + 1
+        arc_states = [waveform.arc_state for waveform in waveforms]
+        return self._fill(cell, netlist_text, relative_netlist, arc_states, instances, points), expected
+
+    def _control(self, arc_states):
         lines = []
         expected = {}
         step = (V_HIGH - V_LOW) / (GRID_POINTS - 1)
@@ -190,7 +287,7 @@ class DriverDeckWriter:
         stop = V_HIGH + step / 4
         lines.append(f"dc vdg {V_LOW:g} {stop:.12g} {step:.12g} vog {V_LOW:g} {stop:.12g} {step:.12g}")
         for arc_state in arc_states:
-            k = arc_state.index
+            k = arc_state.table
             lines += [f"let i{k} = i(vam{k}g)", f"echo POINT dc.{k} $&i{k}"]
             expected[f"dc.{k}"] = GRID_POINTS * GRID_POINTS
         lines.append("destroy all")
@@ -202,20 +299,17 @@ class DriverDeckWriter:
                           f"alter voo dc={vo:.6g}", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}"]
                 names = []
                 for arc_state in arc_states:
-                    k = arc_state.index
+                    k = arc_state.table
                     lines += [f"let m{k} = imag(i(vam{k}g))", f"let o{k} = imag(i(vam{k}o))"]
                     names += [f"$&m{k}", f"$&o{k}"]
                 lines += [f"echo POINT ac.{i}.{j} {' '.join(names)}", "destroy all"]
                 expected[f"ac.{i}.{j}"] = 2 * len(arc_states)
-
-        # internal gate waveforms, output held at its first rail
-        if transient.waveforms:
-            lines += [f"tran {transient.step:.6e} {transient.stop:.6e} 0 {transient.step:.6e}", "linearize"]
-            for waveform in transient.waveforms:
-                key = waveform.key
-                lines += [f"let w{key} = v(w{key})", f"echo POINT tran.{key} $&w{key}"]
-                expected[f"tran.{key}"] = transient.steps + 1
         return lines, expected
+
+
+def served(arc_state):
+    """Output edges of a model, in the order of liberty.EDGES."""
+    return [edge for edge in liberty.EDGES if edge in arc_state.edges]
 
 
 def plan_transient(arc_states, slews_by_arc, header, time_scale):
@@ -224,8 +318,8 @@ def plan_transient(arc_states, slews_by_arc, header, time_scale):
     for arc_state in arc_states:
         if not arc_state.internal:
             continue
-        for edge in liberty.EDGES:
-            in_edge = input_edge(edge, arc_state.arc.timing_sense)
+        for edge in served(arc_state):
+            in_edge = arc_state.edges[edge].in_edge
             for m, slew in enumerate(slews_by_arc[arc_state.arc.key]):
                 ramp = header.ramp_time(slew, in_edge) * time_scale
                 waveforms.append(Waveform(f"{arc_state.index}{edge[0]}{m}", arc_state, edge, slew, ramp))
@@ -240,14 +334,21 @@ def plan_transient(arc_states, slews_by_arc, header, time_scale):
     return Transient(waveforms, step, int(np.ceil(stop / step)))
 
 
+def by_related_pin(waveforms):
+    """Waveforms grouped by the related pin of their arc, in the order of first appearance."""
+    groups = {}
+    for waveform in waveforms:
+        groups.setdefault(waveform.arc_state.arc.related_pin, []).append(waveform)
+    return groups
+
+
 def tables_of(values, arc_states):
-    """The DriverTable of every arc state from the deck's printed values."""
+    """The DriverTable of every arc state from the deck's printed values; models of one table share it."""
     axis = voltage_axis(GRID_POINTS)
     cap_axis = voltage_axis(CAP_GRID_POINTS)
     omega = 2 * np.pi * AC_FREQUENCY
     tables = {}
-    for arc_state in arc_states:
-        k = arc_state.index
+    for k in sorted({arc_state.table for arc_state in arc_states}):
         # the nested sweep prints Vd fastest, so rows of the reshaped vector are Vo
         current = np.asarray(values[f"dc.{k}"]).reshape(GRID_POINTS, GRID_POINTS).T
         miller = np.empty((CAP_GRID_POINTS, CAP_GRID_POINTS))
@@ -258,17 +359,18 @@ def tables_of(values, arc_states):
                 miller[i, j] = point[2 * k] / omega
                 output[i, j] = -point[2 * k + 1] / omega
         tables[k] = DriverTable(axis, current, cap_axis, miller, output)
-    return tables
+    return {arc_state.index: tables[arc_state.table] for arc_state in arc_states}
 
 
 def check_swing(waveform, samples, vdd):
     """A recorded gate waveform must start at one rail and settle at the other."""
-    rising = waveform.arc_state.start[waveform.edge] == 0
+    arc_state = waveform.arc_state
+    rising = arc_state.edges[waveform.edge].start == 0
     first, last = (0.0, vdd) if rising else (vdd, 0.0)
     tolerance = SETTLED_FRACTION * vdd
     if abs(samples[0] - first) > tolerance or abs(samples[-1] - last) > tolerance:
-        raise DriverError(f"{waveform.arc_state.name} {waveform.edge} slew {waveform.slew:g}: gate net "
-                          f"{waveform.arc_state.moving} goes from {samples[0]:.3f} V to {samples[-1]:.3f} V, "
+        raise DriverError(f"{arc_state.label(waveform.edge)} {waveform.edge} slew {waveform.slew:g}: gate net "
+                          f"{arc_state.moving} goes from {samples[0]:.3f} V to {samples[-1]:.3f} V, "
                           f"not from rail to rail")
 
 
@@ -285,7 +387,7 @@ class Drive:
 
 
 def ramp_drive(arc_state, edge, slew, header, vdd, time_scale):
-    in_edge = input_edge(edge, arc_state.arc.timing_sense)
+    in_edge = arc_state.edges[edge].in_edge
     ramp = header.ramp_time(slew, in_edge) * time_scale
     v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
     return Drive(np.array([0.0, START, START + ramp]), np.array([v0, v0, v1]),
@@ -298,7 +400,7 @@ def input_crossing(header, in_edge, ramp):
 
 
 def recorded_drive(waveform, transient, samples, header, vdd):
-    in_edge = input_edge(waveform.edge, waveform.arc_state.arc.timing_sense)
+    in_edge = waveform.arc_state.edges[waveform.edge].in_edge
     times = transient.times()
     samples = np.asarray(samples)
     outside = np.nonzero(np.abs(samples - samples[-1]) > SETTLED_FRACTION * vdd)[0]
@@ -337,7 +439,7 @@ def windows(circuits, tables, drives, vdd):
                                drives[(circuit.arc_state.index, circuit.edge, circuit.slew)],
                                circuit.c1, circuit.r, circuit.c2, vdd)
         except DriverError as error:
-            raise DriverError(f"{circuit.arc_state.name} {circuit.edge}: {error}") from None
+            raise DriverError(f"{circuit.arc_state.label(circuit.edge)} {circuit.edge}: {error}") from None
         t_near.append(near)
         t_end.append(end)
     return np.array(t_near), np.array(t_end)
@@ -415,7 +517,7 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
     tables = tables_of(values, states)
     drives = {}
     for arc_state in states:
-        for edge in liberty.EDGES:
+        for edge in served(arc_state):
             for slew in sorted({load.slew for load in arc_loads[arc_state.arc.key]}):
                 drives[(arc_state.index, edge, slew)] = ramp_drive(arc_state, edge, slew, header, vdd, time_scale)
     for waveform in transient.waveforms:
@@ -429,7 +531,7 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
         arc = arc_state.arc
         ladder = ladder_of(arc)
         circuits = []
-        for edge in liberty.EDGES:
+        for edge in served(arc_state):
             for slew in sorted({load.slew for load in arc_loads[arc.key]}):
                 circuits += [Circuit(arc_state, edge, slew, c * cap_scale, 0.0, 0.0, ("ladder", n))
                              for n, c in enumerate(ladder)]
@@ -443,7 +545,7 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
             crossed = all(np.isfinite(t[name][n]) for t in (near_t, far_t) for name in t)
             if n in failures or not crossed:
                 reason = failures.get(n, "a threshold is never crossed within the window")
-                figures[key] = {"failure": f"{arc_state.name} {circuit.edge}: {reason}"}
+                figures[key] = {"failure": f"{arc_state.label(circuit.edge)} {circuit.edge}: {reason}"}
                 continue
             t_in = drives[(arc_state.index, circuit.edge, circuit.slew)].t_input
             edge_levels = levels(header, circuit.edge)
@@ -455,16 +557,19 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
                 "far_slew": edge_levels.table_slew(far_t["first"][n], far_t["second"][n]) / time_scale}
 
     arcs = []
-    for arc in kit_cell.arcs:
-        members = [arc_state for arc_state in states if arc_state.arc is arc]
+    for arc in kit_cell.driven_arcs:
+        members = {edge: sorted((arc_state for arc_state in states if arc_state.arc is arc and edge in arc_state.edges),
+                                key=lambda arc_state: arc_state.edges[edge].state_index)
+                   for edge in liberty.EDGES}
         ladder = ladder_of(arc)
         loads = {}
         for load in arc_loads[arc.key]:
             entry = {"load": {"set": load.set, "slew": load.slew, "c1": load.c1, "r": load.r, "c2": load.c2}}
             for edge in liberty.EDGES:
-                by_state = [figures[(member.index, edge, load.slew, ("load", load.id))] for member in members]
-                entry[edge] = load_entry(members, by_state, ladder,
-                                         lambda member, n: figures[(member.index, edge, load.slew, ("ladder", n))])
+                by_state = [figures[(member.index, edge, load.slew, ("load", load.id))] for member in members[edge]]
+                entry[edge] = load_entry([member.edges[edge].state_index for member in members[edge]], by_state,
+                                         ladder, lambda chosen, n: figures[(members[edge][chosen].index, edge,
+                                                                            load.slew, ("ladder", n))])
             loads[load.id] = entry
         arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
                      "ladder": [round(float(c), 7) for c in ladder], "loads": loads})
@@ -474,17 +579,20 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
 FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
 
 
-def load_entry(members, by_state, ladder, rung):
-    """One pi load at one edge: the slowest state's own waveform figures and its effective capacitances."""
+def load_entry(state_indices, by_state, ladder, rung):
+    """One pi load at one edge: the slowest state's own waveform figures and its effective capacitances.
+
+    `by_state` holds the figures of each state in `state_indices`, and rung(position, n) the figures
+    of ladder load n driven in the state at that position.
+    """
     failed = [figure for figure in by_state if "failure" in figure]
     if failed:
         return {"state": None, "failure": failed[0]["failure"]}
     chosen = slowest_state([figure["near_delay"] for figure in by_state])
-    member = members[chosen]
-    entry = {"state": member.state_index,
+    entry = {"state": state_indices[chosen],
              "near_delay_by_state": [round(figure["near_delay"], 7) for figure in by_state],
              "waveform": {name: round(by_state[chosen][name], 7) for name in FIGURES}}
-    rungs = [rung(member, n) for n in range(len(ladder))]
+    rungs = [rung(chosen, n) for n in range(len(ladder))]
     broken = [n for n, figure in enumerate(rungs) if "failure" in figure]
     if broken:
         entry["failure"] = f"ladder load {ladder[broken[0]]:.4g}: {rungs[broken[0]]['failure']}"
@@ -508,9 +616,11 @@ def effective(ladder, rungs, load_figures):
     return result
 
 
-def _stage_key(deck, loads_path, sets):
-    """Hash of the deck with its netlist and models, the loads and the code that solves them."""
-    digest = hashlib.sha256(cache_key(deck).encode())
+def _stage_key(cell_decks, loads_path, sets):
+    """Hash of the decks with their netlist and models, the loads and the code that solves them."""
+    digest = hashlib.sha256()
+    for deck in cell_decks:
+        digest.update(cache_key(deck).encode())
     digest.update(Path(loads_path).read_bytes())
     digest.update(" ".join(sets).encode())
     for module in ("driver.py", "solver.py", "stage_nets.py", "waveform.py"):
@@ -566,12 +676,20 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
             raise DriverError(f"{loads_path}: no loads of sets {', '.join(sets)} for arcs {sorted(set(missing))}")
         slews = {key: sorted({load.slew for load in loads}) for key, loads in arc_loads.items()}
         transient = plan_transient(states, slews, header, stage.writer.time_scale)
-        name = f"{cell}.driver"
-        relative = os.path.relpath(Path(netlist).resolve(), (run_root / name).resolve())
-        deck_text, expected = DriverDeckWriter(stage).deck(cell, text, relative, port_order, states, transient)
-        deck = Deck(name, deck_text, expected, includes=[netlist],
-                    models=(str(stage.writer.models), stage.corner.process))
-        key = _stage_key(deck, loads_path, sets)
+        writer = DriverDeckWriter(stage)
+
+        # every deck runs in a folder of its own directly under run_root, so one relative path serves all
+        relative = os.path.relpath(Path(netlist).resolve(), (run_root / f"{cell}.driver").resolve())
+        texts = {f"{cell}.driver": writer.deck(cell, text, relative, port_order, states)}
+
+        # one gate deck per related pin, so that the runner's workers share a cell's waveforms
+        for pin, waveforms in by_related_pin(transient.waveforms).items():
+            texts[f"{cell}.driver_gate.{pin}"] = writer.gate_deck(cell, text, relative, port_order, transient,
+                                                                  waveforms)
+        cell_decks = [Deck(name, deck_text, expected, includes=[netlist],
+                           models=(str(stage.writer.models), stage.corner.process))
+                      for name, (deck_text, expected) in texts.items()]
+        key = _stage_key(cell_decks, loads_path, sets)
         path = out_dir / f"{cell}.json"
         if path.is_file() and (out_dir / f"{cell}.npz").is_file():
             try:
@@ -579,14 +697,17 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
                     continue
             except json.JSONDecodeError:
                 pass
-        plans.append((cell, states, transient, arc_loads, deck, key))
-        decks.append(deck)
+        plans.append((cell, states, transient, arc_loads, cell_decks, key))
+        decks += cell_decks
     results = run_decks(decks, run_root, build / "cache", workers)
 
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell, states, transient, arc_loads, deck, key in plans:
-        tables, drives, arcs = model_cell(states, transient, arc_loads, stage.kit_cells[cell], results[deck.name],
+    for cell, states, transient, arc_loads, cell_decks, key in plans:
+        values = {}
+        for deck in cell_decks:
+            values.update(results[deck.name])
+        tables, drives, arcs = model_cell(states, transient, arc_loads, stage.kit_cells[cell], values,
                                           header, scales, stage.corner.vdd)
         arrays = {"voltages": voltage_axis(GRID_POINTS), "cap_voltages": voltage_axis(CAP_GRID_POINTS)}
         for k, table in tables.items():
@@ -597,8 +718,12 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
                            f"{stem}.marks": np.array([drive.t_input, drive.settled])})
         np.savez_compressed(out_dir / f"{cell}.npz", **arrays)
         data = {"cell": cell, "kind": kind, "key": key, "sets": list(sets), "units": library_units(header),
-                "arc_states": [{"index": s.index, "arc": s.arc.key, "state_index": s.state_index, "state": s.state,
-                                "moving": s.moving, "internal": s.internal} for s in states],
+                "arc_states": [{"index": s.index, "arc": s.arc.key, "state": s.state, "moving": s.moving,
+                                "internal": s.internal, "related_level": s.related_level, "table": s.table,
+                                "edges": {edge: {"state_index": use.state_index, "in_edge": use.in_edge,
+                                                 "start": use.start, "held": use.held}
+                                          for edge, use in s.edges.items()}}
+                               for s in states],
                 "arcs": arcs}
         path = out_dir / f"{cell}.json"
         path.write_text(json.dumps(data, indent=1))

@@ -70,6 +70,15 @@ class OneAxisTable:
 
 
 @dataclass
+class ScalarTable:
+    """A table with no index (the kit's `scalar` template), one value at every point."""
+    value: float
+
+    def lookup(self, x=None, y=None):
+        return float(self.value), False
+
+
+@dataclass
 class Arc:
     cell: str
     pin: str
@@ -122,6 +131,11 @@ class Cell:
     @property
     def outputs(self):
         return [p for p in self.pins.values() if p.direction == "output"]
+
+    @property
+    def driven_arcs(self):
+        """Arcs after which the cell drives its output: every arc but three-state disable."""
+        return [arc for arc in self.arcs if arc.timing_type != "three_state_disable"]
 
 
 @dataclass
@@ -304,6 +318,12 @@ def read_cell(text, path):
                 table_group = found[0]
                 nwhere = f"{twhere}: {table_name}"
                 values = _index(table_group, "values", nwhere)
+                if "index_1" not in table_group and "index_2" not in table_group \
+                        and _string(table_group.args[0]) == "scalar":
+                    if values.size != 1:
+                        raise LibertyError(f"{nwhere}: scalar table with {values.size} values")
+                    tables[table_name] = ScalarTable(float(values[0]))
+                    continue
                 index_1 = _index(table_group, "index_1", nwhere)
                 if "index_2" not in table_group:
                     if values.size != len(index_1):

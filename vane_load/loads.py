@@ -126,7 +126,7 @@ def write_loads(cell, kit_cell, header, out_dir, limits):
     ohm = unit_scale(header.resistance_unit, "ohm")
     units = library_units(header)
     arcs = []
-    for kit_arc in kit_cell.arcs:
+    for kit_arc in kit_cell.driven_arcs:
         loads = arc_loads(cell, kit_arc, ohm, units, limits)
         arcs.append({"pin": kit_arc.pin, "related_pin": kit_arc.related_pin,
                      "timing_sense": kit_arc.timing_sense,

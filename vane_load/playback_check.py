@@ -6,17 +6,23 @@ from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.characterise import open_stage, unit_scale
-from vane_load.check import FIGURES, bounds_of, point_error, worst
+from vane_load.check import FIGURES, arc_name, bounds_of, judge, point_error, read_listed, worst
 from vane_load.direct import read_direct
 from vane_load.driver import level_volts, read_tables, window
 from vane_load.loads import cell_loads
 from vane_load.playback import LEVELS, play_back
 from vane_load.waveform import levels
 
-# one arc and state per cell: (related pin, output, state index); a2111oi_1's D1 state 2 (A1 A2 = 10)
-# is the slowest in both the model and the transistor runs of these loads
-SAMPLE = {"inv_8": ("A", "Y", 0), "nand2_1": ("A", "Y", 0), "a2111oi_1": ("D1", "Y", 2), "buf_1": ("A", "X", 0)}
+# One arc and state per cell: (arc key, state index). a2111oi_1's D1 state 2 (A1 A2 = 10) is the
+# slowest in both the model and the transistor runs of these loads. The four cells below it play back
+# an internal Vd, shared tables (fa_1 SUM and xnor3_1 X) and ebufn_4's enable arc, which rises on TE_B
+# itself and falls on its inverse a_214_47#.
+SAMPLE = {"inv_8": ("A->Y:negative_unate", 0), "nand2_1": ("A->Y:negative_unate", 0),
+          "a2111oi_1": ("D1->Y:negative_unate", 2), "buf_1": ("A->X:positive_unate", 0),
+          "mux2i_2": ("S->Y:positive_unate", 0), "fa_1": ("A->SUM:positive_unate", 0),
+          "xnor3_1": ("A->X:negative_unate", 0), "ebufn_4": ("TE_B->Z:negative_unate", 0)}
 LOADS = ("h0", "h1", "h2")
+ROW_PREFIX = "vane-load:playback:"
 
 
 class PlaybackCheckError(VaneError):
@@ -28,7 +34,7 @@ def check_cell(stage, cell, kind, build, limits):
     short = cell.split("__", 1)[1]
     if short not in SAMPLE:
         raise PlaybackCheckError(f"{cell}: no playback sample; add one to SAMPLE")
-    related_pin, pin, state_index = SAMPLE[short]
+    key, state_index = SAMPLE[short]
     header = stage.header
     time_scale = stage.writer.time_scale
     cap_scale = stage.writer.cap_scale
@@ -38,12 +44,13 @@ def check_cell(stage, cell, kind, build, limits):
     if not path.is_file():
         raise PlaybackCheckError(f"{path}: not found; `vane-load driver` writes it")
     model = json.loads(path.read_text())
-    matching = [entry for entry in model["arc_states"]
-                if liberty.split_key(entry["arc"])[:2] == (related_pin, pin) and entry["state_index"] == state_index]
-    if len(matching) != 1:
-        raise PlaybackCheckError(f"{path}: no arc {related_pin}-{pin} in state {state_index}")
-    index = matching[0]["index"]
-    key = matching[0]["arc"]
+    index = {}
+    for edge in liberty.EDGES:
+        matching = [entry for entry in model["arc_states"]
+                    if entry["arc"] == key and entry["edges"].get(edge, {}).get("state_index") == state_index]
+        if len(matching) != 1:
+            raise PlaybackCheckError(f"{path}: no arc {key} in state {state_index} at output {edge}")
+        index[edge] = matching[0]["index"]
     tables, drives = read_tables(build / "driver" / kind / f"{cell}.npz")
     loads = {load.id: load for load in cell_loads(build, cell, header)[1][key]}
     _, direct = read_direct(build / "direct" / kind / f"{cell}.held_out.json")
@@ -54,12 +61,12 @@ def check_cell(stage, cell, kind, build, limits):
     for load_id in LOADS:
         load = loads[load_id]
         for edge in liberty.EDGES:
-            drive = drives[(index, edge, load.slew)]
+            drive = drives[(index[edge], edge, load.slew)]
             pi = (load.c1 * cap_scale, load.r * ohm, load.c2 * cap_scale)
-            t_near, t_end = window(tables[index], drive, *pi, vdd)
+            t_near, t_end = window(tables[index[edge]], drive, *pi, vdd)
             edge_levels = levels(header, edge)
             volts = [level_volts(header, edge, vdd)[name] for name in LEVELS]
-            [times] = play_back(tables[index], (drive.times, drive.values), [pi], 0.0 if edge == "rise" else vdd,
+            [times] = play_back(tables[index[edge]], (drive.times, drive.values), [pi], 0.0 if edge == "rise" else vdd,
                                 edge, volts, (t_near, t_end), build / "runs" / kind / "playback", build / "cache",
                                 f"{cell}.{load_id}.{edge}")
             played = {}
@@ -74,23 +81,31 @@ def check_cell(stage, cell, kind, build, limits):
             for figure in FIGURES:
                 errors.append((figure, point_error(played[figure], reference[figure], time_ps, *bounds[figure],
                                                    load_id, edge)))
-    return f"{short} {related_pin}-{pin} state {state_index}", errors
+    return f"{cell}/{arc_name(key, direct)}/state{state_index}", errors
 
 
-def check_playback(cells, kind="plain", build=ROOT / "build", limits=None):
+def check_playback(cells, kind="plain", build=ROOT / "build", limits=None, pending=ROOT / "signoff" / "pending"):
+    """A sample outside the gate's bounds must stand in `pending` with its worst errors, as check-ceff's misses do."""
     limits = limits or spec.limits()
+    listed = read_listed(pending, ROW_PREFIX)
     stage = open_stage(cells, kind)
     lines = ["playback: the driver model in ngspice against transistor runs, near and far end, held-out loads "
              + ", ".join(LOADS)]
-    failed = 0
+    counts = {"pass": 0, "listed": 0, "fail": 0}
+    names = set()
     for cell in stage.names:
         name, errors = check_cell(stage, cell, kind, Path(build), limits)
+        names.add(name)
         worst_errors = {figure: worst([error for kind_of, error in errors if kind_of == figure]) for figure in FIGURES}
-        missed = any(error.ratio > 1.0 for error in worst_errors.values())
-        failed += missed
-        lines.append(f"{'FAIL' if missed else 'PASS':7s} {name}: " + "; ".join(
+        status, reason = judge(name, worst_errors, [], listed.get(name), limits, prefix=ROW_PREFIX)
+        counts[status] += 1
+        lines.append(f"{status.upper():7s} {name}: " + "; ".join(
             f"{figure} {error.text()} at {error.load} {error.edge}, {error.ratio:.2f} of the bound"
-            for figure, error in worst_errors.items()))
-    lines.append(f"playback: {'FAIL' if failed else 'PASS'}: {len(stage.names) - failed} cells within the gate's "
-                 f"bounds, {failed} outside")
-    return "\n".join(lines), not failed
+            for figure, error in worst_errors.items()) + (f" -- {reason}" if status == "fail" else ""))
+    for name in sorted(set(listed) - names):
+        if name.split("/")[0] in stage.names:
+            counts["fail"] += 1
+            lines.append(f"FAIL    {name}: listed in signoff/pending, but no such sample")
+    lines.append(f"playback: {'FAIL' if counts['fail'] else 'PASS'}: {counts['pass']} cells within the gate's "
+                 f"bounds, {counts['listed']} listed misses, {counts['fail']} failed")
+    return "\n".join(lines), not counts["fail"]

@@ -162,6 +162,10 @@ def run_deck(deck, run_dir, cache_dir):
 def run_decks(decks, run_root, cache_dir, workers=None):
     """Run decks in parallel, one ngspice process and one run folder each, longest first."""
     workers = workers or os.cpu_count() or 1
+    names = [deck.name for deck in decks]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise RunError(f"decks share a name and so a run folder: {', '.join(repeated)}")
     order = sorted(decks, key=lambda deck: -len(deck.points))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {deck.name: pool.submit(run_deck, deck, Path(run_root) / deck.name, cache_dir)

@@ -1,5 +1,9 @@
 """Output stages of a cell's transistor netlist: the channel-connected component of an output and
-the one gate net of it that moves during an arc, found by switch-level evaluation."""
+the gate net of it that drives an arc, found by switch-level evaluation.
+
+A switching input can flip several gates of the component (ebufn_4's TE_B and its inverse). The one
+that drives the arc gates the path that conducts to the rail the output moves to.
+"""
 
 import re
 from dataclasses import dataclass
@@ -131,15 +135,43 @@ def _resolve(devices, values, net, driven):
 
 @dataclass(frozen=True)
 class OutputStage:
-    """The gate net that moves in one arc and state, and the levels of the component's other gates."""
+    """The gate net that moves in one arc, state and output edge, and the other gates' levels after it."""
     moving: str
     start: int
     held: dict
     internal: bool
 
 
-def moving_gate(devices, output, pins, related_pin, start_level, where):
-    """The one gate net of the output's component that flips when `related_pin` leaves `start_level`."""
+def conducting_gates(devices, values, output, level):
+    """Gate nets of the transistors on a path that conducts from `output` to a rail at `level`.
+
+    A path runs through transistors that conduct for certain and ends at the first rail it meets.
+    """
+    links = {}
+    for device in devices:
+        if _conducts(device, values):
+            for a, b in ((device.drain, device.source), (device.source, device.drain)):
+                links.setdefault(a, {}).setdefault(b, []).append(device)
+    targets = {rail for rail, rail_level in RAIL_LEVELS.items() if rail_level == level}
+    gates = set()
+
+    # depth first over simple paths of nets; output stages hold few enough nets for this
+    def walk(net, path, used):
+        for other, between in links.get(net, {}).items():
+            if other in path:
+                continue
+            if other in targets:
+                gates.update(device.gate for device in used + between)
+            elif other not in RAIL_LEVELS:
+                walk(other, path | {other}, used + between)
+
+    walk(output, {output}, [])
+    return gates
+
+
+def moving_gate(devices, output, pins, related_pin, start_level, edge, where):
+    """The gate net of the output's component that flips when `related_pin` leaves `start_level` and
+    gates the path that then conducts to the rail the output moves to on `edge`."""
     members = component(devices, output)
     gates = sorted({device.gate for device in members} - set(RAIL_LEVELS))
     before = evaluate(devices, {**pins, related_pin: start_level})
@@ -147,9 +179,41 @@ def moving_gate(devices, output, pins, related_pin, start_level, where):
     unknown = [gate for gate in gates if before.get(gate) is None or after.get(gate) is None]
     if unknown:
         raise StageError(f"{where}: gate nets {unknown} of the output stage have no logic level")
-    moving = [gate for gate in gates if before[gate] != after[gate]]
+    flipped = [gate for gate in gates if before[gate] != after[gate]]
+    level = 1 if edge == "rise" else 0
+    if flipped and (after.get(output) != level or before.get(output) == level):
+        raise StageError(f"{where}: the output goes from {before.get(output)} to {after.get(output)}, "
+                         f"which is no {edge}")
+
+    # a switching input can flip several gates of the stage; Vd is the one on the conducting path
+    on_path = conducting_gates(members, after, output, level)
+    moving = [gate for gate in flipped if gate in on_path]
     if len(moving) != 1:
         found = ", ".join(moving) if moving else "none"
-        raise StageError(f"{where}: expected exactly one moving gate net in the output stage, found {found}")
-    held = {gate: before[gate] for gate in gates if gate != moving[0]}
+        off_path = f" (off the conducting path: {', '.join(flipped)})" if flipped and not moving else ""
+        raise StageError(f"{where}: expected exactly one moving gate net in the output stage, found {found}"
+                         f"{off_path}")
+    held = {gate: after[gate] for gate in gates if gate != moving[0]}
     return OutputStage(moving[0], before[moving[0]], held, moving[0] not in pins and moving[0] != related_pin)
+
+
+def table_key(devices, output, moving, pins):
+    """What the dc and ac tables of an output stage depend on, with `moving` swept and `pins` fixed.
+
+    The rest of the cell reaches the output only through the stage's gates. Where every gate but
+    `moving` stays at one level across the sweep and no transistor outside the stage has its gate on
+    a net of it, the tables are fixed by the output, the stage's transistors, `moving` and those
+    levels. Otherwise the key also holds every pin level, so only identical decks share a table.
+    """
+    members = component(devices, output)
+    gates = sorted({device.gate for device in members} - set(RAIL_LEVELS) - {moving})
+    nets = {net for device in members for net in (device.drain, device.source)} - set(RAIL_LEVELS)
+    low = evaluate(devices, {**pins, moving: 0})
+    high = evaluate(devices, {**pins, moving: 1})
+    held = tuple((gate, low.get(gate)) for gate in gates)
+    fixed = all(low.get(gate) is not None and low.get(gate) == high.get(gate) for gate in gates)
+    loaded = any(device.gate in nets for device in devices if device not in members)
+    key = (output, tuple(sorted(device.name for device in members)), moving, held)
+    if fixed and not loaded:
+        return key
+    return key + (tuple(sorted(pins.items())),)

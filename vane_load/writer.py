@@ -13,7 +13,9 @@ GENERATOR = "vane_load/writer.py"
 # fields of the measurement JSON
 MEASURED_FIELDS = ("cell", "kind", "kit_liberty", "pins", "arcs")
 PIN_FIELDS = ("capacitance", "rise_capacitance", "fall_capacitance")
-ARC_FIELDS = ("pin", "related_pin", "timing_sense", "timing_type", "index_1", "index_2") + liberty.TABLES
+ARC_FIELDS = ("pin", "related_pin", "timing_sense", "timing_type", "index_1", "index_2", "cell_rise", "cell_fall")
+# a disable arc's output floats afterwards, so only its delay is measured
+TRANSITIONS = ("rise_transition", "fall_transition")
 
 
 class WriterError(VaneError):
@@ -120,16 +122,26 @@ def cell_text(measured, kit_cell, area):
             raise WriterError(f"{name}: output {pin.name} has no measured arc")
         lines += [f'        pin ("{pin.name}") {{',
                   "            direction : output;",
-                  f'            function : "{pin.function}";',
-                  f'            max_capacitance : {max(max(arc["index_2"]) for arc in arcs):.7g};'] + rails
+                  f'            function : "{pin.function}";']
+        if pin.three_state is not None:
+            if pin.name not in measured["pins"]:
+                raise WriterError(f"{name}: three-state output {pin.name} has no measured capacitance")
+            lines += [f'            three_state : "{pin.three_state}";',
+                      f'            capacitance : {measured["pins"][pin.name]["capacitance"]:.7g};']
+        lines += [f'            max_capacitance : {max(max(arc["index_2"]) for arc in arcs):.7g};'] + rails
         for arc in arcs:
             template = TEMPLATE.format(rows=len(arc["index_1"]), columns=len(arc["index_2"]))
             lines += ["            timing () {",
                       f'                related_pin : "{arc["related_pin"]}";',
                       f'                timing_sense : {arc["timing_sense"]};',
                       f'                timing_type : {arc["timing_type"]};']
-            lines += [_table(table, template, arc["index_1"], arc["index_2"], arc[table], 16).rstrip("\n")
-                      for table in liberty.TABLES]
+            for table in liberty.TABLES:
+                if table in arc:
+                    lines.append(_table(table, template, arc["index_1"], arc["index_2"], arc[table], 16).rstrip("\n"))
+                else:
+                    # a disabled output has no transition, and OpenSTA warns about a missing table
+                    lines += [f'                {table} ("scalar") {{', '                    values ("0");',
+                              '                }']
             lines.append("            }")
         lines.append("        }")
     lines.append("    }")
@@ -155,6 +167,8 @@ def read_measured(path):
             _require(pin, PIN_FIELDS)
         for arc in measured["arcs"]:
             _require(arc, ARC_FIELDS)
+            if arc["timing_type"] != "three_state_disable":
+                _require(arc, TRANSITIONS)
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise WriterError(f"{path}: garbled measurements ({type(error).__name__}: {error})") from None
     return measured

@@ -1,0 +1,18 @@
+// $fa onto sky130_fd_sc_hd__fa_1, one cell a bit
+(* techmap_celltype = "$fa" *)
+module map_fa (A, B, C, X, Y);
+    parameter WIDTH = 1;
+
+    input  [WIDTH-1:0] A;
+    input  [WIDTH-1:0] B;
+    input  [WIDTH-1:0] C;
+    output [WIDTH-1:0] X;
+    output [WIDTH-1:0] Y;
+
+    genvar i;
+    generate
+        for (i = 0; i < WIDTH; i = i + 1) begin : slice
+            sky130_fd_sc_hd__fa_1 adder (.A(A[i]), .B(B[i]), .CIN(C[i]), .COUT(X[i]), .SUM(Y[i]));
+        end
+    endgenerate
+endmodule

@@ -5,9 +5,10 @@ rather than a lumped capacitor. It re-measures the cells in ngspice with its own
 own small Liberty library from those measurements, and compares the kit's tables, our tables and
 OpenSTA's delay calculation against direct transistor-level runs.
 
-Built so far: the kit's Liberty reader, the lumped-load characterisation of `inv_8`, `a2111oi_1`,
-`nand2_1` and `buf_1` on the kit's plain netlists at tt_025C_1v80, the Liberty writer and a Yosys
-mapping check. On top of these come the pi loads of every arc, direct ngspice runs into them at both
+Built so far: the kit's Liberty reader, the lumped-load characterisation of the eight cells
+`inv_8`, `a2111oi_1`, `nand2_1`, `buf_1`, `mux2i_2`, `fa_1`, `xnor3_1` and `ebufn_4` (with its
+three-state enable and disable arcs) on the kit's plain netlists at tt_025C_1v80, the Liberty writer
+and a Yosys mapping check that uses every cell. On top of these come the pi loads of every arc, direct ngspice runs into them at both
 ends, four NLDM predictions from effective capacitance (ours and the kit's tables), a driver model of
 every arc from its measured output current with its ngspice playback, and the `check-ceff` gate on
 held-out loads, which judges our tables at the driver model's effective capacitances. What the plan
@@ -28,7 +29,9 @@ tests run with
 
 `make commit-liberty` copies the per-cell files just built over the committed ones in
 `liberty/plain/`. `make lib CELLS=inv_8` re-measures one cell and merges the library again from the
-other cells' files. CI is `.ci/run`.
+other cells' files. CI is `.ci/run`. It re-measures `make sample` (inv_8, a2111oi_1, ebufn_4 and
+mux2i_2, the cells that the planted faults need) and takes the other four cells from their
+committed files.
 
 `make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, builds the
 driver models (`make driver`), predicts the loads from the tables and holds both ends to the bounds
