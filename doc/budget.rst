@@ -7,8 +7,11 @@ wall-clock seconds on this project's 8-core machine.
 CI steps
 --------
 
-``.ci/run`` on a fresh clone of commit 0349a60, with an empty ``HOME`` and ``CI=true``
-(2026-12-20). The sample is inv_8, a2111oi_1, nand2_1 and buf_1 on plain netlists.
+``.ci/run`` on a fresh clone of commit 64261d8, with an empty ``HOME`` and ``CI=true``
+(2026-12-20). The sample is inv_8, a2111oi_1, ebufn_4 and mux2i_2 on plain netlists, and the
+driver models, pi-load runs and playback cover all eight cells. Every step ran to its end; the run
+failed only on the ``rebuilt`` check, whose glob named all eight committed files against the four
+that CI builds, which the next commit narrowed to the sample.
 
 .. list-table::
    :header-rows: 1
@@ -18,69 +21,88 @@ CI steps
    * - tools (all were present, so nothing was installed)
      - 0
    * - venv and pip install
-     - 30
-   * - ``make test`` (166 tests, seven files of them with ngspice decks)
-     - 47
-   * - sample characterisation from an empty ``build/`` and the Liberty files
-     - 85
-   * - ``make driver``: the pi loads, one driver deck per cell and the solves
-     - 66
-   * - ``make check-ceff``: 372 pi-load transients in 20 decks, predictions and the gate
-     - 36
-   * - ``make playback``: 24 playback decks
-     - 8
+     - 51
+   * - ``make test`` (214 tests, ten files of them with ngspice decks)
+     - 104
+   * - sample characterisation from an empty ``build/`` (12 decks, 1,281 core-seconds) and the Liberty
+     - 232
+   * - ``make driver``: the pi loads, 18 driver decks (804 core-seconds) and the solves
+     - 436
+   * - ``make check-ceff``: 62 pi-load decks (1,284 transients, 1,190 core-seconds), predictions and
+       the gate
+     - 235
+   * - ``make playback``: 48 playback decks
+     - 31
    * - Yosys mapping
-     - 0
-   * - ``signoff run signoff/plain.toml`` with its three faults
-     - 105
+     - 1
+   * - ``signoff run signoff/plain.toml`` with its four faults (394 s of it)
+     - 408
    * - total
-     - 377
+     - 1,498
 
-The run on commit edf8456 (2026-12-20), before the driver model, took 255 s, with 31 s for
-check-ceff and 93 s for ``signoff``.
+The run on commit 0349a60 (2026-12-20), with four cells and three faults, took 377 s.
 
 Driver models
 -------------
 
-``vane-load driver`` for all four cells on commit 0349a60 (2026-12-20). Each cell has one deck: the
-73 by 73 ``dc`` sweep and 625 ``ac`` points for every arc and state at once, and the internal
-gate-net transient where the cell has one.
+The driver step of the same run. Each cell has one table deck, with the 73 by 73 ``dc`` sweep and
+625 ``ac`` points of every distinct output-stage table, and one gate deck per related pin where the
+cell has an internal Vd.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Arc states
-     - Deck time (s)
+     - Tables
+     - Table deck (s)
+     - Gate decks (s)
+   * - fa_1
+     - 2
+     - 35
+     - 105, 117, 112 (A, B, CIN)
+   * - mux2i_2
+     - 7
+     - 90
+     - 12 (S)
    * - a2111oi_1
      - 11
-     - 37
-   * - buf_1
+     - 72
+     -
+   * - xnor3_1
      - 1
-     - 7
-   * - nand2_1
-     - 2
-     - 6
+     - 14
+     - 48, 48, 50 (A, B, C)
+   * - ebufn_4
+     - 3
+     - 37
+     - 12, 9 (A, TE_B)
    * - inv_8
      - 1
-     - 6
+     - 13
+     -
+   * - nand2_1
+     - 2
+     - 12
+     -
+   * - buf_1
+     - 1
+     - 10
+     - 8 (A)
 
-The solves run in one process after the decks: 27 s for the held-out and review loads of the 15 arc
-states (one call of about 1.8 s per arc state, each with its 40-load ladders at every slew and both
-edges), and 46 s with the grid loads as well, measured with the decks taken from the cache. The
-step's 66 s in CI is the a2111oi_1 deck followed by the solves. ``vane-load ceff`` on the review and
-held-out sets, the Ceff stage that reads these results, takes 7 s on one core; with the grid it
-takes about 80 s.
+The longest chain of decks is fa_1's, about 150 s, and the rest of the 436 s step is the solves,
+which run one cell after another in one process. Before models with the same stage shared one
+table, fa_1's table deck held 18 tables and 108 recording copies of the cell and took 1,068 s with
+three workers on the working tree of this issue, which is why the tables are shared.
 
 Estimate for 2 cores
 --------------------
 
-From the core times above: venv 30 s, tests about 55 s, characterisation at least half its 429
-core-seconds (about 230 s), the driver step about 75 s (the a2111oi_1 deck beside the other three,
-then the serial solves), check-ceff about 80 s (134 core-seconds of pi-load decks), playback 8 s,
-and ``signoff`` about 300 s, of which the a2111oi fault's re-measurement of a2111oi_1 (335
-core-seconds) is most. That is about 13 minutes against the 60-minute limit. It is an estimate from
-the 8-core runs; no 2-core machine has been run.
+From the core times above: venv 51 s, tests about 110 s, characterisation at least half its 1,281
+core-seconds (about 640 s), the driver step about 680 s (half of 804 core-seconds of decks, then
+the serial solves, about 280 s here), check-ceff about 650 s, playback 31 s, and ``signoff`` about
+620 s, of which the a2111oi fault's re-measurement of a2111oi_1 (515 core-seconds of decks in the
+sample step) is most. That is about 46 minutes against the 60-minute limit. It is an estimate from the 8-core run; no 2-core machine has
+been run. The next saving is to solve several cells at once in the driver step.
 
 Pi-load runs
 ------------
@@ -110,50 +132,69 @@ points) took 69 s. A grid point costs 0.12 core-seconds with the model load incl
 decks are short, so their model loads take most of their 0.36 s per point. ``vane-load ceff`` on all
 three sets takes 77 s on one core, almost all of it the grid.
 
-Characterisation per deck
+Characterisation per cell
 -------------------------
 
-``make lib`` in a fresh clone of commit 25b3f51 with an empty ``build/`` (2026-12-19). A point is
-one transient.
+``make lib`` for all eight cells in a fresh clone of commit 64261d8 with an empty ``build/``
+(2026-12-20), eight decks at a time. A point is one transient, and a cell's core time is the sum of
+its decks' times. ebufn_4's three decks include the Z capacitance deck, which runs first.
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck (cell, pin, output)
+   * - Cell
+     - Decks
      - Points
-     - Time (s)
-   * - a2111oi_1 B1 Y
-     - 602
-     - 90
-   * - a2111oi_1 C1 Y
-     - 602
-     - 89
-   * - a2111oi_1 D1 Y
-     - 602
-     - 85
-   * - inv_8 A Y
+     - Core time (s)
+     - Longest deck (s)
+   * - fa_1
+     - 6
+     - 3,612
+     - 2,792
+     - 650 (B to SUM)
+   * - xnor3_1
+     - 3
+     - 2,406
+     - 1,453
+     - 504 (A to X)
+   * - a2111oi_1
+     - 5
+     - 2,210
+     - 644
+     - 183 (B1 to Y)
+   * - mux2i_2
+     - 3
+     - 1,206
+     - 489
+     - 174 (A0 to Y)
+   * - ebufn_4
+     - 3
+     - 608
+     - 321
+     - 192 (TE_B to Z)
+   * - inv_8
+     - 1
      - 202
-     - 39
-   * - a2111oi_1 A2 Y
+     - 66
+     - 66
+   * - nand2_1
+     - 2
+     - 404
+     - 65
+     - 33
+   * - buf_1
+     - 1
      - 202
-     - 36
-   * - a2111oi_1 A1 Y
-     - 202
-     - 35
-   * - nand2_1 B Y
-     - 202
-     - 20
-   * - buf_1 A X
-     - 202
-     - 18
-   * - nand2_1 A Y
-     - 202
-     - 17
+     - 37
+     - 37
 
-The nine decks hold 3,018 transients and took 429 s of core time in all, or 0.14 s per
-transient with the model load included. The whole step took 95 s, which is set by the three
-a2111oi_1 decks with three side states each. On 2 cores the same decks cannot take less than
-half the core time, about 215 s, but that machine size has not been run yet.
+The run took 13 min 34 s and 5,867 core-seconds, about 0.54 s per transient. fa_1 and xnor3_1 are
+the cost: their split arcs put two arcs of two side states each into every SUM and X deck, and
+their slow outputs need long windows. With eight decks at once every deck runs slower than alone
+(a2111oi_1 B1 took 90 s in the first run of 25b3f51, which had nine short decks, and 183 s here).
+The decks of fa_1's SUM set the floor of the step at about 11 minutes, which is why CI re-measures
+only inv_8, a2111oi_1, ebufn_4 and mux2i_2 and takes the other four cells from their committed
+files. Every per-cell file of this run equals the committed one byte for byte.
 
 The a2111oi fault builds with ``make lib KIND=plain CELLS=a2111oi_1``, which re-measures
 a2111oi_1 alone and merges the library again with the other cells' files from the copied build.

@@ -176,6 +176,7 @@ Second review
        so their rows could never leave the pending list.
      - A driver model from measured output current is needed for those arcs. The next release's
        wire_load audit and hdll comparison stay on the list, as the plan says.
-     - ``make check-ceff`` judges the driver-model Ceff: inv_8, nand2_1, buf_1 and a2111oi_1 D1
-       pass at both ends; the stacked a2111oi_1 arcs A1, A2, B1 and C1 miss the far end and stay
-       listed until the two-port model exists (``vane-load:method:two-port``).
+     - ``make check-ceff`` judges the driver-model Ceff on all eight cells: 21 arcs pass at both
+       ends. The stacked a2111oi_1 arcs A1, A2, B1 and C1 miss the far end and stay listed until the
+       two-port model exists (``vane-load:method:two-port``), and five fa_1 SUM arcs miss the far
+       slew by 10.7% to 14.3% and stay listed with their errors.

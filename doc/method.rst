@@ -330,6 +330,13 @@ The plain library of inv_8, a2111oi_1, nand2_1 and buf_1 was signed off by
 ``kit_median_error_tt_plain_pct`` at 12.85 against the 25% bound. The committed inv_8 Liberty gives
 A a capacitance of 16.45 fF, against 17.65 fF in the kit's tt Liberty.
 
+The eight-cell library adds mux2i_2, fa_1, xnor3_1 and ebufn_4. In the clean-clone run of
+``.ci/run`` on 64261d8 (2026-12-20) ``make check-ceff`` validated 21 arcs and listed 9: the four
+stacked a2111oi_1 arcs below, and five of fa_1's six SUM arcs, whose near ends hold but whose far
+slews miss by 10.7% to 14.3% against the 10% bound. Every mux2i_2, xnor3_1 and ebufn_4 arc passes
+at both ends, ebufn_4's enable arc included. ``make playback`` lists fa_1 A to SUM (near slew
+-11.2%) and xnor3_1 A to X (near slew -5.0%, 1.00003 of the bound) and holds the other six samples.
+
 On the held-out loads the gate's prediction with our tables holds inv_8, nand2_1 A and B, buf_1 and
 a2111oi_1 D1 at both ends. Its worst near-end error on any arc is 0.69 of the bound (a2111oi_1 A2
 slew). The four listed arcs miss at the far end, and A1 and A2 also on the held-out points that
