@@ -17,7 +17,7 @@ import numpy as np
 
 from vane_load import ROOT, VaneError, liberty, netlists, spec
 from vane_load.kit import open_kit
-from vane_load.logic import FunctionError, arc_edges, compile_function, input_edge
+from vane_load.logic import FunctionError, arc_edges, compile_function
 from vane_load.runner import Deck, run_decks
 
 GRID_POINTS = 10
