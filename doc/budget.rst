@@ -40,7 +40,11 @@ that CI builds, which the next commit narrowed to the sample.
    * - total
      - 1,498
 
-The run on commit 0349a60 (2026-12-20), with four cells and three faults, took 377 s.
+The clean-clone run on 97c8b37 (2026-12-20), after that fix, passed and took 1,602 s: venv 75,
+tests 167, sample 291, driver 400, check-ceff 246, playback 25, Yosys 1 and ``signoff`` 397. Its
+sample decks took 1,665 core-seconds against 1,281 above for the same decks, which is how far the
+same work moves between runs on this machine. The run on commit 0349a60 (2026-12-20), with four
+cells and three faults, took 377 s.
 
 Driver models
 -------------

@@ -331,7 +331,11 @@ The plain library of inv_8, a2111oi_1, nand2_1 and buf_1 was signed off by
 A a capacitance of 16.45 fF, against 17.65 fF in the kit's tt Liberty.
 
 The eight-cell library adds mux2i_2, fa_1, xnor3_1 and ebufn_4. In the clean-clone run of
-``.ci/run`` on 64261d8 (2026-12-20) ``make check-ceff`` validated 21 arcs and listed 9: the four
+``.ci/run`` on 97c8b37 (2026-12-20) ``signoff run signoff/plain.toml`` ended SIGNOFF OPEN: lock,
+rebuilt, liberty (28 of 28), logic (9 of 9), reference and the four faults passed, and 252 of 260
+arcs items passed, the other eight being ebufn_4 points that stand under the ``tool:`` row of
+three-state outputs above. ``kit_median_error_tt_plain_pct`` rose to 18.89 against the 25% bound.
+In the same run ``make check-ceff`` validated 21 arcs and listed 9: the four
 stacked a2111oi_1 arcs below, and five of fa_1's six SUM arcs, whose near ends hold but whose far
 slews miss by 10.7% to 14.3% against the 10% bound. Every mux2i_2, xnor3_1 and ebufn_4 arc passes
 at both ends, ebufn_4's enable arc included. ``make playback`` lists fa_1 A to SUM (near slew
