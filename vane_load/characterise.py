@@ -253,6 +253,12 @@ class DeckWriter:
         }
         return fill(self.template, values)
 
+    def make_deck(self, name, cell, netlist, run_root, port_order, inputs, output, body, expected, floating=()):
+        """A Deck whose text includes the netlist by a path relative to its run folder."""
+        relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
+        text = self.deck(name, cell, relative, port_order, inputs, output, body, floating)
+        return Deck(name, text, expected, includes=[netlist], models=(str(self.models), self.corner.process))
+
 
 def fill(template, values):
     def replace(match):
@@ -310,11 +316,8 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root, off
                                                     **options)
             body += lines
             expected[identifier] = width
-        relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
-        text = writer.deck(name, cell, relative, port_order, inputs, output, body, [output] if options["floating"]
-                           else [])
-        decks.append(Deck(name, text, expected, includes=[netlist],
-                          models=(str(writer.models), writer.corner.process)))
+        decks.append(writer.make_deck(name, cell, netlist, run_root, port_order, inputs, output, body, expected,
+                                      [output] if options["floating"] else []))
     return decks, meaning
 
 
@@ -361,10 +364,8 @@ def output_capacitance_decks(cell, kit_cell, plans, writer, netlist, port_order,
                                    f"meas tran q integ i(v{output.name.lower()}) from=0 to={stop:.4e}",
                                    f"echo POINT {identifier} $&q", "destroy all"]
                 expected[identifier] = 1
-        relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
-        text = writer.deck(name, cell, relative, port_order, inputs + [output.name], output.name, body)
-        decks.append(Deck(name, text, expected, includes=[netlist],
-                          models=(str(writer.models), writer.corner.process)))
+        decks.append(writer.make_deck(name, cell, netlist, run_root, port_order, inputs + [output.name],
+                                      output.name, body, expected))
     return decks
 
 
@@ -374,9 +375,9 @@ def output_capacitances(kit_cell, decks, results, vdd, cap_scale):
     for deck in decks:
         output = deck.name.split(".")[1]
         states = disabled_states(kit_cell, kit_cell.pins[output])
+        found = results.get(deck.name, {})
         by_state = []
         for s, state in enumerate(states):
-            found = results.get(deck.name, {})
             missing = [f"cap.s{s}.{edge}" for edge in liberty.EDGES if f"cap.s{s}.{edge}" not in found]
             if missing:
                 raise CharacteriseError(f"{deck.name}: no result for {', '.join(missing)}")

@@ -6,14 +6,13 @@ set and edge.
 """
 
 import json
-import os
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty
 from vane_load.characterise import START, DeckWriter, floating_outputs, open_stage, slowest, unit_scale
 from vane_load.loads import SETS, cell_loads, library_units
 from vane_load.logic import FunctionError, arc_edges
-from vane_load.runner import Deck, run_decks
+from vane_load.runner import run_decks
 
 # ngspice refuses a zero resistor; 1 mohm moves the far node by R C2, under 1e-3 ps at 1 pF
 ZERO_OHM = 1e-3
@@ -91,11 +90,8 @@ def _arc_decks(stage, cell, kit_arc, loads, load_set, netlist, port_order, run_r
                                                      ohm, floating)
                 body += lines
                 expected[identifier] = width
-        relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
-        text = stage.writer.deck(name, cell, relative, port_order, inputs, kit_arc.pin, body,
-                                 [kit_arc.pin] if floating else [])
-        decks.append(Deck(name, text, expected, includes=[netlist],
-                          models=(str(stage.writer.models), stage.corner.process)))
+        decks.append(stage.writer.make_deck(name, cell, netlist, run_root, port_order, inputs, kit_arc.pin, body,
+                                            expected, [kit_arc.pin] if floating else []))
     return decks, {edge: setup.states for edge, setup in edges.items()}
 
 
