@@ -30,7 +30,7 @@ def falling_point(header):
                         "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice", 1e-9, 1e-12)
     edges = {"rise": EdgeSetup("fall", [{}], 0), "fall": EdgeSetup("rise", [{}], 1)}
     plan = ArcPlan(inverter_arc(), edges, [0.3], [0.01])
-    lines, count = writer.point("p0", plan, "fall", {}, 0.3, 0.01, ["A"])
+    lines, count, _ = writer.point("p0", plan, "fall", {}, 0.3, 0.01, ["A"])
     assert count == 4
     return lines
 

@@ -29,12 +29,12 @@ def product_results(kit, corner, build):
     results = {}
     for edge in liberty.EDGES:
         setup = arc_edges(cells[CELL], arc)[edge]
-        lines, width = writer.pi_point(f"{LOAD.id}.s0", arc, setup, edge, {}, LOAD, ["A"],
-                                       unit_scale(header.resistance_unit, "ohm"))
+        lines, width, window = writer.pi_point(f"{LOAD.id}.s0", arc, setup, edge, {}, LOAD, ["A"],
+                                               unit_scale(header.resistance_unit, "ohm"))
         text = writer.deck(f"{CELL}.A.Y", CELL, netlist, netlists.ports(netlist.read_text(), CELL), ["A"], "Y",
                            lines)
         deck = runner.Deck(f"{CELL}.A.Y.{edge}", text, {f"{LOAD.id}.s0": width}, includes=[netlist],
-                           models=(str(writer.models), corner.process))
+                           models=(str(writer.models), corner.process), stops={f"{LOAD.id}.s0": window})
         results[edge] = runner.run_deck(deck, build / "runs" / edge, build / "cache")
     figures = collect(header, [LOAD], {edge: [{}] for edge in liberty.EDGES}, results, 1e-9)[LOAD.id]
     return {f"{edge}_{name}": figures[edge][name] * 1e-9 for edge in liberty.EDGES

@@ -54,13 +54,14 @@ def product_results(kit, corner, build):
     inputs = [pin.name for pin in cell.inputs]
     body = []
     points = {}
+    stops = {}
     for edge in liberty.EDGES:
-        lines, width = writer.point(edge, plan, edge, {}, SLEW_NS, LOAD_PF, inputs)
+        lines, width, stops[edge] = writer.point(edge, plan, edge, {}, SLEW_NS, LOAD_PF, inputs)
         body += lines
         points[edge] = width
     text = writer.deck(f"{CELL}.A.Y", CELL, netlist, port_order, inputs, "Y", body)
     deck = runner.Deck(f"{CELL}.A.Y", text, points, includes=[netlist],
-                       models=(str(writer.models), corner.process))
+                       models=(str(writer.models), corner.process), stops=stops)
     values = runner.run_deck(deck, build / "runs", build / "cache")
 
     results = {}

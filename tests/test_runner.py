@@ -2,7 +2,10 @@ import re
 
 import pytest
 
-from vane_load import runner
+from vane_load import netlists, runner
+from vane_load.characterise import corner_of, report_lines
+from vane_load.direct import PiDeckWriter
+from vane_load.kit import open_kit
 from vane_load.runner import Deck, RunError
 
 DIVIDER = """* resistor divider for the runner tests
@@ -131,3 +134,171 @@ def test_decks_with_one_name_fail(tmp_path):
              runner.Deck("cell.A.Y.held_out.rise", "* two\n.end\n", {})]
     with pytest.raises(runner.RunError, match="share a name"):
         runner.run_decks(decks, tmp_path / "runs", tmp_path / "cache")
+
+
+# stop times
+
+# the held-out fa_1 point that ngspice 45 aborted at its own stop time, and a clean one beside it
+STOP = 1.6173e-09
+STEP = 6.2358e-13
+STOPS = {"p0": (1.6076e-09, 1.7354e-12), "p1": (STOP, STEP)}
+NOTHING_RUN = ["Error: incomplete or empty netlist",
+               '       or no ".plot", ".print", or ".fourier" lines in batch mode;',
+               "no simulations run!"]
+
+
+def stop_log(message=None, end=STOP, values="3.55894E-11 3.52427E-10", trailing=()):
+    """A log of the two points, p1 ending at `end`, with a `timestep too small` at `message` if given.
+
+    stderr is unbuffered and stdout is not, so the error lines come before the points' own output.
+    """
+    lines = []
+    if message is not None:
+        lines += [" Reference value :  0.00000e+00 Reference value :  1.09536e-09doAnalyses: TRAN:  Timestep too "
+                  f'small; time = {message:g}, timestep = 7.79475e-25: trouble with node "vcin#branch"',
+                  "tran simulation(s) aborted"]
+    lines += list(trailing)
+    lines += ["POINT p0 2.10931E-10 5.24388E-10 1.6076E-09", f"POINT p1 {values} {end:G}"]
+    return "\n".join(lines) + "\n"
+
+
+def stop_deck():
+    return Deck("cell", "", {"p0": 2, "p1": 2}, stops=STOPS)
+
+
+def test_message_at_stop_time_is_accepted(tmp_path):
+    values = runner.parse_log(stop_log(STOP), stop_deck(), tmp_path / "cell.sp")
+    assert values == {"p0": [pytest.approx(2.10931e-10), pytest.approx(5.24388e-10)],
+                      "p1": [pytest.approx(3.55894e-11), pytest.approx(3.52427e-10)],
+                      runner.STOPPED: ["p1"]}
+
+
+def test_clean_run_lists_no_stopped_point(tmp_path):
+    values = runner.parse_log(stop_log(), stop_deck(), tmp_path / "cell.sp")
+    assert sorted(values) == ["p0", "p1"]
+    assert values["p1"] == [pytest.approx(3.55894e-11), pytest.approx(3.52427e-10)]
+
+
+@pytest.mark.parametrize("steps, passes", [(0.99, True), (1.01, False)])
+def test_message_must_lie_within_one_step_of_stop_time(tmp_path, steps, passes):
+    # p1 ends at its stop time, so only the message's own time decides
+    log = stop_log(STOP - steps * STEP)
+    deck_path = tmp_path / "cell.sp"
+    if passes:
+        assert runner.parse_log(log, stop_deck(), deck_path)[runner.STOPPED] == ["p1"]
+    else:
+        with pytest.raises(RunError, match=f"{re.escape(str(deck_path))}: .*Timestep too small; time = 1.61667e-09"):
+            runner.parse_log(log, stop_deck(), deck_path)
+
+
+def test_message_with_a_missing_measurement_fails(tmp_path):
+    with pytest.raises(RunError, match="expected 3 values"):
+        runner.parse_log(stop_log(STOP, values="3.55894E-11"), stop_deck(), tmp_path / "cell.sp")
+
+
+@pytest.mark.parametrize("steps, passes", [(0.99, True), (1.01, False)])
+def test_end_time_before_stop_time(tmp_path, steps, passes):
+    log = stop_log(end=STOP - steps * STEP)
+    if passes:
+        assert "p1" in runner.parse_log(log, stop_deck(), tmp_path / "cell.sp")
+    else:
+        with pytest.raises(RunError, match=r"point p1 ended at 1\.61667e-09 s, .* stop time 1\.6173e-09 s"):
+            runner.parse_log(log, stop_deck(), tmp_path / "cell.sp")
+
+
+@pytest.mark.parametrize("message, trailing, status, passes", [
+    (STOP, NOTHING_RUN, 1, True),
+    (STOP, NOTHING_RUN, 0, True),
+    (STOP, (), 1, False),
+    (STOP, NOTHING_RUN[:1], 1, False),
+    (None, NOTHING_RUN, 1, False),
+    (None, (), 1, False),
+    (STOP, NOTHING_RUN, 2, False),
+], ids=["last-aborted", "status-0", "no-trailing-lines", "one-trailing-line", "no-message", "clean-log",
+        "status-2"])
+def test_exit_status(tmp_path, message, trailing, status, passes):
+    log = stop_log(message, trailing=trailing)
+    deck_path = tmp_path / "cell.sp"
+    if passes:
+        assert runner.parse_log(log, stop_deck(), deck_path, status)[runner.STOPPED] == ["p1"]
+    else:
+        with pytest.raises(RunError, match=re.escape(str(deck_path))):
+            runner.parse_log(log, stop_deck(), deck_path, status)
+
+
+def test_deck_without_stops_still_fails_on_message(tmp_path):
+    deck = Deck("cell", "", {"p0": 3, "p1": 3})
+    with pytest.raises(RunError, match="Timestep too small"):
+        runner.parse_log(stop_log(STOP), deck, tmp_path / "cell.sp")
+    with pytest.raises(RunError, match="exit status 1"):
+        runner.parse_log(stop_log(STOP, trailing=NOTHING_RUN), deck, tmp_path / "cell.sp", 1)
+
+
+def test_garbled_end_time_fails(tmp_path):
+    log = stop_log().replace("1.6173E-09\n", "tend\n")
+    with pytest.raises(RunError, match="no value in"):
+        runner.parse_log(log, stop_deck(), tmp_path / "cell.sp")
+
+
+@pytest.mark.ngspice
+def test_end_time_is_the_stop_time(tmp_path):
+    # the same end-time lines as the deck writers, in the divider deck
+    text = DIVIDER.replace("tran 10p 2n", "tran 10p 1.6076n").replace(
+        "echo POINT p0 $&tmid $&tout", "\n".join(report_lines("p0", ["$&tmid", "$&tout"])))
+    text = text.replace("@LEVEL@", "0.4")
+    cache = tmp_path / "cache"
+
+    # a stop time the transient never reached
+    early = Deck("divider", text, {"p0": 2}, stops={"p0": (2e-9, 10e-12)})
+    with pytest.raises(RunError, match=r"point p0 ended at 1\.6076e-09 s"):
+        runner.run_deck(early, tmp_path / "early", cache)
+
+    deck = Deck("divider", text, {"p0": 2}, stops={"p0": (1.6076e-9, 10e-12)})
+    values = runner.run_deck(deck, tmp_path / "run", cache)
+    assert values == {"p0": [pytest.approx(0.5e-9, rel=1e-6), pytest.approx(0.8e-9, rel=1e-6)]}
+    log = (tmp_path / "run" / "divider.log").read_text()
+    assert re.search(r"^POINT p0 \S+ \S+ 1\.6076E-09$", log, re.M), log
+
+
+# a held-out fa_1 point, CIN to COUT falling, that ngspice 45 aborts at exactly its stop time, after a clean one
+FA1 = "sky130_fd_sc_hd__fa_1"
+FA1_POINTS = {"clean": (["c1=7.379540e-16", "rw=3.688320e+03", "c2=1.534460e-15"], "3.818617e-10", 1.7354e-12,
+                        1.6076e-09),
+              "stopped": (["c1=5.026920e-15", "rw=1.255180e+02", "c2=1.072210e-14"], "3.117883e-11", 6.2358e-13,
+                          1.6173e-09)}
+
+
+@pytest.mark.ngspice
+def test_real_abort_at_stop_time_is_accepted(tmp_path):
+    kit_name, corner = corner_of("plain")
+    kit = open_kit(kit_name)
+    netlist = netlists.plain(kit, FA1, tmp_path / "netlists")
+    body = []
+    for point, (load, ramp, step, stop) in FA1_POINTS.items():
+        body += [f"alterparam {value}" for value in load]
+        body += ["alterparam a_v0=0.0", "alterparam a_v1=0.0", "alterparam b_v0=1.8", "alterparam b_v1=1.8",
+                 "alterparam cin_v0=1.8", "alterparam cin_v1=0.0", f"alterparam cin_tr={ramp}", "reset",
+                 f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "meas tran t_in when v(cin)=0.9 fall=1",
+                 "meas tran near_delay when v(cout)=0.9 fall=1"]
+        body += report_lines(point, ["$&t_in", "$&near_delay"])
+    writer = PiDeckWriter(None, corner, kit.models, 1e-9, 1e-12)
+    name = f"{FA1}.CIN.COUT.fall"
+    text = writer.deck(name, FA1, netlist.resolve(), netlists.ports(netlist.read_text(), FA1), ["A", "B", "CIN"],
+                       "COUT", body)
+    stops = {point: (stop, step) for point, (_, _, step, stop) in FA1_POINTS.items()}
+    deck = Deck(name, text, {point: 2 for point in FA1_POINTS}, includes=[netlist],
+                models=(str(kit.models), corner.process), stops=stops)
+
+    # the last transient is the aborted one, so ngspice also exits with status 1
+    values = runner.run_deck(deck, tmp_path / "run", tmp_path / "cache")
+    log = (tmp_path / "run" / f"{name}.log").read_text()
+    assert "Timestep too small; time = 1.6173e-09" in log
+    assert "no simulations run!" in log
+    assert values[runner.STOPPED] == ["stopped"]
+    assert [len(values[point]) for point in FA1_POINTS] == [2, 2]
+
+    # without its stop times the same log fails, as every log did before
+    with pytest.raises(RunError, match="exit status 1"):
+        runner.parse_log(log, Deck(name, text, {point: 3 for point in FA1_POINTS}), tmp_path / "run" / name, 1)
+    with pytest.raises(RunError, match="Timestep too small"):
+        runner.parse_log(log, Deck(name, text, {point: 3 for point in FA1_POINTS}), tmp_path / "run" / name, 0)

@@ -98,6 +98,18 @@ def plan_arcs(cell, kit_cell):
     return plans
 
 
+def transient(step, stop):
+    """The `tran` line of one point, and its (stop time, maximum step) as ngspice reads them."""
+    step_text = f"{step:.4e}"
+    stop_text = f"{stop:.4e}"
+    return f"tran {step_text} {stop_text} 0 {step_text}", (float(stop_text), float(step_text))
+
+
+def report_lines(identifier, names):
+    """Lines that print a point's values and then its transient's end time, and clear the plots."""
+    return ["let tend = time[length(time)-1]", f"echo POINT {identifier} {' '.join(names)} $&tend", "destroy all"]
+
+
 def floating_outputs(kit_cell):
     """Output pins with a three_state condition, whose tables are indexed by total net capacitance."""
     return [pin for pin in kit_cell.outputs if pin.three_state is not None]
@@ -152,7 +164,7 @@ class DeckWriter:
                 "reset", "op", f"let held = v({stem})", f"alterparam {stem}_ic=$&held"]
 
     def _transient(self, plan, edge, state, slew, index, inputs, in_edge=None, offset=0.0, floating=False):
-        """Control lines that set up and run one transient, and its stop time.
+        """Control lines that set up and run one transient, and its (stop time, maximum step).
 
         `index` is the table's load, at which the kit's tables are read for the window, and the
         simulated capacitor is the index less `offset` (a three-state output's own capacitance).
@@ -180,17 +192,18 @@ class DeckWriter:
             out_ramp = PULL_OHM * index * self.cap_scale
             stop = START + ramp + 2 * abs(delay) * self.time_scale + out_ramp + 50e-12
         step = max(min(ramp, out_ramp) / 50, 5e-14)
-        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
-        return lines, stop
+        tran, window = transient(step, stop)
+        lines += ["reset", tran]
+        return lines, window
 
     def point(self, identifier, plan, edge, state, slew, index, inputs, offset=0.0, floating=False):
-        """Control lines of one lumped-load point and its expected value count."""
+        """Control lines of one lumped-load point, its expected value count and its (stop, step)."""
         header = self.header
         vdd = self.corner.vdd
         setup = plan.edges[edge]
         pin = plan.arc.related_pin
         node = plan.arc.pin.lower()
-        lines, _ = self._transient(plan, edge, state, slew, index, inputs, offset=offset, floating=floating)
+        lines, window = self._transient(plan, edge, state, slew, index, inputs, offset=offset, floating=floating)
         v_in = header.input_threshold[setup.in_edge] / 100 * vdd
         lines.append(f"meas tran tin when v({pin.lower()})={v_in:.6g} {setup.in_edge}=1")
         if setup.pull is not None:
@@ -198,30 +211,27 @@ class DeckWriter:
             move = DISABLE_MOVE * vdd * (1 if edge == "rise" else -1)
             lines += [f"meas tran zstart find v({node}) at={START:.4e}",
                       f"let zmove = zstart + {move:g}",
-                      f"meas tran tout when v({node})=$&zmove {edge}=1",
-                      f"echo POINT {identifier} $&tin $&tout $&zstart",
-                      "destroy all"]
-            return lines, 3
+                      f"meas tran tout when v({node})=$&zmove {edge}=1"]
+            lines += report_lines(identifier, ["$&tin", "$&tout", "$&zstart"])
+            return lines, 3, window
         v_out = header.output_threshold[edge] / 100 * vdd
         v_lo = header.slew_lower[edge] / 100 * vdd
         v_hi = header.slew_upper[edge] / 100 * vdd
         lines += [f"meas tran tout when v({node})={v_out:.6g} {edge}=1",
                   f"meas tran tlo when v({node})={v_lo:.6g} {edge}=1",
-                  f"meas tran thi when v({node})={v_hi:.6g} {edge}=1",
-                  f"echo POINT {identifier} $&tin $&tout $&tlo $&thi",
-                  "destroy all"]
-        return lines, 4
+                  f"meas tran thi when v({node})={v_hi:.6g} {edge}=1"]
+        lines += report_lines(identifier, ["$&tin", "$&tout", "$&tlo", "$&thi"])
+        return lines, 4, window
 
     def capacitance_point(self, identifier, plan, edge, in_edge, slew, index, inputs, offset=0.0,
                           floating=False):
         """Control lines that integrate the pin's source current over one full swing."""
         pin = plan.arc.related_pin
-        lines, stop = self._transient(plan, edge, plan.edges[edge].states[0], slew, index, inputs, in_edge,
-                                      offset, floating)
-        lines += [f"meas tran q integ i(v{pin.lower()}) from=0 to={stop:.4e}",
-                  f"echo POINT {identifier} $&q",
-                  "destroy all"]
-        return lines, 1
+        lines, window = self._transient(plan, edge, plan.edges[edge].states[0], slew, index, inputs, in_edge,
+                                        offset, floating)
+        lines.append(f"meas tran q integ i(v{pin.lower()}) from=0 to={window[0]:.4e}")
+        lines += report_lines(identifier, ["$&q"])
+        return lines, 1, window
 
     def floating_lines(self, outputs):
         """Netlist lines of each three-state output: its start level and a pull resistor."""
@@ -253,11 +263,16 @@ class DeckWriter:
         }
         return fill(self.template, values)
 
-    def make_deck(self, name, cell, netlist, run_root, port_order, inputs, output, body, expected, floating=()):
-        """A Deck whose text includes the netlist by a path relative to its run folder."""
+    def make_deck(self, name, cell, netlist, run_root, port_order, inputs, output, body, expected, floating=(),
+                  stops=None):
+        """A Deck whose text includes the netlist by a path relative to its run folder.
+
+        `stops` holds the (stop time, maximum step) of every point that prints its end time.
+        """
         relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
         text = self.deck(name, cell, relative, port_order, inputs, output, body, floating)
-        return Deck(name, text, expected, includes=[netlist], models=(str(self.models), self.corner.process))
+        return Deck(name, text, expected, includes=[netlist], models=(str(self.models), self.corner.process),
+                    stops=stops)
 
 
 def fill(template, values):
@@ -292,14 +307,15 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root, off
         options = {"offset": offsets.get(output, 0.0), "floating": output in floating}
         body = []
         expected = {}
+        stops = {}
         for a, plan in enumerate(group):
             for edge in liberty.EDGES:
                 for s, state in enumerate(plan.edges[edge].states):
                     for i, slew in enumerate(plan.slews):
                         for j, load in enumerate(plan.loads):
                             identifier = f"a{a}.{edge}.s{s}.{i}.{j}"
-                            lines, width = writer.point(identifier, plan, edge, state, slew, load, inputs,
-                                                        **options)
+                            lines, width, stops[identifier] = writer.point(identifier, plan, edge, state, slew,
+                                                                           load, inputs, **options)
                             body += lines
                             expected[identifier] = width
                             meaning[(name, identifier)] = (plan, edge, s, i, j)
@@ -311,13 +327,13 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root, off
                 raise CharacteriseError(f"{cell}: no arc of {pin} to {output} switches {pin} with a {in_edge}")
             plan, edge = found[0]
             identifier = f"cap.{in_edge}"
-            lines, width = writer.capacitance_point(identifier, plan, edge, in_edge,
-                                                    plan.slews[CAPACITANCE_SLEW_INDEX], plan.loads[0], inputs,
-                                                    **options)
+            lines, width, stops[identifier] = writer.capacitance_point(identifier, plan, edge, in_edge,
+                                                                       plan.slews[CAPACITANCE_SLEW_INDEX],
+                                                                       plan.loads[0], inputs, **options)
             body += lines
             expected[identifier] = width
         decks.append(writer.make_deck(name, cell, netlist, run_root, port_order, inputs, output, body, expected,
-                                      [output] if options["floating"] else []))
+                                      [output] if options["floating"] else [], stops))
     return decks, meaning
 
 
@@ -353,19 +369,20 @@ def output_capacitance_decks(cell, kit_cell, plans, writer, netlist, port_order,
         name = f"{cell}.{output.name}.capacitance"
         body = []
         expected = {}
+        stops = {}
         for s, state in enumerate(states):
             for edge in liberty.EDGES:
                 sources, ramp = writer.sources(output.name, edge, {**state, output.name: 0}, slew,
                                                inputs + [output.name])
-                stop = START + ramp + 50e-12
-                step = ramp / 100
                 identifier = f"cap.s{s}.{edge}"
-                body += sources + ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                                   f"meas tran q integ i(v{output.name.lower()}) from=0 to={stop:.4e}",
-                                   f"echo POINT {identifier} $&q", "destroy all"]
+                tran, window = transient(ramp / 100, START + ramp + 50e-12)
+                body += sources + ["reset", tran,
+                                   f"meas tran q integ i(v{output.name.lower()}) from=0 to={window[0]:.4e}"]
+                body += report_lines(identifier, ["$&q"])
                 expected[identifier] = 1
+                stops[identifier] = window
         decks.append(writer.make_deck(name, cell, netlist, run_root, port_order, inputs + [output.name],
-                                      output.name, body, expected))
+                                      output.name, body, expected, stops=stops))
     return decks
 
 

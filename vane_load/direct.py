@@ -9,14 +9,16 @@ import json
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty
-from vane_load.characterise import START, DeckWriter, floating_outputs, open_stage, slowest, unit_scale
+from vane_load.characterise import (START, DeckWriter, floating_outputs, open_stage, report_lines, slowest, transient,
+                                    unit_scale)
 from vane_load.loads import SETS, cell_loads, library_units
 from vane_load.logic import FunctionError, arc_edges
-from vane_load.runner import run_decks
+from vane_load.runner import STOPPED, run_decks
 
 # ngspice refuses a zero resistor; 1 mohm moves the far node by R C2, under 1e-3 ps at 1 pF
 ZERO_OHM = 1e-3
-VALUES = ("t_in", "near_delay", "near_lower", "near_upper", "far_delay", "far_lower", "far_upper")
+VALUES = ("t_in", "near_delay", "near_lower", "near_upper", "far_delay", "far_lower", "far_upper", "near_min",
+          "near_max")
 
 
 class DirectError(VaneError):
@@ -32,7 +34,7 @@ class PiDeckWriter(DeckWriter):
         return lines + [f".ic v(far)={{{output.lower()}_ic}}" for output in outputs]
 
     def pi_point(self, identifier, kit_arc, setup, edge, state, load, inputs, ohm, floating=False):
-        """Control lines of one pi-load point and its expected value count."""
+        """Control lines of one pi-load point, its expected value count and its (stop, step)."""
         header = self.header
         vdd = self.corner.vdd
         pin = kit_arc.related_pin
@@ -55,7 +57,8 @@ class PiDeckWriter(DeckWriter):
         wire = load.r * ohm * load.c2 * self.cap_scale
         stop = START + ramp + 2 * max(delay, 0.0) * self.time_scale + 3 * total_ramp + 5 * wire + 20e-12
         step = max(min(ramp, near_ramp) / 50, 5e-14)
-        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"]
+        tran, window = transient(step, stop)
+        lines += ["reset", tran]
 
         v_in = header.input_threshold[in_edge] / 100 * vdd
         levels = (header.output_threshold[edge], header.slew_lower[edge], header.slew_upper[edge])
@@ -65,8 +68,12 @@ class PiDeckWriter(DeckWriter):
             for name, level in zip(("delay", "lower", "upper"), levels):
                 lines.append(f"meas tran {end}_{name} when v({node})={level / 100 * vdd:.6g} {edge}=1")
                 names.append(f"$&{end}_{name}")
-        lines += [f"echo POINT {identifier} $&t_in {' '.join(names)}", "destroy all"]
-        return lines, len(VALUES)
+
+        # near-end extremes, overshoot included
+        lines += [f"meas tran near_min min v({output.lower()})", f"meas tran near_max max v({output.lower()})"]
+        names += ["$&near_min", "$&near_max"]
+        lines += report_lines(identifier, ["$&t_in"] + names)
+        return lines, len(VALUES), window
 
 
 def _arc_decks(stage, cell, kit_arc, loads, load_set, netlist, port_order, run_root, ohm):
@@ -83,22 +90,25 @@ def _arc_decks(stage, cell, kit_arc, loads, load_set, netlist, port_order, run_r
         name = f"{cell}.{kit_arc.related_pin}.{kit_arc.pin}.{kit_arc.timing_sense}.{load_set}.{edge}"
         body = []
         expected = {}
+        stops = {}
         for load in loads:
             for s, state in enumerate(edges[edge].states):
                 identifier = f"{load.id}.s{s}"
-                lines, width = stage.writer.pi_point(identifier, kit_arc, edges[edge], edge, state, load, inputs,
-                                                     ohm, floating)
+                lines, width, stops[identifier] = stage.writer.pi_point(identifier, kit_arc, edges[edge], edge, state,
+                                                                        load, inputs, ohm, floating)
                 body += lines
                 expected[identifier] = width
         decks.append(stage.writer.make_deck(name, cell, netlist, run_root, port_order, inputs, kit_arc.pin, body,
-                                            expected, [kit_arc.pin] if floating else []))
+                                            expected, [kit_arc.pin] if floating else [], stops))
     return decks, {edge: setup.states for edge, setup in edges.items()}
 
 
 def collect(header, loads, states, results, time_scale):
     """Per load and edge: the slowest state's near and far delay and slew, and every state's figures.
 
-    `states` holds the side states of each output edge.
+    `states` holds the side states of each output edge. The near end's lowest and highest voltage
+    are kept in volts. A state whose transient ngspice ended at its stop time with `timestep too
+    small` is listed under `stopped_at_stop_time`.
     """
     figures = {}
     for load in loads:
@@ -106,17 +116,24 @@ def collect(header, loads, states, results, time_scale):
         for edge, values in results.items():
             candidates = []
             for s in range(len(states[edge])):
-                t_in, near, near_low, near_high, far, far_low, far_high = values[f"{load.id}.s{s}"]
+                t_in, near, near_low, near_high, far, far_low, far_high, near_min, near_max = values[f"{load.id}.s{s}"]
                 candidates.append(((near - t_in) / time_scale, header.table_slew(near_low, near_high) / time_scale,
-                                   s, (far - t_in) / time_scale, header.table_slew(far_low, far_high) / time_scale))
-            near_delay, near_slew, state, far_delay, far_slew = slowest(candidates)
-            figures[load.id][edge] = {
+                                   s, (far - t_in) / time_scale, header.table_slew(far_low, far_high) / time_scale,
+                                   near_min, near_max))
+            near_delay, near_slew, state, far_delay, far_slew, near_min, near_max = slowest(candidates)
+            entry = {
                 "near_delay": round(near_delay, 7), "near_slew": round(near_slew, 7),
                 "far_delay": round(far_delay, 7), "far_slew": round(far_slew, 7), "state": state,
+                "near_min": round(near_min, 7), "near_max": round(near_max, 7),
                 "near_delay_by_state": [round(candidate[0], 7) for candidate in candidates],
                 "by_state": [{"near_delay": round(candidate[0], 7), "near_slew": round(candidate[1], 7),
-                              "far_delay": round(candidate[3], 7), "far_slew": round(candidate[4], 7)}
+                              "far_delay": round(candidate[3], 7), "far_slew": round(candidate[4], 7),
+                              "near_min": round(candidate[5], 7), "near_max": round(candidate[6], 7)}
                              for candidate in candidates]}
+            stopped = [s for s in range(len(states[edge])) if f"{load.id}.s{s}" in values.get(STOPPED, [])]
+            if stopped:
+                entry["stopped_at_stop_time"] = stopped
+            figures[load.id][edge] = entry
     return figures
 
 
@@ -177,8 +194,11 @@ def read_direct(path):
             arcs[key] = arc["loads"]
             for load_id, edges in arc["loads"].items():
                 for edge in liberty.EDGES:
-                    for figure in ("near_delay", "near_slew", "far_delay", "far_slew"):
+                    for figure in ("near_delay", "near_slew", "far_delay", "far_slew", "near_min", "near_max"):
                         float(edges[edge][figure])
+                    stopped = edges[edge].get("stopped_at_stop_time", [])
+                    if not isinstance(stopped, list) or not all(isinstance(s, int) for s in stopped):
+                        raise ValueError(f"load {load_id} {edge}: stopped_at_stop_time {stopped!r} is not a state list")
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise DirectError(f"{path}: garbled direct results ({type(error).__name__}: {error})") from None
     return data, arcs

@@ -4,6 +4,11 @@ A deck prints one line per point, `POINT id v1 v2 ...`. A run is accepted only w
 with status 0, the log holds no error and no `timestep too small`, and every expected point
 printed a number for every value; only then is it stored under build/cache. ngspice exits with
 status 0 after a failed `meas`, so the log scan is what catches that.
+
+A deck may also give each point's stop time and maximum step, and then prints each transient's end
+time last on its POINT line. ngspice 45 can abort a transient with `timestep too small` at exactly
+its stop time after every measurement has been taken, so for such a deck that one message is
+accepted within one step of a stop time, as long as no point ended a step or more early.
 """
 
 import functools
@@ -21,6 +26,16 @@ from pathlib import Path
 from vane_load import VaneError
 
 FAILURE = re.compile(r"\berror\b|timestep too small|failed!", re.I)
+TIMESTEP = re.compile(r"timestep too small;\s*time\s*=\s*([^\s,;:]+)", re.I)
+ABORTED = re.compile(r"tran simulation\(s\) aborted", re.I)
+# what ngspice 45 prints, with exit status 1, when the last analysis of a deck was aborted
+NOTHING_RUN = (re.compile(r"^\s*error: incomplete or empty netlist\s*$", re.I),
+               re.compile(r'^\s*or no "\.plot", "\.print", or "\.fourier" lines in batch mode;\s*$', re.I),
+               re.compile(r"^\s*no simulations run!\s*$", re.I))
+# ngspice prints the abort time with %g, which keeps six significant digits
+PRINTED_DIGITS = 6
+# points whose stop time matched an accepted `timestep too small`; no point id has a space
+STOPPED = "stopped at stop time"
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\s\"]+)\"?(?:\s+(\S+))?", re.I)
 
 
@@ -30,11 +45,19 @@ class RunError(VaneError):
 
 @dataclass
 class Deck:
+    """One ngspice deck and the points it prints.
+
+    `points` maps each point id to the number of values the caller gets back. `stops` maps point
+    ids to their (stop time, maximum step) in seconds, as the `tran` line gives them; each of those
+    points prints its end time after its values, which the runner checks and strips.
+    """
+
     name: str
     text: str
     points: dict
     includes: list = field(default_factory=list)
     models: tuple | None = None
+    stops: dict | None = None
 
 
 def model_tree(library, section):
@@ -97,14 +120,37 @@ def cache_key(deck):
     if deck.models:
         for name in model_tree(*deck.models):
             digest.update(Path(name).read_bytes())
+    # the stored values of these points lack their end times
+    if deck.stops:
+        digest.update(json.dumps(sorted(deck.stops.items())).encode())
     digest.update(ngspice_version().encode())
     return digest.hexdigest()
 
 
-def parse_log(log, deck, deck_path):
+def parse_log(log, deck, deck_path, status=0):
     """Values of every expected point, or RunError naming the deck and the failing line."""
+    if status != 0 and not deck.stops:
+        raise RunError(f"{deck_path}: ngspice exit status {status}: {last_line(log)}")
+    stops = deck.stops or {}
+    unknown = [point for point in stops if point not in deck.points]
+    if unknown:
+        raise RunError(f"{deck_path}: stop time given for {unknown[0]}, which the deck does not expect")
     values = {}
+    messages = []
+    aborted = 0
+    nothing_run = [False] * len(NOTHING_RUN)
     for line in log.splitlines():
+        if stops:
+            if TIMESTEP.search(line):
+                messages.append(line.strip())
+                continue
+            if ABORTED.search(line):
+                aborted += 1
+                continue
+            matched = [i for i, pattern in enumerate(NOTHING_RUN) if pattern.match(line)]
+            if matched:
+                nothing_run[matched[0]] = True
+                continue
         if FAILURE.search(line):
             raise RunError(f"{deck_path}: {line.strip()}")
         if not line.startswith("POINT "):
@@ -122,13 +168,59 @@ def parse_log(log, deck, deck_path):
         point = fields[1]
         if point not in deck.points:
             raise RunError(f"{deck_path}: unexpected point in {line.strip()!r}")
-        if len(numbers) != deck.points[point]:
-            raise RunError(f"{deck_path}: expected {deck.points[point]} values in {line.strip()!r}")
+        expected = deck.points[point] + (point in stops)
+        if len(numbers) != expected:
+            raise RunError(f"{deck_path}: expected {expected} values in {line.strip()!r}")
         values[point] = numbers
     missing = [point for point in deck.points if point not in values]
     if missing:
         raise RunError(f"{deck_path}: {len(missing)} points printed nothing, first {missing[0]}")
+    if not stops:
+        return values
+
+    # end times
+    for point, (stop, step) in stops.items():
+        end = values[point].pop()
+        if end < stop - step:
+            raise RunError(f"{deck_path}: point {point} ended at {end:.6g} s, a step or more before its stop time "
+                           f"{stop:.6g} s")
+
+    # a timestep message at some point's own stop time; every point has passed the end check above
+    stopped = set()
+    for line in messages:
+        text = TIMESTEP.search(line).group(1)
+        try:
+            time_printed = float(text)
+        except ValueError:
+            raise RunError(f"{deck_path}: no time in {line!r}") from None
+        allowance = rounding(time_printed)
+        matched = [point for point, (stop, step) in stops.items() if abs(time_printed - stop) <= step + allowance]
+        if not matched:
+            raise RunError(f"{deck_path}: {line}")
+        stopped.update(matched)
+    if aborted > len(messages):
+        raise RunError(f"{deck_path}: {aborted} transients aborted but {len(messages)} ended at a stop time")
+    if any(nothing_run) and not messages:
+        raise RunError(f"{deck_path}: ngspice reports no simulations run, and no transient ended at a stop time")
+
+    # exit status 1 comes with the lines ngspice prints when the deck's last transient was aborted
+    if status != 0 and not (status == 1 and messages and all(nothing_run)):
+        raise RunError(f"{deck_path}: ngspice exit status {status}: {last_line(log)}")
+    if stopped:
+        values[STOPPED] = sorted(stopped)
     return values
+
+
+def rounding(value):
+    """Half a unit in the last significant digit that %g prints of `value`."""
+    if value == 0:
+        return 0.0
+    return 0.5 * 10 ** (math.floor(math.log10(abs(value))) - PRINTED_DIGITS + 1)
+
+
+def last_line(log):
+    lines = log.strip().splitlines()
+    return lines[-1] if lines else "no output"
 
 
 def run_deck(deck, run_dir, cache_dir):
@@ -147,15 +239,13 @@ def run_deck(deck, run_dir, cache_dir):
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, stdout=log_file,
                                 stderr=subprocess.STDOUT, env=environment)
     log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        tail = log.strip().splitlines()[-1:] or ["no output"]
-        raise RunError(f"{deck_path}: ngspice exit status {result.returncode}: {tail[0]}")
-    values = parse_log(log, deck, deck_path)
+    values = parse_log(log, deck, deck_path, result.returncode)
     Path(cache_dir).mkdir(parents=True, exist_ok=True)
     temporary = cached.with_suffix(".tmp")
     temporary.write_text(json.dumps(values))
     temporary.replace(cached)
-    print(f"ran {deck.name}: {len(deck.points)} points in {time.monotonic() - start:.0f} s", flush=True)
+    stopped = f", timestep too small at the stop time of {len(values[STOPPED])}" if STOPPED in values else ""
+    print(f"ran {deck.name}: {len(deck.points)} points in {time.monotonic() - start:.0f} s{stopped}", flush=True)
     return values
 
 
