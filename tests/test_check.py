@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from vane_load import spec
@@ -160,3 +162,59 @@ def test_listed_rows_are_read_by_their_prefix(tmp_path):
     playback = read_listed(path, "vane-load:playback:")
     assert list(playback) == ["cell/B-Y/state0"]
     assert playback["cell/B-Y/state0"]["near_slew_pct"] == -9.9
+
+
+def write_cell(build, held_out_slew, case_far_slew):
+    """Direct runs and predictions of inv_8 on one held-out load and one named case, both edges."""
+    units = {"time": "1ns", "capacitance": "1pf", "resistance": "1kohm"}
+    direct = {"near_delay": 0.1, "near_slew": 0.1, "far_delay": 0.2, "far_slew": 0.2, "near_min": -0.1,
+              "near_max": 1.9}
+
+    def predicted(far_slew):
+        return {"near_delay": 0.1, "near_slew": 0.1, "far_delay": 0.2, "far_slew": far_slew}
+
+    for load_set, load_id, far_slew in (("held_out", "h0", held_out_slew), ("review", "review:named", case_far_slew)):
+        load = {"slew": 0.1, "c1": 0.01, "r": 1.0, "c2": 0.02}
+        arc = {"pin": "Y", "related_pin": "A", "timing_sense": "negative_unate"}
+        for stage, entry in (("direct", {edge: direct for edge in ("rise", "fall")}),
+                             ("ceff", {"load": load, **{edge: {"ours": {"driver_ceff": predicted(far_slew)}}
+                                                        for edge in ("rise", "fall")}})):
+            path = build / stage / "plain" / f"sky130_fd_sc_hd__inv_8.{load_set}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps({"units": units, "arcs": [{**arc, "loads": {load_id: entry}}]}))
+
+
+CASE_ROW = ("vane-load:ceff:sky130_fd_sc_hd__inv_8/A-Y@named  worst near delay +0.0% (+0.00 ps), near slew +0.0% "
+            "(+0.00 ps), far delay +0.0% (+0.00 ps), far slew +12.0% (+24.00 ps)\n")
+
+
+@pytest.mark.parametrize("held_out_slew, case_far_slew, pending, statuses", [
+    (0.2, 0.2, "", ["pass", "pass"]),
+    # the named case misses the far slew by 12%: unlisted it fails, listed it stands, and the arc is not validated
+    (0.2, 0.224, "", ["pass", "fail"]),
+    (0.2, 0.224, CASE_ROW, ["pass", "listed"]),
+    # a listed case that now passes fails, so its row is removed
+    (0.2, 0.2, CASE_ROW, ["pass", "fail"]),
+    # the held-out load misses and the case passes
+    (0.224, 0.2, "", ["fail", "pass"]),
+])
+def test_named_cases_are_judged_by_name(tmp_path, held_out_slew, case_far_slew, pending, statuses):
+    from vane_load.check import check_ceff, summary
+    write_cell(tmp_path, held_out_slew, case_far_slew)
+    (tmp_path / "pending").write_text(pending)
+    verdicts = check_ceff(["inv_8"], build=tmp_path, pending=tmp_path / "pending")
+    assert [(verdict["arc"], verdict["status"]) for verdict in verdicts] == [
+        ("sky130_fd_sc_hd__inv_8/A-Y", statuses[0]), ("sky130_fd_sc_hd__inv_8/A-Y@named", statuses[1])]
+    text, _ = summary(verdicts, "driver_ceff")
+    assert text.splitlines()[-1].startswith(f"check-ceff: {'FAIL' if 'fail' in statuses else 'PASS'}: "
+                                            f"{int(statuses == ['pass', 'pass'])} arcs validated")
+
+
+def test_a_missing_review_file_fails(tmp_path):
+    from vane_load.check import check_ceff
+    from vane_load.direct import DirectError
+    write_cell(tmp_path, 0.2, 0.2)
+    (tmp_path / "direct" / "plain" / "sky130_fd_sc_hd__inv_8.review.json").unlink()
+    (tmp_path / "pending").write_text("")
+    with pytest.raises(DirectError, match="review.json: not found"):
+        check_ceff(["inv_8"], build=tmp_path, pending=tmp_path / "pending")

@@ -41,12 +41,29 @@ def test_held_out_draw():
 
 
 def test_review_cases():
-    loads = review_loads("sky130_fd_sc_hd__inv_8", "A", "Y", UNITS)
+    loads = review_loads("sky130_fd_sc_hd__inv_8", "A", "Y", "negative_unate", UNITS)
     assert len(loads) == 6
     assert loads[3] == PiLoad("review:c310f7_r1k6_c724f9", "review", 0.1, 0.3107, 1.6, 0.7249)
-    assert review_loads("sky130_fd_sc_hd__nand2_1", "A", "Y", UNITS) == []
+    assert review_loads("sky130_fd_sc_hd__nand2_1", "A", "Y", "negative_unate", UNITS) == []
     with pytest.raises(LoadsError, match="units"):
-        review_loads("sky130_fd_sc_hd__inv_8", "A", "Y", {**UNITS, "resistance": "1ohm"})
+        review_loads("sky130_fd_sc_hd__inv_8", "A", "Y", "negative_unate", {**UNITS, "resistance": "1ohm"})
+
+
+def test_a_review_case_with_a_sense_serves_only_that_split_arc():
+    positive = review_loads("sky130_fd_sc_hd__fa_1", "B", "SUM", "positive_unate", UNITS)
+    assert [load.id for load in positive] == ["review:fresh_fa1_b_sum_pos"]
+    assert review_loads("sky130_fd_sc_hd__fa_1", "B", "SUM", "negative_unate", UNITS) == []
+    assert [load.id for load in review_loads("sky130_fd_sc_hd__fa_1", "CIN", "COUT", "positive_unate", UNITS)] == [
+        "review:fresh_fa1_cin_cout", "review:fresh_fa1_cin_cout_stop"]
+
+
+def test_a_review_case_with_an_unknown_sense_fails(tmp_path):
+    path = tmp_path / "cases.json"
+    case = {"name": "x", "cell": "c", "related_pin": "A", "pin": "Y", "timing_sense": "negative",
+            "slew": 0.1, "c1": 0.01, "r": 1.0, "c2": 0.02}
+    path.write_text(json.dumps({"units": UNITS, "cases": [case]}))
+    with pytest.raises(LoadsError, match="case x: timing_sense 'negative' is none of"):
+        review_loads("other", "A", "Y", "negative_unate", UNITS, path)
 
 
 def write(tmp_path, data):

@@ -1,4 +1,5 @@
-"""`make check-ceff`: every arc on its held-out pi loads against direct runs, at both ends.
+"""`make check-ceff`: every arc on its held-out pi loads and named review cases against direct runs,
+at both ends.
 
 An arc passes when the gate's method, with our table, holds the worst near-end delay and slew
 within the near-end bound of spec/limits.toml and the worst far-end delay and slew within the
@@ -6,7 +7,8 @@ path bound. An arc that misses must stand in signoff/pending under vane-load:cef
 with its recorded worst errors and the count of points without a value; it is still judged, and
 fails when a worst error grows past the recorded one by more than the listed margin or when more
 points lose their value. A row whose arc now passes fails too, because it no longer stands for a
-miss.
+miss. Each named review case of an arc is judged the same way on its own, under
+vane-load:ceff:CELL/PIN-OUTPUT@CASE, so a case that once showed a miss cannot drop out of the gate.
 """
 
 import json
@@ -27,7 +29,8 @@ _NUMBER = r"[+-]?\d+(?:\.\d+)?"
 RECORDED = re.compile(r"worst " + ", ".join(
     rf"{figure.replace('_', ' ')} (?P<{figure}_pct>{_NUMBER})% \((?P<{figure}_ps>{_NUMBER}) ps\)"
     for figure in FIGURES))
-RECORDED_MISSING = re.compile(r"no value on (?P<missing>\d+) of (?P<points>\d+) held-out points")
+RECORDED_MISSING = re.compile(r"no value on (?P<missing>\d+) of (?P<points>\d+) (?:held-out )?points")
+CASE_MARK = "@"
 
 
 class CheckError(VaneError):
@@ -154,7 +157,8 @@ def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=N
 def row(name, worst_errors, missing, points=None, miss_ohm=None, prefix=ROW_PREFIX):
     parts = []
     if missing:
-        parts.append(f"no value on {len(missing)} of {points} held-out points (first {missing[0]})")
+        what = "points" if CASE_MARK in name else "held-out points"
+        parts.append(f"no value on {len(missing)} of {points} {what} (first {missing[0]})")
     if miss_ohm:
         parts.append(f"misses from R = {miss_ohm:.0f} ohm up")
     figures = ", ".join(f"{figure.replace('_', ' ')} {worst_errors[figure].text() if worst_errors[figure] else 'none'}"
@@ -170,8 +174,19 @@ def arc_name(key, keys):
     return f"{related_pin}-{pin}" + (f"~{sense[:3]}" if split else "")
 
 
+def _verdict(name, direct_loads, predicted_loads, method, time_ps, ohm, bounds, listed, limits, where):
+    worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_loads, method, time_ps, bounds, where)
+    miss_ohm = miss_r * ohm if miss_r is not None else None
+    points = len(direct_loads) * len(liberty.EDGES)
+    status, reason = judge(name, worst_errors, missing, listed.get(name), limits, miss_ohm, points)
+    return {"arc": name, "status": status, "reason": reason, "missing": missing, "miss_ohm": miss_ohm,
+            **{figure: asdict(error) if error else None for figure, error in worst_errors.items()}}
+
+
 def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signoff" / "pending",
                method=GATE_METHOD, limits=None):
+    """Verdicts of every arc on its held-out loads, and of every named review case by its own name
+    (CELL/ARC@CASE), which never enters the held-out figures."""
     if method not in PREDICTIONS:
         raise CheckError(f"unknown method {method}; the methods are {', '.join(PREDICTIONS)}")
     limits = limits or spec.limits()
@@ -185,20 +200,23 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
         direct_data, direct_arcs = read_direct(build / "direct" / kind / f"{cell}.held_out.json")
         time_ps = unit_scale(direct_data["units"]["time"], "s") / 1e-12
         ohm = unit_scale(direct_data["units"]["resistance"], "ohm")
-        predicted_path = build / "ceff" / kind / f"{cell}.held_out.json"
-        predicted_arcs = read_predictions(predicted_path)
-        for key, direct_loads in direct_arcs.items():
-            name = f"{cell}/{arc_name(key, direct_arcs)}"
-            if key not in predicted_arcs:
-                raise CheckError(f"{predicted_path}: arc {key} is missing")
-            worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_arcs[key], method, time_ps, bounds,
-                                                       f"{predicted_path}: arc {key}")
-            miss_ohm = miss_r * ohm if miss_r is not None else None
-            points = len(direct_loads) * len(liberty.EDGES)
-            status, reason = judge(name, worst_errors, missing, listed.get(name), limits, miss_ohm, points)
-            verdicts.append({"arc": name, "status": status, "reason": reason, "missing": missing,
-                             "miss_ohm": miss_ohm,
-                             **{figure: asdict(error) if error else None for figure, error in worst_errors.items()}})
+        _, review_arcs = read_direct(build / "direct" / kind / f"{cell}.review.json")
+        for load_set, arcs in (("held_out", direct_arcs), ("review", review_arcs)):
+            predicted_path = build / "ceff" / kind / f"{cell}.{load_set}.json"
+            predicted_arcs = read_predictions(predicted_path)
+            for key, direct_loads in arcs.items():
+                name = f"{cell}/{arc_name(key, direct_arcs)}"
+                if key not in predicted_arcs:
+                    raise CheckError(f"{predicted_path}: arc {key} is missing")
+                where = f"{predicted_path}: arc {key}"
+                if load_set == "held_out":
+                    verdicts.append(_verdict(name, direct_loads, predicted_arcs[key], method, time_ps, ohm, bounds,
+                                             listed, limits, where))
+                    continue
+                for load_id, edges in direct_loads.items():
+                    case = load_id.split(":", 1)[1]
+                    verdicts.append(_verdict(f"{name}{CASE_MARK}{case}", {load_id: edges}, predicted_arcs[key],
+                                             method, time_ps, ohm, bounds, listed, limits, where))
     names = {verdict["arc"] for verdict in verdicts}
     cells_run = {name.split("/")[0] for name in names}
     for name in listed:
@@ -212,7 +230,8 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
 
 
 def summary(verdicts, method):
-    lines = [f"check-ceff: method {method}, near and far end on held-out pi loads, our tables against direct runs"]
+    lines = [f"check-ceff: method {method}, near and far end on held-out pi loads and named review cases "
+             f"(ARC{CASE_MARK}CASE), our tables against direct runs"]
     for verdict in verdicts:
         figures = []
         for figure in FIGURES:
@@ -223,9 +242,12 @@ def summary(verdicts, method):
         lines.append(f"{verdict['status'].upper():7s} {verdict['arc']}: {'; '.join(figures)}"
                      + (f" -- {verdict['reason']}" if verdict["reason"] else ""))
     failed = [verdict for verdict in verdicts if verdict["status"] == "fail"]
-    passed = sum(verdict["status"] == "pass" for verdict in verdicts)
+    arcs = {}
+    for verdict in verdicts:
+        arcs.setdefault(verdict["arc"].split(CASE_MARK)[0], []).append(verdict["status"])
+    validated = sum(all(status == "pass" for status in statuses) for statuses in arcs.values())
     listed = sum(verdict["status"] == "listed" for verdict in verdicts)
     verdict = "FAIL" if failed else "PASS"
-    lines.append(f"check-ceff: {verdict}: {passed} arcs validated, {listed} listed misses, {len(failed)} failed")
+    lines.append(f"check-ceff: {verdict}: {validated} arcs validated on held-out loads and named cases, {listed} listed "
+                 f"misses, {len(failed)} failed")
     return "\n".join(lines), not failed
-

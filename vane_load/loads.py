@@ -21,6 +21,7 @@ SETS = ("review", "held_out", "grid")
 GRID_RESISTANCES_OHM = (0.0, 100.0, 400.0, 1600.0, 6400.0)
 GRID_SHARES = (0.1, 0.3, 0.6)
 REVIEW_CASES = ROOT / "tests" / "cases" / "ceff" / "review_loads.json"
+SENSES = ("positive_unate", "negative_unate", "non_unate")
 
 
 class LoadsError(VaneError):
@@ -95,15 +96,21 @@ def held_out_loads(slew_range, load_range, ohm, seed, count, name):
     return loads
 
 
-def review_loads(cell, related_pin, pin, units, path=REVIEW_CASES):
+def review_loads(cell, related_pin, pin, timing_sense, units, path=REVIEW_CASES):
+    """The named cases of one arc; a case without a timing_sense serves every arc of its pins."""
     data = _read_json(path)
     if data.get("units") != units:
         raise LoadsError(f"{path}: units {data.get('units')} differ from the library's {units}")
     loads = []
     for case in _field(data, "cases", path):
+        where = f"{path}: case {case.get('name')}"
+        sense = case.get("timing_sense")
+        if sense is not None and sense not in SENSES:
+            raise LoadsError(f"{where}: timing_sense {sense!r} is none of {', '.join(SENSES)}")
         if (case.get("cell"), case.get("related_pin"), case.get("pin")) != (cell, related_pin, pin):
             continue
-        where = f"{path}: case {case.get('name')}"
+        if sense is not None and sense != timing_sense:
+            continue
         values = [_positive(case, key, where, allow_zero=key == "r") for key in ("slew", "c1", "r", "c2")]
         loads.append(PiLoad(f"review:{case['name']}", "review", *values))
     return loads
@@ -117,7 +124,7 @@ def arc_loads(cell, kit_arc, ohm, units, limits):
     name = f"{cell}/{kit_arc.key}"
     seed = spec.value(limits, "held_out", "seed")
     count = spec.value(limits, "held_out", "loads_per_arc")
-    return (review_loads(cell, kit_arc.related_pin, kit_arc.pin, units)
+    return (review_loads(cell, kit_arc.related_pin, kit_arc.pin, kit_arc.timing_sense, units)
             + held_out_loads(slew_range, load_range, ohm, seed, count, name)
             + grid_loads(slew_range, load_range, ohm))
 
