@@ -8,6 +8,7 @@ from scipy.optimize import brentq
 from vane_load.ceff import PREDICTIONS, TableModel, charge_ceff, iterate_ceff, predict
 from vane_load.liberty import Table
 from vane_load.loads import PiLoad
+from vane_load.waveform import Pwl, Sampled, far_end, levels, measure
 
 HEADER = SimpleNamespace(slew_lower={"rise": 20.0, "fall": 20.0}, slew_upper={"rise": 80.0, "fall": 80.0},
                          output_threshold={"rise": 50.0, "fall": 50.0}, slew_derate=1.0)
@@ -125,22 +126,48 @@ def test_charge_window_must_be_positive():
         charge_ceff(0.01, 0.1, 0.02, 0.0)
 
 
+DRIVER = {"ceff": {"first": 0.01, "delay": 0.02, "second": 0.04}, "shape": {"first": 0.3, "second": 0.4},
+          "waveform": {"near_delay": 0.5, "near_slew": 0.6, "far_delay": 0.07, "far_slew": 0.09},
+          # the model's own near end: a ramp crossing 20%, 50% and 80% at 20, 50 and 80 ps
+          "near": Sampled([-0.05, 0.0, 0.1, 0.4], [0.0, 0.0, 1.0, 1.0])}
+
+
 def test_driver_ceff_against_hand_calculation():
     # D = 0.01 + 2 C and S = 0.02 + 3 C (ns, pF); Ck of 10, 20 and 40 fF with the ladder's shape 0.3 and 0.4
     model = TableModel(linear_tables(), "fall", HEADER)
     load = PiLoad("x", "held_out", 0.1, 0.02, 1.0, 0.03)
-    driver = {"ceff": {"first": 0.01, "delay": 0.02, "second": 0.04}, "shape": {"first": 0.3, "second": 0.4},
-              "waveform": {"near_delay": 0.5, "near_slew": 0.6, "far_delay": 0.07, "far_slew": 0.09}}
-    result = predict("driver_ceff", model, load, SETTINGS, driver)
+    result = predict("driver_ceff", model, load, SETTINGS, DRIVER)
 
     # delay 10 ps + 40 ps; t_first = 30 ps - 0.3 x 50 ps = 15 ps; t_second = 90 ps + 0.6 x 140 ps = 174 ps
     assert result["near_delay"] == pytest.approx(0.05)
     assert result["near_slew"] == pytest.approx(0.174 - 0.015)
-    assert (result["far_delay"], result["far_slew"]) == (0.07, 0.09)
 
     # fall tables twice the rise ones double the fall delay
     scaled = TableModel(linear_tables(fall_scale=2.0), "fall", HEADER)
-    assert predict("driver_ceff", scaled, load, SETTINGS, driver)["near_delay"] == pytest.approx(0.10)
+    assert predict("driver_ceff", scaled, load, SETTINGS, DRIVER)["near_delay"] == pytest.approx(0.10)
+
+
+@pytest.mark.parametrize("c1, c2", [(0.02, 0.03), (0.03, 0.02)])
+def test_driver_ceff_far_end_against_a_second_calculation(c1, c2):
+    # the re-timed near end holds the model's head (20 ps before 20%) and tail (20 ps after 80%) and runs
+    # straight through the table's crossings at 15, 50 and 174 ps; its far end through R C2 is solved here
+    # again by the modal solution of waveform.Network, with C2 whichever capacitor is given second
+    model = TableModel(linear_tables(), "fall", HEADER)
+    result = predict("driver_ceff", model, PiLoad("x", "held_out", 0.1, c1, 1.0, c2), SETTINGS, DRIVER)
+    near = Pwl([-0.005, 0.015, 0.05, 0.174, 0.194], [0.0, 0.2, 0.5, 0.8, 1.0])
+    far_delay, far_slew = measure(far_end(near, 1.0 * c2), levels(HEADER, "fall"))
+    assert result["far_delay"] == pytest.approx(far_delay, rel=1e-6)
+    assert result["far_slew"] == pytest.approx(far_slew, rel=1e-6)
+    other, _ = measure(far_end(near, 1.0 * c1), levels(HEADER, "fall"))
+    assert result["far_delay"] != pytest.approx(other, rel=1e-3)
+
+
+def test_driver_ceff_far_end_needs_the_models_near_end():
+    model = TableModel(linear_tables(), "fall", HEADER)
+    without = {key: value for key, value in DRIVER.items() if key != "near"}
+    result = predict("driver_ceff", model, PiLoad("x", "held_out", 0.1, 0.02, 1.0, 0.03), SETTINGS, without)
+    assert result["far_delay"] is None
+    assert result["far_failure"] == "the driver stage kept no near-end waveform for this load"
 
 
 def test_driver_predictions_without_a_model_say_why():

@@ -14,22 +14,60 @@ TIMES = [10.0, 12.0, 16.0, 24.0]
 
 
 def test_ladder_between_points_and_in_the_last_interval():
-    assert ladder_ceff(LADDER, TIMES, 11.0) == (1.5, None)
-    assert ladder_ceff(LADDER, TIMES, 14.0) == (3.0, None)
-    assert ladder_ceff(LADDER, TIMES, 22.0) == (7.0, None)
-    assert ladder_ceff(LADDER, TIMES, 24.0) == (8.0, None)
+    assert ladder_ceff(LADDER, TIMES, 11.0) == (1.5, 0, None)
+    assert ladder_ceff(LADDER, TIMES, 14.0) == (3.0, 1, None)
+    assert ladder_ceff(LADDER, TIMES, 22.0) == (7.0, 2, None)
+    assert ladder_ceff(LADDER, TIMES, 24.0) == (8.0, 2, None)
 
 
-def test_ladder_flags_a_load_below_and_above():
-    value, flag = ladder_ceff(LADDER, TIMES, 9.99)
-    assert value is None and flag.startswith("below the ladder")
-    value, flag = ladder_ceff(LADDER, TIMES, 24.01)
-    assert value is None and flag.startswith("above the ladder")
+def test_ladder_flags_a_load_before_and_above():
+    value, _, reason = ladder_ceff(LADDER, TIMES, 9.99)
+    assert value is None and reason.startswith("before the ladder's earliest crossing")
+    value, _, reason = ladder_ceff(LADDER, TIMES, 24.01)
+    assert value is None and reason.startswith("above the ladder")
 
 
-def test_ladder_times_must_grow():
-    with pytest.raises(DriverError, match="do not grow"):
-        ladder_ceff(LADDER, [10.0, 12.0, 11.0, 24.0], 11.5)
+LADDER_5 = [0.0, 1.0, 2.0, 4.0, 8.0]
+
+
+@pytest.mark.parametrize("times, t, expected", [
+    # the lightest rungs cross late; the earliest is rung 2 in one order and rung 3 in the other, and the
+    # bracket on the light side of it, which also holds t, is never taken
+    ([12.0, 10.5, 10.0, 10.8, 20.0], 10.2, (2.5, 2)),
+    ([12.0, 10.0, 10.5, 10.8, 20.0], 10.2, (1.4, 1)),
+    ([12.0, 10.8, 10.5, 10.0, 20.0], 10.2, (4.08, 3)),
+])
+def test_ladder_takes_the_bracket_on_the_heavy_side_of_the_earliest_crossing(times, t, expected):
+    value, low, reason = ladder_ceff(LADDER_5, times, t)
+    assert reason is None and (value, low) == (pytest.approx(expected[0]), expected[1])
+
+
+def test_ladder_with_a_dip_gives_no_value_where_no_bracket_holds_the_crossing():
+    value, _, reason = ladder_ceff(LADDER_5, [12.0, 10.5, 10.0, 10.8, 20.0], 9.9)
+    assert value is None and reason.startswith("before the ladder's earliest crossing (9.9000e+00 s, ladder "
+                                               "load 2 at 1.0000e+01 s)")
+
+
+def test_a_rung_that_failed_voids_only_the_loads_whose_bracket_needs_it():
+    nan = float("nan")
+    failures = {2: "leaves the driver table at Vo = -0.5042 V"}
+    times = [10.0, 11.0, nan, 14.0, 20.0]
+    assert ladder_ceff(LADDER_5, times, 10.5, failures) == (0.5, 0, None)
+    assert ladder_ceff(LADDER_5, times, 17.0, failures) == (6.0, 3, None)
+    value, _, reason = ladder_ceff(LADDER_5, times, 12.0, failures)
+    assert value is None and reason == ("its bracket needs ladder load 2, which gave no value: leaves the driver "
+                                        "table at Vo = -0.5042 V")
+
+
+def test_a_failed_lightest_rung_voids_a_load_that_crosses_first():
+    nan = float("nan")
+    failures = {0: "leaves the driver table", 1: "leaves the driver table"}
+    times = [nan, nan, 10.0, 12.0, 20.0]
+    assert ladder_ceff(LADDER_5, times, 11.0, failures) == (3.0, 2, None)
+    value, _, reason = ladder_ceff(LADDER_5, times, 9.0, failures)
+    assert value is None and reason.startswith("its bracket needs ladder load 1")
+    value, _, reason = ladder_ceff(LADDER_5, [10.0, 11.0, 12.0, 14.0, nan], 15.0, {4: "did not settle"})
+    assert value is None and reason.startswith("its bracket needs ladder load 8")
 
 
 @pytest.mark.parametrize("delays, chosen", [([0.2, 0.3], 1), ([0.3, 0.2], 0), ([0.2, 0.3, 0.3], 1)])
@@ -51,8 +89,14 @@ def test_effective_capacitances_and_shape_from_the_ladder():
     assert result["shape"]["second"] == pytest.approx(0.375)
     assert "failure" not in result
 
-    below = effective(LADDER, rungs, rung(9.0, 14.0, 24.0))
-    assert below["failure"].startswith("C_first below the ladder")
+    before = effective(LADDER, rungs, rung(9.0, 14.0, 24.0))
+    assert before["failure"].startswith("C_first: before the ladder's earliest crossing")
+
+    # a failed heaviest rung leaves C_first and C_delay their values and voids C_second, whose bracket needs it
+    rungs[3] = {"failure": "did not settle"}
+    broken = effective(LADDER, rungs, rung(11.0, 14.0, 30.0))
+    assert broken["ceff"] == {"first": 1.5, "delay": 2.0}
+    assert broken["failure"] == "C_second: its bracket needs ladder load 8, which gave no value: did not settle"
 
 
 def test_load_entry_takes_the_slowest_state_and_reports_failures():
@@ -71,9 +115,14 @@ def test_load_entry_takes_the_slowest_state_and_reports_failures():
     failed = load_entry([0, 1], [figures, {"failure": "state 1: leaves the driver table"}], LADDER, None)
     assert failed == {"state": None, "failure": "state 1: leaves the driver table"}
 
+    # a failed rung outside every bracket of this load is dropped and named
+    rungs[1][3] = {"failure": "leaves the driver table"}
+    kept = load_entry([0, 1], [figures, dict(slower, t={"first": 11.0, "delay": 14.0, "second": 18.0})], LADDER,
+                      lambda position, n: rungs[position][n])
+    assert kept["dropped_rungs"] == [3] and kept["ceff"] == {"first": 1.5, "delay": 2.0, "second": 2.0}
     rungs[1][2] = {"failure": "leaves the driver table"}
     broken = load_entry([0, 1], [figures, slower], LADDER, lambda position, n: rungs[position][n])
-    assert broken["failure"] == "ladder load 4: leaves the driver table"
+    assert broken["failure"] == "C_second: its bracket needs ladder load 4, which gave no value: leaves the driver table"
     assert broken["waveform"]["near_delay"] == 0.021
 
 
@@ -175,3 +224,30 @@ def test_fa_1_decks_hold_two_tables_and_a_gate_deck_per_related_pin():
         _, expected = writer.gate_deck(name, netlist_text, "cell.sp", port_order, transient, waveforms)
         recorded += expected
     assert sorted(recorded) == sorted(f"tran.{waveform.key}" for waveform in transient.waveforms)
+
+
+def test_read_predictions_missing_and_garbled(tmp_path):
+    from vane_load.ceff import read_predictions
+    path = tmp_path / "cell.held_out.json"
+    with pytest.raises(CeffError, match=f"{path}: not found; `vane-load ceff` writes it"):
+        read_predictions(path)
+    path.write_text(json.dumps({"arcs": [{"pin": "Y", "related_pin": "A", "loads": {}}]}))
+    with pytest.raises(CeffError, match=f"{path}: garbled predictions"):
+        read_predictions(path)
+
+
+def test_read_near_missing_and_garbled(tmp_path):
+    import numpy as np
+    from vane_load.driver import read_near
+    path = tmp_path / "cell.npz"
+    with pytest.raises(DriverError, match=f"{path}: not found; `vane-load driver` writes it"):
+        read_near(path)
+    np.savez(path, **{"near.0.t": np.array([0.0, 1.0, 1.0]), "near.0.v": np.array([0.0, 0.5, 1.0])})
+    with pytest.raises(DriverError, match=f"{path}: garbled near-end waveforms .*not in increasing time"):
+        read_near(path)
+    np.savez(path, **{"near.0.t": np.array([0.0, 1.0])})
+    with pytest.raises(DriverError, match=f"{path}: garbled near-end waveforms"):
+        read_near(path)
+    path.write_bytes(b"not a zip file")
+    with pytest.raises(DriverError, match=f"{path}: garbled near-end waveforms"):
+        read_near(path)

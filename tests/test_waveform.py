@@ -5,8 +5,9 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from vane_load.ceff import charge_ceff
-from vane_load.waveform import (Levels, Pwl, WaveformError, crossing, far_end, fit_thevenin, measure,
-                                ramp, ramp_rc_crossing, source_into_pi, through_crossings)
+from vane_load.waveform import (Levels, Pwl, RcResponse, Sampled, WaveformError, crossing, far_end, far_figures,
+                                fit_thevenin, measure, ramp, ramp_rc_crossing, retime, source_into_pi,
+                                through_crossings)
 
 LEVELS = Levels(0.2, 0.5, 0.8, 1.0)
 
@@ -97,3 +98,69 @@ def test_through_crossings_extends_to_the_rails():
     waveform = through_crossings([1.0, 2.0, 4.0], [0.2, 0.5, 0.8])
     assert waveform.times.tolist() == pytest.approx([1.0 - 0.2 / 0.3, 1.0, 2.0, 4.0, 4.0 + 0.2 / 0.15])
     assert np.interp(3.0, waveform.times, waveform.values) == pytest.approx(0.65)
+
+
+# a made-up near end: flat, a Miller dip below the rail, then a ramp that overshoots and settles
+NEAR = Sampled([0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 9.0, 12.0], [0.0, -0.05, 0.1, 0.5, 0.9, 1.04, 1.0, 1.0])
+LEVELS_20_50_80 = [0.2, 0.5, 0.8]
+
+
+def test_retime_moves_each_crossing_to_its_target():
+    own = [NEAR.crossing(level) for level in LEVELS_20_50_80]
+    assert own == pytest.approx([2.25, 3.0, 3.75])
+    moved = retime(NEAR, LEVELS_20_50_80, [5.0, 5.5, 7.5])
+    assert [moved.crossing(level) for level in LEVELS_20_50_80] == pytest.approx([5.0, 5.5, 7.5], abs=1e-12)
+
+    # the head before the first crossing and the tail after the last keep their own time scale
+    assert moved.times[0] == pytest.approx(0.0 + 5.0 - 2.25)
+    assert moved.times[-1] - moved.times[-2] == pytest.approx(3.0)
+    assert np.min(moved.values) == pytest.approx(-0.05) and np.max(moved.values) == pytest.approx(1.04)
+
+
+@pytest.mark.parametrize("targets", [[7.5, 5.5, 5.0], [5.0, 7.5, 5.5]])
+def test_retime_refuses_crossings_out_of_order(targets):
+    with pytest.raises(WaveformError, match="target crossings are not in increasing time"):
+        retime(NEAR, LEVELS_20_50_80, targets)
+
+
+def test_retime_refuses_swapped_levels():
+    with pytest.raises(WaveformError, match="not in increasing order"):
+        retime(NEAR, [0.8, 0.5, 0.2], [5.0, 5.5, 7.5])
+
+
+def test_a_sampled_waveform_that_never_crosses_fails():
+    with pytest.raises(WaveformError, match="never reaches 0.8"):
+        Sampled([0.0, 1.0, 2.0], [0.0, 0.5, 0.7]).crossing(0.8)
+    with pytest.raises(WaveformError, match="not in increasing time"):
+        Sampled([0.0, 1.0, 1.0], [0.0, 0.5, 1.0])
+
+
+@pytest.mark.parametrize("tau", [0.05, 0.3, 2.0])
+def test_far_end_of_a_saturated_ramp_against_the_closed_form(tau):
+    # unit ramp of full swing 0.4 starting at 1.0, flat before and after
+    near = Sampled([0.0, 1.0, 1.4, 3.0], [0.0, 0.0, 1.0, 1.0])
+    t_delay, slew = far_figures(near, tau, LEVELS)
+    rho = tau / 0.4
+    expected = [1.0 + 0.4 * ramp_rc_crossing(level, rho) for level in (0.2, 0.5, 0.8)]
+    assert t_delay == pytest.approx(expected[1], rel=1e-9)
+    assert slew == pytest.approx(expected[2] - expected[0], rel=1e-9)
+
+    # twice R or C2 lies far outside the tolerance above
+    doubled, _ = far_figures(near, 2 * tau, LEVELS)
+    assert doubled != pytest.approx(expected[1], rel=1e-3)
+
+
+def test_far_end_with_no_wire_is_the_near_end():
+    near = Sampled([0.0, 1.0, 1.4, 3.0], [0.0, 0.0, 1.0, 1.0])
+    assert far_figures(near, 0.0, LEVELS) == pytest.approx((1.2, 0.24))
+
+
+def test_far_end_crossing_after_the_last_sample():
+    # the near end stops at 0.9 of the swing before the far end reaches it; the tail relaxes towards 0.9
+    near = Sampled([0.0, 1.0, 1.1], [0.0, 0.0, 0.9])
+    response = RcResponse(near, 1.0)
+    t = response.crossing(0.8)
+    assert response.values[-1] < 0.8
+    assert 0.9 - (0.9 - response.values[-1]) * math.exp(-(t - 1.1)) == pytest.approx(0.8, rel=1e-12)
+    with pytest.raises(WaveformError, match="never reaches 0.95"):
+        response.crossing(0.95)

@@ -15,9 +15,10 @@ from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.characterise import open_stage, unit_scale
+from vane_load.driver import DriverError, read_near
 from vane_load.loads import cell_loads, library_units
-from vane_load.waveform import (WaveformError, far_end, fit_thevenin, levels, measure, ramp, source_into_pi,
-                                through_crossings)
+from vane_load.waveform import (WaveformError, far_end, far_figures, fit_thevenin, levels, measure, ramp, retime,
+                                source_into_pi, through_crossings)
 
 TABLE_SOURCES = ("ours", "kit")
 
@@ -191,7 +192,8 @@ def total_c(model, load, settings, driver):
 
 @prediction("driver_ceff")
 def driver_ceff(model, load, settings, driver):
-    """Table at the driver model's C_first, C_delay and C_second, with the far end of its waveform."""
+    """Table at the driver model's C_first, C_delay and C_second; the far end is the model's own near
+    end re-timed through the table's three crossings and driven through R into C2."""
     if driver is None:
         raise CeffError("no driver model for this load")
     if "failure" in driver:
@@ -203,9 +205,17 @@ def driver_ceff(model, load, settings, driver):
     raw = {name: model.slew(load.slew, ceffs[name]) * edge_levels.derate for name in ("first", "second")}
     t_first = model.delay(load.slew, ceffs["first"]) - shape["first"] * raw["first"]
     t_second = model.delay(load.slew, ceffs["second"]) + (1.0 - shape["second"]) * raw["second"]
-    waveform = driver["waveform"]
-    return Prediction(delay, edge_levels.table_slew(t_first, t_second), waveform["far_delay"], waveform["far_slew"],
-                      detail={f"ceff_{name}": value for name, value in ceffs.items()})
+    result = Prediction(delay, edge_levels.table_slew(t_first, t_second),
+                        detail={f"ceff_{name}": value for name, value in ceffs.items()})
+    try:
+        if "near" not in driver:
+            raise WaveformError("the driver stage kept no near-end waveform for this load")
+        near = retime(driver["near"], [edge_levels.first, edge_levels.delay, edge_levels.second],
+                      [t_first, delay, t_second])
+        result.far_delay, result.far_slew = far_figures(near, load.r * load.c2 * model.rc_scale, edge_levels)
+    except WaveformError as error:
+        result.far_failure = str(error)
+    return result
 
 
 @prediction("driver_waveform")
@@ -264,9 +274,27 @@ def own_capacitance(cell, pin, path):
     return output.capacitance
 
 
+def driver_entry(driven, near, key, load_id, edge, path):
+    """The driver stage's entry of one load and edge, with its near-end waveform where it has one."""
+    entry = driven.get(key, {}).get(load_id)
+    if entry is None:
+        return None
+    entry = dict(entry[edge])
+    if "near_waveform" in entry:
+        if entry["near_waveform"] not in near:
+            raise CeffError(f"{path}: near-end waveform {entry['near_waveform']} is missing")
+        entry["near"] = near[entry["near_waveform"]]
+    return entry
+
+
 def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
     build = Path(build)
     driven = read_driver(build / "driver" / kind / f"{cell}.json")
+    near_path = build / "driver" / kind / f"{cell}.npz"
+    try:
+        near = read_near(near_path)
+    except DriverError as error:
+        raise CeffError(str(error)) from None
     units = library_units(kit_header)
     loads_path, arc_loads = cell_loads(build, cell, kit_header)
     ours_path = our_liberty(cell, kind, build)
@@ -293,14 +321,13 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits):
             figures = {}
             for load in (load for load in arc_loads[kit_arc.key] if load.set == load_set):
                 figures[load.id] = {"load": {"slew": load.slew, "c1": load.c1, "r": load.r, "c2": load.c2}}
-                driver = driven[kit_arc.key].get(load.id)
                 for edge in liberty.EDGES:
+                    driver = driver_entry(driven, near, kit_arc.key, load.id, edge, near_path)
                     figures[load.id][edge] = {}
                     for source in TABLE_SOURCES:
                         model = TableModel(tables[source], edge, kit_header, rc_scale, offsets[source])
-                        figures[load.id][edge][source] = {
-                            name: predict(name, model, load, settings, driver[edge] if driver else None)
-                            for name in PREDICTIONS}
+                        figures[load.id][edge][source] = {name: predict(name, model, load, settings, driver)
+                                                          for name in PREDICTIONS}
             out[load_set]["arcs"].append({"pin": kit_arc.pin, "related_pin": kit_arc.related_pin,
                                           "timing_sense": kit_arc.timing_sense, "loads": figures})
     return out

@@ -26,7 +26,7 @@ from vane_load.logic import FunctionError, arc_edges
 from vane_load.runner import Deck, cache_key, run_decks
 from vane_load.solver import DriverTable, SolverError, crossings, graded_axis, solve
 from vane_load.stage_nets import moving_gate, read_subcircuit, table_key
-from vane_load.waveform import levels
+from vane_load.waveform import Sampled, WaveformError, levels
 
 GRID_POINTS = 73
 CAP_GRID_POINTS = 25
@@ -34,6 +34,7 @@ V_LOW = -0.5
 V_HIGH = 2.3
 AC_FREQUENCY = 100e6
 LADDER_LOADS = 40
+LADDER_LIGHTEST_F = 0.1e-15
 WAVEFORM_STEPS_PER_RAMP = 40
 SETTLED_FRACTION = 0.02
 NEAR_WINDOW_TIME_CONSTANTS = 8.0
@@ -473,10 +474,12 @@ def level_volts(header, edge, vdd):
             for name in ("first", "delay", "second")}
 
 
-def ladder_of(arc):
-    """The fixed lumped loads of an arc: spaced geometrically over the kit's load index."""
+def ladder_of(arc, cap_scale):
+    """The fixed lumped loads of an arc: none at all, then loads spaced geometrically from the lightest
+    rung up to the kit's largest load index, in the library's capacitance unit."""
     index = arc.tables["cell_rise"].index_2
-    return np.geomspace(index[0], index[-1], LADDER_LOADS)
+    lightest = LADDER_LIGHTEST_F / cap_scale
+    return np.concatenate([[0.0], np.geomspace(lightest, index[-1], LADDER_LOADS - 1)])
 
 
 def edge_crossings(times, waves, circuits, header, vdd):
@@ -491,19 +494,48 @@ def edge_crossings(times, waves, circuits, header, vdd):
     return result
 
 
-def ladder_ceff(ladder_c, ladder_t, t):
-    """Lumped load whose crossing time equals t, by linear interpolation on the ladder.
+def ladder_ceff(ladder_c, ladder_t, t, failures=None):
+    """Lumped load whose crossing time equals t, by linear interpolation within one bracket of the ladder.
 
-    Returns the load and a flag; a time outside the ladder gives no load and says which side.
+    A light rung can cross later than heavier ones (the Miller charge of a fast input first pushes the
+    output past its rail), so the bracket is the first pair of neighbouring rungs on the heavy side of
+    the earliest crossing whose times hold t. A rung without a crossing (NaN in `ladder_t`, its reason
+    in `failures`) is dropped, and a load loses its value only when its bracket needs that rung.
+    Returns the load, the bracket's lighter rung and None, or None, None and the reason.
     """
     ladder_t = np.asarray(ladder_t, dtype=float)
-    if np.any(np.diff(ladder_t) <= 0):
-        raise DriverError("ladder crossing times do not grow with the load")
-    if t < ladder_t[0]:
-        return None, f"below the ladder ({t:.4e} s before its lightest load's {ladder_t[0]:.4e} s)"
-    if t > ladder_t[-1]:
-        return None, f"above the ladder ({t:.4e} s after its heaviest load's {ladder_t[-1]:.4e} s)"
-    return float(np.interp(t, ladder_t, ladder_c)), None
+    failures = failures or {}
+    valid = np.flatnonzero(np.isfinite(ladder_t))
+    if not len(valid):
+        return None, None, f"no ladder load gave a crossing ({failures.get(0, 'no reason given')})"
+
+    def needs(n):
+        return None, None, (f"its bracket needs ladder load {ladder_c[n]:.4g}, which gave no value: "
+                            f"{failures.get(n, 'no reason given')}")
+
+    earliest = int(valid[np.argmin(ladder_t[valid])])
+    if t < ladder_t[earliest]:
+        lighter = [n for n in range(earliest) if n not in valid]
+        if lighter:
+            return needs(lighter[-1])
+        return None, None, (f"before the ladder's earliest crossing ({t:.4e} s, ladder load "
+                            f"{ladder_c[earliest]:.4g} at {ladder_t[earliest]:.4e} s)")
+    heavy = valid[valid >= earliest]
+    for low, high in zip(heavy[:-1], heavy[1:]):
+        if min(ladder_t[low], ladder_t[high]) <= t <= max(ladder_t[low], ladder_t[high]):
+            if high != low + 1:
+                return needs(low + 1)
+            if ladder_t[high] == ladder_t[low]:
+                return float(ladder_c[low]), int(low), None
+            share = (t - ladder_t[low]) / (ladder_t[high] - ladder_t[low])
+            return float(ladder_c[low] + share * (ladder_c[high] - ladder_c[low])), int(low), None
+    if heavy[-1] < len(ladder_t) - 1 and t > ladder_t[heavy[-1]]:
+        return needs(int(heavy[-1]) + 1)
+    if t > np.max(ladder_t[heavy]):
+        return None, None, (f"above the ladder ({t:.4e} s after its heaviest crossing at "
+                            f"{np.max(ladder_t[heavy]):.4e} s)")
+    return None, None, (f"no bracket on the heavy side of the ladder's earliest crossing (load "
+                        f"{ladder_c[earliest]:.4g}) holds {t:.4e} s")
 
 
 def slowest_state(delays):
@@ -527,9 +559,10 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
             waveform, transient, samples, header, vdd)
 
     figures = {}
+    waveforms = {}
     for arc_state in states:
         arc = arc_state.arc
-        ladder = ladder_of(arc)
+        ladder = ladder_of(arc, cap_scale)
         circuits = []
         for edge in served(arc_state):
             for slew in sorted({load.slew for load in arc_loads[arc.key]}):
@@ -555,25 +588,56 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
                 "near_slew": edge_levels.table_slew(near_t["first"][n], near_t["second"][n]) / time_scale,
                 "far_delay": (far_t["delay"][n] - t_in) / time_scale,
                 "far_slew": edge_levels.table_slew(far_t["first"][n], far_t["second"][n]) / time_scale}
+            if circuit.tag[0] == "load":
+                figures[key]["near"] = near_waveform(times[n], near[n], t_in, circuit.edge, vdd, time_scale)
 
     arcs = []
     for arc in kit_cell.driven_arcs:
         members = {edge: sorted((arc_state for arc_state in states if arc_state.arc is arc and edge in arc_state.edges),
                                 key=lambda arc_state: arc_state.edges[edge].state_index)
                    for edge in liberty.EDGES}
-        ladder = ladder_of(arc)
+        ladder = ladder_of(arc, cap_scale)
         loads = {}
         for load in arc_loads[arc.key]:
             entry = {"load": {"set": load.set, "slew": load.slew, "c1": load.c1, "r": load.r, "c2": load.c2}}
             for edge in liberty.EDGES:
                 by_state = [figures[(member.index, edge, load.slew, ("load", load.id))] for member in members[edge]]
-                entry[edge] = load_entry([member.edges[edge].state_index for member in members[edge]], by_state,
-                                         ladder, lambda chosen, n: figures[(members[edge][chosen].index, edge,
-                                                                            load.slew, ("ladder", n))])
+                state_indices = [member.edges[edge].state_index for member in members[edge]]
+                entry[edge] = load_entry(state_indices, by_state, ladder,
+                                         lambda chosen, n: figures[(members[edge][chosen].index, edge, load.slew,
+                                                                    ("ladder", n))])
+                if entry[edge]["state"] is not None:
+                    times, progress, extremes = by_state[state_indices.index(entry[edge]["state"])]["near"]
+                    name = f"near.{len(waveforms)}"
+                    waveforms[name] = (times, progress)
+                    entry[edge]["near_waveform"] = name
+                    entry[edge]["near_min"], entry[edge]["near_max"] = extremes
             loads[load.id] = entry
         arcs.append({"pin": arc.pin, "related_pin": arc.related_pin, "timing_sense": arc.timing_sense,
-                     "ladder": [round(float(c), 7) for c in ladder], "loads": loads})
-    return tables, drives, arcs
+                     "ladder": [round(float(c), 9) for c in ladder], "loads": loads})
+    return tables, drives, arcs, waveforms
+
+
+def near_waveform(times, volts, t_input, edge, vdd, time_scale):
+    """A solved near end as the Ceff stage reads it: time from the input's crossing in the library's
+    unit, the edge's progress from 0 to 1, and the lowest and highest voltage in volts."""
+    progress = volts / vdd if edge == "rise" else 1.0 - volts / vdd
+    extremes = (round(float(np.min(volts)), 5), round(float(np.max(volts)), 5))
+    return ((times - t_input) / time_scale).astype(np.float32), progress.astype(np.float32), extremes
+
+
+def read_near(path):
+    """Near-end waveforms of the driver stage's file by name, as sampled progress waveforms."""
+    path = Path(path)
+    if not path.is_file():
+        raise DriverError(f"{path}: not found; `vane-load driver` writes it")
+    try:
+        with np.load(path) as arrays:
+            names = {name[:-2] for name in arrays.files if name.startswith("near.") and name.endswith(".t")}
+            return {name: Sampled(arrays[f"{name}.t"].astype(float), arrays[f"{name}.v"].astype(float))
+                    for name in names}
+    except (OSError, ValueError, KeyError, zipfile.BadZipFile, WaveformError) as error:
+        raise DriverError(f"{path}: garbled near-end waveforms ({type(error).__name__}: {error})") from None
 
 
 FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
@@ -593,26 +657,29 @@ def load_entry(state_indices, by_state, ladder, rung):
              "near_delay_by_state": [round(figure["near_delay"], 7) for figure in by_state],
              "waveform": {name: round(by_state[chosen][name], 7) for name in FIGURES}}
     rungs = [rung(chosen, n) for n in range(len(ladder))]
-    broken = [n for n, figure in enumerate(rungs) if "failure" in figure]
-    if broken:
-        entry["failure"] = f"ladder load {ladder[broken[0]]:.4g}: {rungs[broken[0]]['failure']}"
-        return entry
+    dropped = [n for n, figure in enumerate(rungs) if "failure" in figure]
+    if dropped:
+        entry["dropped_rungs"] = dropped
     entry.update(effective(ladder, rungs, by_state[chosen]))
     return entry
 
 
 def effective(ladder, rungs, load_figures):
     """C_first, C_delay and C_second of one pi load from the ladder, and the ladder's shape at each."""
-    shape = [(rung["t"]["delay"] - rung["t"]["first"]) / (rung["t"]["second"] - rung["t"]["first"])
-             for rung in rungs]
+    failures = {n: rung["failure"] for n, rung in enumerate(rungs) if "failure" in rung}
+    shape = [np.nan if n in failures else
+             (rung["t"]["delay"] - rung["t"]["first"]) / (rung["t"]["second"] - rung["t"]["first"])
+             for n, rung in enumerate(rungs)]
     result = {"ceff": {}, "shape": {}}
     for name in ("first", "delay", "second"):
-        value, flag = ladder_ceff(ladder, [rung["t"][name] for rung in rungs], load_figures["t"][name])
-        if flag:
-            result["failure"] = f"C_{name} {flag}"
+        times = [np.nan if n in failures else rung["t"][name] for n, rung in enumerate(rungs)]
+        value, low, reason = ladder_ceff(ladder, times, load_figures["t"][name], failures)
+        if reason:
+            result["failure"] = f"C_{name}: {reason}"
             return result
+        share = (value - ladder[low]) / (ladder[low + 1] - ladder[low])
         result["ceff"][name] = round(value, 9)
-        result["shape"][name] = round(float(np.interp(value, ladder, shape)), 7)
+        result["shape"][name] = round(float(shape[low] + share * (shape[low + 1] - shape[low])), 7)
     return result
 
 
@@ -707,8 +774,8 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
         values = {}
         for deck in cell_decks:
             values.update(results[deck.name])
-        tables, drives, arcs = model_cell(states, transient, arc_loads, stage.kit_cells[cell], values,
-                                          header, scales, stage.corner.vdd)
+        tables, drives, arcs, waveforms = model_cell(states, transient, arc_loads, stage.kit_cells[cell], values,
+                                                     header, scales, stage.corner.vdd)
         arrays = {"voltages": voltage_axis(GRID_POINTS), "cap_voltages": voltage_axis(CAP_GRID_POINTS)}
         for k, table in tables.items():
             arrays.update({f"current.{k}": table.current, f"miller.{k}": table.miller, f"output.{k}": table.output})
@@ -716,6 +783,8 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
             stem = f"drive.{k}.{edge}.{slew!r}"
             arrays.update({f"{stem}.t": drive.times, f"{stem}.v": drive.values,
                            f"{stem}.marks": np.array([drive.t_input, drive.settled])})
+        for name, (times, progress) in waveforms.items():
+            arrays.update({f"{name}.t": times, f"{name}.v": progress})
         np.savez_compressed(out_dir / f"{cell}.npz", **arrays)
         data = {"cell": cell, "kind": kind, "key": key, "sets": list(sets), "units": library_units(header),
                 "arc_states": [{"index": s.index, "arc": s.arc.key, "state": s.state, "moving": s.moving,

@@ -76,6 +76,121 @@ class Pwl:
             raise WaveformError("waveform does not rise monotonically from 0 to 1")
 
 
+@dataclass
+class Sampled:
+    """Waveform given by samples joined linearly and held at its last value afterwards.
+
+    Unlike Pwl it may leave the range 0 to 1, as a driver's near end does when a fast input pushes it
+    past a rail first.
+    """
+    times: np.ndarray
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.times = np.asarray(self.times, dtype=float)
+        self.values = np.asarray(self.values, dtype=float)
+        if self.times.shape != self.values.shape or self.times.ndim != 1 or len(self.times) < 2:
+            raise WaveformError("a sampled waveform needs matching times and values, at least two of each")
+        if not (np.all(np.isfinite(self.times)) and np.all(np.isfinite(self.values))):
+            raise WaveformError("a sampled waveform holds a value that is not finite")
+        if np.any(np.diff(self.times) <= 0):
+            raise WaveformError("waveform samples are not in increasing time")
+
+    def crossing(self, level):
+        """First time the waveform reaches `level` from below."""
+        return _first_crossing(self.times, self.values, level)
+
+
+def _first_crossing(times, values, level):
+    above = values >= level
+    if above[0]:
+        raise WaveformError(f"waveform starts at or above {level:g}")
+    if not above.any():
+        raise WaveformError(f"waveform never reaches {level:g} (ends at {values[-1]:.4g})")
+    k = int(np.argmax(above))
+    return float(times[k - 1] + (level - values[k - 1]) / (values[k] - values[k - 1]) * (times[k] - times[k - 1]))
+
+
+def retime(wave, levels_, targets):
+    """The waveform with its first crossings of `levels_` moved to the times `targets`.
+
+    Time is stretched linearly between crossings. Before the first crossing and after the last the
+    waveform is shifted, not stretched, so its head and its tail keep their own time scale. The
+    crossings are made samples first, so the moved waveform crosses each level exactly at its target.
+    """
+    own = np.array([wave.crossing(level) for level in levels_])
+    targets = np.asarray(targets, dtype=float)
+    if np.any(np.diff(levels_) <= 0):
+        raise WaveformError(f"levels {list(levels_)} are not in increasing order")
+    for name, times in (("the waveform's own", own), ("the target", targets)):
+        if np.any(np.diff(times) <= 0):
+            raise WaveformError(f"{name} crossings are not in increasing time: {times.tolist()}")
+
+    times = wave.times
+    values = wave.values
+    for crossing_time, level in zip(own, levels_):
+        k = int(np.searchsorted(times, crossing_time))
+        if k < len(times) and times[k] == crossing_time:
+            continue
+        times = np.insert(times, k, crossing_time)
+        values = np.insert(values, k, level)
+    moved = np.where(times < own[0], times + (targets[0] - own[0]),
+                     np.where(times > own[-1], times + (targets[-1] - own[-1]), np.interp(times, own, targets)))
+    return Sampled(moved, values)
+
+
+class RcResponse:
+    """Exact response of one RC of time constant tau to a sampled waveform joined linearly, from rest
+    at the waveform's first value: the far end of a wire R into C2 driven at its near end.
+
+    On a segment where the source moves with slope s, the deviation w = v - u relaxes towards -s tau,
+    so each step is exact and the crossings are solved on the closed form within their segment.
+    """
+
+    def __init__(self, source, tau):
+        if not tau > 0:
+            raise WaveformError(f"RC time constant {tau} is not positive")
+        self.source = source
+        self.tau = tau
+        times = source.times.tolist()
+        values = source.values.tolist()
+        self.slopes = [(values[k + 1] - values[k]) / (times[k + 1] - times[k]) for k in range(len(times) - 1)]
+        deviation = [0.0]
+        for k, slope in enumerate(self.slopes):
+            decay = math.exp(-(times[k + 1] - times[k]) / tau)
+            deviation.append((deviation[-1] + slope * tau) * decay - slope * tau)
+        self.values = np.asarray(values) + np.asarray(deviation)
+
+    def _at(self, k, t):
+        u = self.source.values[k] + self.slopes[k] * (t - self.source.times[k])
+        w = self.values[k] - self.source.values[k]
+        return u - self.slopes[k] * self.tau + (w + self.slopes[k] * self.tau) * math.exp(
+            -(t - self.source.times[k]) / self.tau)
+
+    def crossing(self, level):
+        """First time the response reaches `level` from below, within a segment or after the last sample."""
+        times = self.source.times
+        above = self.values >= level
+        if above[0]:
+            raise WaveformError(f"waveform starts at or above {level:g}")
+        if above.any():
+            k = int(np.argmax(above)) - 1
+            return float(brentq(lambda t: self._at(k, t) - level, times[k], times[k + 1], xtol=1e-15, rtol=1e-13))
+
+        # past the last sample the source holds and the response relaxes towards it
+        last = self.source.values[-1]
+        if not last > level:
+            raise WaveformError(f"waveform never reaches {level:g} (its source ends at {last:.4g})")
+        return float(times[-1] + self.tau * math.log((last - self.values[-1]) / (last - level)))
+
+
+def far_figures(near, tau, edge_levels):
+    """Delay-threshold time and table slew at the far end of R C2 (time constant tau) driven by `near`."""
+    far = near if tau == 0.0 else RcResponse(near, tau)
+    t_first, t_delay, t_second = (far.crossing(getattr(edge_levels, name)) for name in ("first", "delay", "second"))
+    return t_delay, edge_levels.table_slew(t_first, t_second)
+
+
 def ramp(t_delay, full_swing, delay_level):
     """Saturated ramp of the given full-swing time that crosses `delay_level` at `t_delay`."""
     if not full_swing > 0:
