@@ -162,8 +162,8 @@ Second review
      - No gate covers the far end of the pi loads, where R·C2 can dominate the path.
      - Far-end path delay and slew are gated on the held-out pi loads at 10%. The pi deck
        measures both ends already.
-     - ``make check-ceff`` holds the far end of the driver model's waveform at 10%
-       (``tests/test_check.py``, far-end cases).
+     - ``make check-ceff`` holds the far end at 10%, predicted from the table's near end
+       (``tests/test_check.py``, far-end cases; the third review below).
    * - 4
      - CI runs the Ceff and wire gates on the sample only, so a cell outside it can degrade unseen.
      - The gates run on every cell of the written libraries, from the committed Liberty where a cell
@@ -176,7 +176,65 @@ Second review
        so their rows could never leave the pending list.
      - A driver model from measured output current is needed for those arcs. The next release's
        wire_load audit and hdll comparison stay on the list, as the plan says.
-     - ``make check-ceff`` judges the driver-model Ceff on all eight cells: 21 arcs pass at both
-       ends. The stacked a2111oi_1 arcs A1, A2, B1 and C1 miss the far end and stay listed until the
-       two-port model exists (``vane-load:method:two-port``), and five fa_1 SUM arcs miss the far
-       slew by 10.7% to 14.3% and stay listed with their errors.
+     - ``make check-ceff`` judges the driver-model Ceff on all eight cells. With the far end from
+       the table 28 arcs pass at both ends on the held-out loads and the named cases. a2111oi_1 A1
+       and A2 hold both ends wherever they have a value, and stay listed for three rising-output
+       points where the single-port model's Miller charge leaves the driver table, until the
+       two-port model exists (``vane-load:method:two-port``).
+
+Third review
+------------
+
+The first build of the driver model held the near end on every arc, but took the far end from the
+model's own waveform. The third review read the revised plan and checked its first finding on a
+stand-in circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - Case
+     - What we do
+     - Covered by
+   * - 17
+     - A ramp behind 300 Ω into a pi of 30 fF, 1.6 kΩ and 270 fF, with table and model exact: the
+       lumped response at C50, re-timed through the table's crossings, misses the far delay by 14%
+       and the far slew by 16%, because with R above the driver's resistance the real near end
+       creeps to the rail on the (R + Rd) C2 time scale.
+     - The model's own response into the pi is re-timed through the table's three crossings,
+       stretched between them and shifted before and after, and driven through R into C2 exactly.
+     - ``tests/test_waveform.py`` (re-timing onto three target crossings, swapped thresholds
+       refused, the far end of a saturated ramp against the closed form) and
+       ``tests/test_ceff.py`` (``driver_ceff``'s far end against the modal solution of the same
+       waveform, with C1 and C2 in both orders). ``make check-ceff`` judges the far end of every
+       arc.
+   * - 19
+     - A fresh draw's miss became a named case, but the gate judged only the held-out file, so a
+       case that still missed would leave its arc validated.
+     - Every named case is judged by name with the held-out bounds, and an arc is validated only
+       when all its named cases pass. A case that misses stands in ``signoff/pending`` under its
+       own name with its errors.
+     - ``tests/test_check.py`` (a named case that misses fails unlisted and stands listed, a listed
+       case that passes fails, a missing review file fails). The six fresh cases pass in
+       ``make check-ceff``.
+   * - 20
+     - On a2111oi_1 A1 and A2 rising at the fastest slew the lightest rung already leaves the driver
+       table, and one rung that leaves it voided every load of that state, edge and slew.
+     - The ladder starts at the cell with no external load. A rung that leaves the table is dropped
+       with its reason, and a load loses its value only when its own bracket needs that rung; the
+       bracket is the first on the heavy side of the earliest crossing.
+     - ``tests/test_driver.py`` (a ladder that dips and rises in both orders, no bracket, a dropped
+       rung inside and outside a load's bracket). Held-out points without a value on A1 and A2 went
+       from eight to three.
+   * - 21
+     - ngspice 45 ended one fa_1 run with ``timestep too small`` at exactly its stop time, after every
+       measurement had printed, and no rule for the stop time avoids it.
+     - Each transient prints its end time and the deck gives each point's stop and step. The message
+       is accepted within one step of a point's stop time when no point ended early and every value
+       printed, and is recorded with the point's result; anywhere else it fails the deck.
+     - ``tests/test_runner.py`` (at, just inside and just past one step before the stop time, a
+       measurement missing, an early end, the exit status of a last aborted transient, and a real
+       abort of the fa_1 point) and the named case ``fresh_fa1_cin_cout_stop``, which runs.
+
+Row 18, on the CI budget, belongs to the CI budget work.

@@ -140,6 +140,20 @@ carry the same date) and the ngspice version. A run is accepted only when ngspic
 a number for every value. Anything else stops the stage with the deck's path and the failing line,
 and no value is filled in.
 
+There is one exception. ngspice 45 ended the falling-output run of the named case
+``fresh_fa1_cin_cout_stop`` (fa_1 CIN to COUT, stop 1.6173 ns at a 0.62358 ps step) with
+``Timestep too small; time = 1.6173e-09`` at exactly its stop time, after every measurement of the
+point had been taken, and the same deck ran clean at every other stop time tried, so no rule for
+the stop time avoids it. Every transient of the arc, capacitance and pi-load decks therefore prints
+its own end time (the last sample of ``time``) after its values, and the deck tells the runner each
+point's stop time and step. The message is accepted when its time lies within one step of a point's
+stop time (plus half a unit in the sixth digit, which ngspice's ``%g`` rounds), every point printed
+all its values, and no point ended one step or more before its stop. ngspice writes the message to
+stderr and buffers stdout, so the log's line order cannot tie a message to a point; the end times
+do. When the aborted transient is the deck's last, ngspice also exits with status 1 and prints
+``no simulations run!``, which is accepted in that case only. The points whose stop time matched
+are recorded with the result (``stopped_at_stop_time`` in the direct runs' file).
+
 Written library
 ---------------
 
@@ -170,8 +184,14 @@ totals, R log-uniformly from 100 Ω to 6.4 kΩ, and the C1 share uniformly from 
 slews take turns among three that the grid does not use: the geometric midpoints between the grid's
 slews, and one as far below the smallest. No held-out load can therefore sit on a grid point.
 
-The design review's six inv_8 loads are named cases in ``tests/cases/ceff/review_loads.json``, at
-0.1 ns input slew, and every method is tried on them first.
+Named cases are kept in ``tests/cases/ceff/review_loads.json``, each with the run that found it:
+the design review's six inv_8 loads at 0.1 ns input slew, and six loads of a held-out draw with
+another seed (20261220, run on cddb727) on which the first build missed or gave no value (fa_1
+A, B and CIN to COUT and B to SUM, ebufn_4's enable arc, and the fa_1 load whose run ended at its
+stop time). A case may name a ``timing_sense``, so that it serves only one group of a split arc.
+Named cases are review loads: every method is tried on them first and they may steer a method
+choice, so they never count in the held-out figures. ``make check-ceff`` still judges each one by
+name at both edges.
 
 Direct runs
 -----------
@@ -181,7 +201,9 @@ written per cell, related pin, output, load set and output edge, so that the gri
 do not set the critical path alone. Each point measures the input's delay-threshold crossing and
 the delay and slew thresholds at both ends. Every sensitising side state is simulated, and at each
 load and edge the state with the largest near-end delay is kept with its far-end figures, as in the
-tables. The state and every state's four figures are kept in ``build/direct/KIND/CELL.SET.json``.
+tables. The state and every state's four figures are kept in ``build/direct/KIND/CELL.SET.json``, with the
+near end's lowest and highest voltage over the run (``near_min`` and ``near_max``), which show how
+far a fast input pushes the output past its rails.
 
 The window runs to 20 ps + T + 2 max(d, 0) + 3 S + 5 R C2 + 20 ps, where d and S are the kit's delay
 and full-swing slew at total C, and the maximum step is min(T, S1) / 50, with S1 the kit's slew at
@@ -268,12 +290,18 @@ iterations to 0.1 µV. A circuit that leaves the table, whose iteration does not
 ends have not settled within 2% of the rail at the end stops, and its load gets no value with the
 reason; the other circuits go on. Nothing is extrapolated.
 
-Each arc, state, edge and input slew has a ladder of 40 lumped loads spaced geometrically over the
-kit's load index. The ladder and every pi load at that slew are solved in one call. For each of the
-first slew threshold, the delay threshold and the second slew threshold, Ck is the ladder load whose
-crossing time equals the pi's, by linear interpolation between ladder points. A crossing outside the
-ladder gives no value. The state is the one whose model is slowest into the pi (the first wins a
-tie), which is decided from the models alone. With D(C) and S(C) the table's delay and slew, S' = S
+Each arc, state, edge and input slew has a ladder of 40 lumped loads: the cell with no external
+load, then 39 loads spaced geometrically from 0.1 fF to the kit's largest load index. The ladder and
+every pi load at that slew are solved in one call. For each of the first slew threshold, the delay
+threshold and the second slew threshold, Ck is the ladder load whose crossing time equals the pi's,
+by linear interpolation within one bracket of neighbouring rungs. The crossing time need not grow
+along the ladder: on a light load the Miller charge of a fast input first pushes the output past its
+rail, so the lightest rungs can cross later than heavier ones (ebufn_4's rising enable arc drops up
+to 19 rungs below -0.5 V). The bracket is therefore the first pair of rungs on the heavy side of the
+earliest crossing whose times hold the pi's, and a crossing that no bracket holds gives no value
+with the reason. A rung whose solve fails is dropped and named, and a load loses its value only when
+its own bracket needs that rung. The state is the one whose model is slowest into the pi (the first
+wins a tie), which is decided from the models alone. With D(C) and S(C) the table's delay and slew, S' = S
 times the slew derate, and f(C) = (t50 - t_first) / (t_second - t_first) the shape of the model's
 lumped response, interpolated on the ladder,
 
@@ -281,10 +309,25 @@ lumped response, interpolated on the ladder,
     t_first = D(C_first) - f(C_first) S'(C_first),    t_second = D(C_second) + (1 - f(C_second)) S'(C_second)
 
 and the slew is (t_second - t_first) / derate. This is ``driver_ceff``, with our tables or the
-kit's. Its far end is the far end of the model's own waveform, which is also reported as
-``driver_waveform``. The tables, the gate waveforms and every load's Ck are in
-``build/driver/KIND/CELL.npz`` and ``CELL.json``, keyed by the hash of the deck, the loads and the
-solver's code, so a change to the table lookups does not repeat the solves.
+kit's.
+
+Its far end reads the table too. The near-end waveform is the model's own response into the pi in
+the chosen state, re-timed so that it crosses the first, delay and second thresholds at t_first,
+D(C50) and t_second. Time is stretched linearly between those crossings, and the part before the
+first and the tail after the second are shifted without stretching, so the tail keeps its own time
+scale. That waveform drives R into C2, solved exactly on each linear segment. The model's response
+into the pi, not its lumped response at C50, is the one to re-time: with R above the driver's own
+resistance the real near end passes the upper threshold early and then creeps to the rail on the
+(R + Rd) C2 time scale, and that tail carries most of C2's charge. The model's own near and far end
+are reported beside it as ``driver_waveform``. The first build took the far end from that waveform,
+and it missed by up to 58% in delay on the stacked a2111oi_1 arcs and by 10.7% to 14.3% in slew on
+five fa_1 SUM arcs, whose Vd is an internal net recorded with SUM held, so the output's Miller
+charge on it is lost; re-timed, every one of them holds (see Results).
+
+The tables, the gate waveforms, every load's Ck and the chosen state's near-end waveform (as
+progress against time from the input's crossing) are in ``build/driver/KIND/CELL.npz`` and
+``CELL.json``, keyed by the hash of the deck, the loads and the solver's code, so a change to the
+table lookups does not repeat the solves.
 
 ``decks/driver_playback.sp`` plays a model back in ngspice: table2d code models give I, Cm and Co
 by bilinear interpolation of the same tables, a B source adds Cm dVd/dt - Co dVo/dt, and the deck
@@ -297,21 +340,29 @@ of the same state.
 A series stack breaks the static model, because its internal charge does not follow the output at
 once. On a2111oi_1 the PMOS chain nodes a_217_297#, a_316_297# and a_420_297# all stay on Y while it
 falls in the A1 and A2 states, a_217_297# and a_316_297# in the B1 states and a_217_297# in the C1
-states, and the model's far end misses by 58%, 53%, 35% and 12% of the far-end delay. In the A1 and
-A2 states the stack also raises Cm to 5.4 fF and 5.8 fF, against 1.4 to 2.9 fF in the other states,
-which drives the lightest ladder loads below -0.5 V, so four held-out points of each have no value.
-The two-port model, which carries a stack node as a second state, is not built yet. D1, whose PMOS
-X4 cuts the chain off Y, holds the gate.
+states, and the model's own far end misses by 58%, 53%, 35% and 12% of the far-end delay. The
+re-timed far end takes the table's crossings instead, so those arcs hold. In the A1 and A2 states the
+stack also raises Cm to 5.4 fF and 5.8 fF, against 1.4 to 2.9 fF in the other states, and on a
+rising Y at the fastest held-out slew the model's Miller charge drives Y past -0.5 V. The transistor
+runs of the same loads dip to -0.19 V at most (held-out h0 of A1), and where both have values the
+model dips about four times deeper (A1 h6: -0.22 V against -0.06 V). So the Miller charge of the
+static model is too large in those states, not the table too narrow, and the span stays -0.5 V to
+2.3 V. Two held-out points of A1 and one of A2 have no value. The two-port model, which carries a
+stack node as a second state, is not built yet. D1, whose PMOS X4 cuts the chain off Y, holds the
+gate.
 
 The gate
 --------
 
 ``make check-ceff`` judges ``driver_ceff`` with our tables on every arc's held-out loads: the worst
 near-end delay and slew within 5% or 2 ps, and the worst far-end delay and slew within 10%, from
-``spec/limits.toml``. An arc that misses stands in ``signoff/pending`` as
+``spec/limits.toml``. Each named case is judged on its own with the same bounds, under
+``CELL/PIN-OUTPUT@CASE``, and an arc counts as validated only when its held-out loads and all its
+named cases pass. An arc that misses stands in ``signoff/pending`` as
 ``vane-load:ceff:CELL/PIN-OUTPUT`` (with ``~pos`` or ``~neg`` after a split arc, as in
 ``fa_1/A-SUM~neg``) with its four worst errors, the count of held-out points without
-a value and the smallest held-out R at which it misses. It is still simulated and judged in every
+a value and the smallest held-out R at which it misses. A named case that misses stands under its
+own name with its own errors until it passes. It is still simulated and judged in every
 run, and fails the gate when a worst error grows past the recorded one by more than the listed
 margin in both percent and picoseconds, or when more points lose their value. A row whose arc passes
 fails the gate too, so it cannot stay on the list unseen.

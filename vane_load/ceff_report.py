@@ -143,9 +143,10 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
                    [[method, f"{hit} of {count}", f"{hit / count * 100:.1f}%"] for method, (hit, count) in inside.items()]),
              "",
              f"The gate uses `{GATE_METHOD}`, the table at the driver model's effective capacitances, with the far "
-             "end of the model's own waveform (reports/driver_model_first_cells.md).",
+             "end of the model's near end re-timed through the table's three crossings "
+             "(reports/driver_model_first_cells.md).",
              "",
-             "## check-ceff on the held-out loads",
+             "## check-ceff on the held-out loads and the named cases",
              "",
              table(["arc", "verdict", *(f"worst {figure.replace('_', ' ')}" for figure in FIGURES), "misses from R"],
                    [[verdict["arc"].split("__")[1], verdict["status"],
@@ -157,23 +158,27 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
              "it misses.",
              ""]
 
-    lines += ["## The design review's loads", "",
-              "inv_8 A to Y at 0.1 ns input slew. The planning figures are the direct runs of the near-end "
-              "planning run.", ""]
+    lines += ["## Named review cases", "",
+              "Each case at its own input slew, both edges. Where the case has figures from the near-end planning "
+              "run, they follow our direct run in parentheses.", ""]
     review = json.loads(Path(REVIEW_CASES).read_text())
-    review_runs = {(load_id, edge): (direct, predicted)
-                   for _, _, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build)}
+    review_runs = {(cell, key, load_id, edge): (direct, predicted)
+                   for cell, key, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build)}
     rows = []
     for case in review["cases"]:
+        if case["cell"] not in names:
+            continue
         load_id = f"review:{case['name']}"
+        runs = {edge: value for (cell, _, found, edge), value in review_runs.items()
+                if cell == case["cell"] and found == load_id}
         for edge in liberty.EDGES:
-            if (load_id, edge) not in review_runs:
+            if edge not in runs:
                 raise ReportError(f"review case {case['name']} has no direct run")
-            direct, predicted = review_runs[(load_id, edge)]
-            planned = case["planning_ps"][edge]
+            direct, predicted = runs[edge]
+            planned = case.get("planning_ps", {}).get(edge)
             cells_of_row = [case["name"], edge,
-                            f"{direct['near_delay'] * time_ps:.1f} ({planned[0]:.1f})",
-                            f"{direct['near_slew'] * time_ps:.1f} ({planned[1]:.1f})"]
+                            f"{direct['near_delay'] * time_ps:.1f}" + (f" ({planned[0]:.1f})" if planned else ""),
+                            f"{direct['near_slew'] * time_ps:.1f}" + (f" ({planned[1]:.1f})" if planned else "")]
             for method in methods:
                 figures = predicted["ours"][method]
                 if "failure" in figures:
@@ -182,8 +187,8 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
                     cells_of_row.append(f"{_pct(figures['near_delay'], direct['near_delay']):+.1f}, "
                                         f"{_pct(figures['near_slew'], direct['near_slew']):+.1f}")
             rows.append(cells_of_row)
-    lines += [table(["load", "edge", "delay ps (planning)", "slew ps (planning)",
-                     *(f"{method} delay, slew %" for method in methods)], rows), ""]
+    lines += [table(["load", "edge", "delay ps", "slew ps", *(f"{method} delay, slew %" for method in methods)],
+                    rows), ""]
 
     for source, title in (("ours", "our tables"), ("kit", "the kit's tables")):
         lines += [f"## Near end with {title}", "",

@@ -11,7 +11,8 @@ three-state enable and disable arcs) on the kit's plain netlists at tt_025C_1v80
 and a Yosys mapping check that uses every cell. On top of these come the pi loads of every arc, direct ngspice runs into them at both
 ends, four NLDM predictions from effective capacitance (ours and the kit's tables), a driver model of
 every arc from its measured output current with its ngspice playback, and the `check-ceff` gate on
-held-out loads, which judges our tables at the driver model's effective capacitances. What the plan
+held-out loads and named review cases, which judges our tables at the driver model's effective
+capacitances at both ends (the far end from the model's near end re-timed through the table). What the plan
 holds beyond that is listed, row by row, in `signoff/pending`, together with the arcs that miss the
 gate and their measured errors.
 
@@ -35,7 +36,8 @@ committed files.
 
 `make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, builds the
 driver models (`make driver`), predicts the loads from the tables and holds both ends to the bounds
-in `spec/limits.toml`. Its last line is `check-ceff: PASS` or `check-ceff: FAIL`. `make playback`
+in `spec/limits.toml`, on the held-out loads of each arc and on each named case of
+`tests/cases/ceff/review_loads.json` by name. Its last line is `check-ceff: PASS` or `check-ceff: FAIL`. `make playback`
 plays one driver model per cell back in ngspice against the transistor runs. `make driver-report`
 writes `reports/driver_model_first_cells.md`, and `make ceff-grid` adds the full grid (about 4,700
 transients) and writes `reports/ceff_first_cells.md`.
