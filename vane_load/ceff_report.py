@@ -9,7 +9,7 @@ from pathlib import Path
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.characterise import corner_of, unit_scale
 from vane_load.ceff import PREDICTIONS, TABLE_SOURCES, read_predictions
-from vane_load.check import FIGURES, GATE_METHOD, check_ceff, point_error
+from vane_load.check import FIGURES, GATE_METHOD, arc_name, check_ceff, point_error
 from vane_load.direct import read_direct
 from vane_load.kit import open_kit
 from vane_load.loads import REVIEW_CASES
@@ -22,15 +22,16 @@ class ReportError(VaneError):
 
 
 def _pairs(cells, kind, load_set, build):
-    """(cell, arc key, load id, edge, direct figures, predictions, load) over one load set."""
+    """(cell, arc name, load id, edge, direct figures, predictions, load) over one load set."""
     for cell in cells:
         _, direct_arcs = read_direct(build / "direct" / kind / f"{cell}.{load_set}.json")
         predicted = read_predictions(build / "ceff" / kind / f"{cell}.{load_set}.json")
         for key, loads in direct_arcs.items():
+            name = f"{cell.split('__')[1]} {arc_name(key, direct_arcs)}"
             for load_id, edges in loads.items():
                 for edge in liberty.EDGES:
                     entry = predicted[key][load_id]
-                    yield cell, key, load_id, edge, edges[edge], entry[edge], entry["load"]
+                    yield cell, name, load_id, edge, edges[edge], entry[edge], entry["load"]
 
 
 def _pct(predicted, direct):
@@ -44,28 +45,23 @@ def _stats(values):
     return f"{statistics.median(abs(value) for value in values):.1f} / {signed:+.1f}"
 
 
-def arc_name(cell, key):
-    related_pin, pin, _ = liberty.split_key(key)
-    return f"{cell.split('__')[1]} {related_pin}-{pin}"
-
-
 def collect(cells, kind, build, sets):
     """Errors in percent by (set, source, method, figure, arc, edge), and the failures."""
     errors = {}
     failures = []
     for load_set in sets:
-        for cell, key, load_id, edge, direct, predicted, load in _pairs(cells, kind, load_set, build):
+        for cell, arc, load_id, edge, direct, predicted, load in _pairs(cells, kind, load_set, build):
             for source in TABLE_SOURCES:
                 for method in PREDICTIONS:
                     figures = predicted[source][method]
                     if "failure" in figures:
-                        failures.append((load_set, arc_name(cell, key), load_id, edge, source, method,
+                        failures.append((load_set, arc, load_id, edge, source, method,
                                          figures["failure"]))
                         continue
                     for figure in ("near_delay", "near_slew", "far_delay", "far_slew"):
                         if figures.get(figure) is None:
                             continue
-                        errors.setdefault((load_set, source, method, figure, arc_name(cell, key), edge), []).append(
+                        errors.setdefault((load_set, source, method, figure, arc, edge), []).append(
                             (_pct(figures[figure], direct[figure]), load))
     return errors, failures
 
@@ -76,7 +72,7 @@ def selection(cells, kind, build, time_ps, limits):
     floor = limits["ceff"]["near_floor_ps"]
     inside = {method: [0, 0] for method in PREDICTIONS}
     for load_set in ("grid", "review"):
-        for cell, key, load_id, edge, direct, predicted, _ in _pairs(cells, kind, load_set, build):
+        for _, _, load_id, edge, direct, predicted, _ in _pairs(cells, kind, load_set, build):
             for method in PREDICTIONS:
                 figures = predicted["ours"][method]
                 inside[method][1] += 1
@@ -162,8 +158,8 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
               "Each case at its own input slew, both edges. Where the case has figures from the near-end planning "
               "run, they follow our direct run in parentheses.", ""]
     review = json.loads(Path(REVIEW_CASES).read_text())
-    review_runs = {(cell, key, load_id, edge): (direct, predicted)
-                   for cell, key, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build)}
+    review_runs = {(cell, arc, load_id, edge): (direct, predicted)
+                   for cell, arc, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build)}
     rows = []
     for case in review["cases"]:
         if case["cell"] not in names:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from vane_load import ROOT, liberty, spec
 from vane_load.ceff import PREDICTIONS, TABLE_SOURCES
-from vane_load.ceff_report import _pairs, arc_name, report_cells, run_name, table
+from vane_load.ceff_report import _pairs, report_cells, run_name, table
 from vane_load.characterise import unit_scale
 from vane_load.check import FIGURES, GATE_METHOD, bounds_of, point_error
 
@@ -33,8 +33,7 @@ def held_out(cells, kind, build, time_ps, bounds):
     found = {}
     inside = {}
     missing = {}
-    for cell, key, load_id, edge, direct, predicted, _ in _pairs(cells, kind, "held_out", build):
-        arc = arc_name(cell, key)
+    for _, arc, load_id, edge, direct, predicted, _ in _pairs(cells, kind, "held_out", build):
         for method, source in columns():
             figures = predicted[source][method]
             errors = errors_of(figures, direct, time_ps, bounds, load_id, edge)
@@ -121,8 +120,8 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
     lines += ["## Named review cases", "",
               "Each case is judged by name at both edges and never enters the held-out figures.", ""]
     rows = []
-    for cell, key, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build):
-        row = [load_id.split(":", 1)[1], arc_name(cell, key), edge]
+    for _, arc, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build):
+        row = [load_id.split(":", 1)[1], arc, edge]
         for method, source in gate:
             errors = errors_of(predicted[source][method], direct, time_ps, bounds, load_id, edge)
             row += ([cell_text(errors[figure]) for figure in FIGURES] if errors
