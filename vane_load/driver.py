@@ -14,6 +14,7 @@ import json
 import os
 import re
 import zipfile
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -628,16 +629,24 @@ def near_waveform(times, volts, t_input, edge, vdd, time_scale):
 
 def read_near(path):
     """Near-end waveforms of the driver stage's file by name, as sampled progress waveforms."""
+    with stage_arrays(path, "near-end waveforms") as arrays:
+        names = {name[:-2] for name in arrays.files if name.startswith("near.") and name.endswith(".t")}
+        return {name: Sampled(arrays[f"{name}.t"].astype(float), arrays[f"{name}.v"].astype(float))
+                for name in names}
+
+
+@contextmanager
+def stage_arrays(path, what):
+    """The driver stage's arrays; a missing file, or one that does not hold `what` as written, stops with
+    its path."""
     path = Path(path)
     if not path.is_file():
         raise DriverError(f"{path}: not found; `vane-load driver` writes it")
     try:
         with np.load(path) as arrays:
-            names = {name[:-2] for name in arrays.files if name.startswith("near.") and name.endswith(".t")}
-            return {name: Sampled(arrays[f"{name}.t"].astype(float), arrays[f"{name}.v"].astype(float))
-                    for name in names}
-    except (OSError, ValueError, KeyError, zipfile.BadZipFile, WaveformError) as error:
-        raise DriverError(f"{path}: garbled near-end waveforms ({type(error).__name__}: {error})") from None
+            yield arrays
+    except (OSError, ValueError, KeyError, zipfile.BadZipFile, SolverError, WaveformError) as error:
+        raise DriverError(f"{path}: garbled {what} ({type(error).__name__}: {error})") from None
 
 
 FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
@@ -697,26 +706,18 @@ def _stage_key(cell_decks, loads_path, sets):
 
 def read_tables(path):
     """Driver tables by arc-state index, and the gate-net drives by (index, edge, slew), from the stage's file."""
-    path = Path(path)
-    if not path.is_file():
-        raise DriverError(f"{path}: not found; `vane-load driver` writes it")
-    try:
-        with np.load(path) as arrays:
-            indices = sorted(int(name.split(".")[1]) for name in arrays.files if name.startswith("current."))
-            tables = {k: DriverTable(arrays["voltages"], arrays[f"current.{k}"], arrays["cap_voltages"],
-                                     arrays[f"miller.{k}"], arrays[f"output.{k}"]) for k in indices}
-            drives = {}
-            for name in arrays.files:
-                if name.startswith("drive.") and name.endswith(".t"):
-                    stem = name[:-2]
-                    _, k, edge, slew = stem.split(".", 3)
-                    t_input, settled = arrays[f"{stem}.marks"]
-                    drives[(int(k), edge, float(slew))] = Drive(arrays[name], arrays[f"{stem}.v"], float(t_input),
-                                                                float(settled))
-    except (OSError, ValueError, KeyError, zipfile.BadZipFile) as error:
-        raise DriverError(f"{path}: garbled driver tables ({type(error).__name__}: {error})") from None
-    except SolverError as error:
-        raise DriverError(f"{path}: garbled driver tables ({error})") from None
+    with stage_arrays(path, "driver tables") as arrays:
+        indices = sorted(int(name.split(".")[1]) for name in arrays.files if name.startswith("current."))
+        tables = {k: DriverTable(arrays["voltages"], arrays[f"current.{k}"], arrays["cap_voltages"],
+                                 arrays[f"miller.{k}"], arrays[f"output.{k}"]) for k in indices}
+        drives = {}
+        for name in arrays.files:
+            if name.startswith("drive.") and name.endswith(".t"):
+                stem = name[:-2]
+                _, k, edge, slew = stem.split(".", 3)
+                t_input, settled = arrays[f"{stem}.marks"]
+                drives[(int(k), edge, float(slew))] = Drive(arrays[name], arrays[f"{stem}.v"], float(t_input),
+                                                            float(settled))
     if not tables:
         raise DriverError(f"{path}: holds no driver table")
     return tables, drives
