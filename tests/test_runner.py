@@ -302,3 +302,9 @@ def test_real_abort_at_stop_time_is_accepted(tmp_path):
         runner.parse_log(log, Deck(name, text, {point: 3 for point in FA1_POINTS}), tmp_path / "run" / name, 1)
     with pytest.raises(RunError, match="Timestep too small"):
         runner.parse_log(log, Deck(name, text, {point: 3 for point in FA1_POINTS}), tmp_path / "run" / name, 0)
+
+
+def test_the_pool_follows_the_cpu_affinity(monkeypatch):
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setattr(runner.os, "cpu_count", lambda: 8)
+    assert runner.default_workers() == 2

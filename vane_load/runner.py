@@ -249,9 +249,15 @@ def run_deck(deck, run_dir, cache_dir):
     return values
 
 
+def default_workers():
+    """One worker per core the process may run on: its CPU affinity, which taskset and a CI machine set,
+    where os.cpu_count() gives every core of the host."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_decks(decks, run_root, cache_dir, workers=None):
     """Run decks in parallel, one ngspice process and one run folder each, longest first."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or default_workers()
     names = [deck.name for deck in decks]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
