@@ -251,3 +251,13 @@ def test_read_near_missing_and_garbled(tmp_path):
     path.write_bytes(b"not a zip file")
     with pytest.raises(DriverError, match=f"{path}: garbled near-end waveforms"):
         read_near(path)
+
+
+def test_the_ladder_runs_from_no_load_to_one_step_past_the_largest_index():
+    from types import SimpleNamespace
+    from vane_load.driver import LADDER_LOADS, ladder_of
+    arc = SimpleNamespace(tables={"cell_rise": SimpleNamespace(index_2=[0.0005, 0.01, 0.156565])})
+    ladder = ladder_of(arc, 1e-12)
+    assert len(ladder) == LADDER_LOADS and ladder[0] == 0.0 and ladder[1] == pytest.approx(1e-4)
+    assert ladder[-2] == pytest.approx(0.156565, rel=1e-12)
+    assert ladder[-1] / ladder[-2] == pytest.approx(ladder[2] / ladder[1]) and ladder[-1] > 0.156565

@@ -476,11 +476,16 @@ def level_volts(header, edge, vdd):
 
 
 def ladder_of(arc, cap_scale):
-    """The fixed lumped loads of an arc: none at all, then loads spaced geometrically from the lightest
-    rung up to the kit's largest load index, in the library's capacitance unit."""
+    """The fixed lumped loads of an arc, in the library's capacitance unit: none at all, then loads spaced
+    geometrically from the lightest rung to the kit's largest load index and one step past it.
+
+    The last step gives a bracket to a load whose effective capacitance is the largest index itself (a
+    lumped load there crosses a rounding error after a rung placed exactly on it).
+    """
     index = arc.tables["cell_rise"].index_2
     lightest = LADDER_LIGHTEST_F / cap_scale
-    return np.concatenate([[0.0], np.geomspace(lightest, index[-1], LADDER_LOADS - 1)])
+    spacing = (index[-1] / lightest) ** (1.0 / (LADDER_LOADS - 3))
+    return np.concatenate([[0.0], lightest * spacing ** np.arange(LADDER_LOADS - 1)])
 
 
 def edge_crossings(times, waves, circuits, header, vdd):
