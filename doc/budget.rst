@@ -2,10 +2,66 @@ Run-time budget
 ===============
 
 The figures below are measured, and each table names the run that made it. Times are
-wall-clock seconds on this project's 8-core machine.
+wall-clock seconds, on this project's 8-core machine unless a table says 2 cores.
 
-CI steps
---------
+CI on 2 cores
+-------------
+
+``.ci/run`` on a clean clone of commit 5a3482e under ``taskset -c 0,1``, with an empty ``HOME``,
+``CI=true`` and ``../shared`` beside it, and nothing else running on the machine (2026-12-20). It
+passed in 48 min 55 s of wall time and 5,145 s of CPU. The column before it is the same kind of run
+on cddb727, before the far end from the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - cddb727 (s)
+     - 5a3482e (s)
+   * - venv and pip install
+     - 40
+     - 72
+   * - ``make test`` (265 tests on 5a3482e)
+     - 116
+     - 185
+   * - sample characterisation (inv_8, a2111oi_1, ebufn_4, mux2i_2) and the Liberty
+     - 672
+     - 905
+   * - ``make driver``: pi loads, driver decks and the solves
+     - 628
+     - 716
+   * - ``make check-ceff``: pi-load runs of the held-out loads and named cases, predictions, the gate
+     - 686
+     - 657
+   * - ``make playback``
+     - 25
+     - 24
+   * - Yosys mapping
+     - 1
+     - 0
+   * - ``signoff run signoff/plain.toml`` with its four faults
+     - 944
+     - 376
+   * - total
+     - 3,112 (51.9 min)
+     - 2,935 (48.9 min)
+
+Two changes moved these steps. Each Ceff fault now remakes only the cell it is caught on
+(``LIBRARY_CELLS=inv_8`` for the swapped pi and ``a2111oi_1`` for the swapped edges), where before
+``pi_near_far_swap`` reran 66 pi-load decks of every cell inside ``signoff``. The runner's pool now
+has one worker per core of the process's CPU affinity, where ``os.cpu_count()`` had started eight
+ngspice processes on the two cores. Two workers take the decks longest first by point count, and on
+the sample and the driver decks that order leaves one core idle at the end (fa_1's gate decks come
+last), which costs the 233 s and 88 s that those two steps gained. The check-ceff step also runs the
+ten pi-load decks of the six new named cases and the re-timed far end of every load, which costs
+about 14 ms per load, edge and table in the Ceff stage.
+
+An earlier 2-core run on commit e1610cb, before the faults were pinned and while a grid run of
+``vane-load direct`` kept the other six cores busy, took 65 min 56 s and is not a budget figure:
+its characterisation, which this change does not touch, ran 27% slower than on cddb727.
+
+CI steps on 8 cores
+-------------------
 
 ``.ci/run`` on a fresh clone of commit 64261d8, with an empty ``HOME`` and ``CI=true``
 (2026-12-20). The sample is inv_8, a2111oi_1, ebufn_4 and mux2i_2 on plain netlists, and the
@@ -97,16 +153,6 @@ The longest chain of decks is fa_1's, about 150 s, and the rest of the 436 s ste
 which run one cell after another in one process. Before models with the same stage shared one
 table, fa_1's table deck held 18 tables and 108 recording copies of the cell and took 1,068 s with
 three workers on the working tree of this issue, which is why the tables are shared.
-
-Estimate for 2 cores
---------------------
-
-From the core times above: venv 51 s, tests about 110 s, characterisation at least half its 1,281
-core-seconds (about 640 s), the driver step about 680 s (half of 804 core-seconds of decks, then
-the serial solves, about 280 s here), check-ceff about 650 s, playback 31 s, and ``signoff`` about
-620 s, of which the a2111oi fault's re-measurement of a2111oi_1 (515 core-seconds of decks in the
-sample step) is most. That is about 46 minutes against the 60-minute limit. It is an estimate from the 8-core run; no 2-core machine has
-been run. The next saving is to solve several cells at once in the driver step.
 
 Pi-load runs
 ------------

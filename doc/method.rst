@@ -291,8 +291,11 @@ ends have not settled within 2% of the rail at the end stops, and its load gets 
 reason; the other circuits go on. Nothing is extrapolated.
 
 Each arc, state, edge and input slew has a ladder of 40 lumped loads: the cell with no external
-load, then 39 loads spaced geometrically from 0.1 fF to the kit's largest load index. The ladder and
-every pi load at that slew are solved in one call. For each of the first slew threshold, the delay
+load, then 39 loads spaced geometrically from 0.1 fF, the 38th of which is the kit's largest load
+index and the last one step past it. The last step gives a bracket to a lumped load at the largest
+index, which crosses a rounding error after a rung placed exactly there. Without that step, 93 of
+the 97 grid points without a value were the R = 0 loads at the largest total. The ladder and every
+pi load at that slew are solved in one call. For each of the first slew threshold, the delay
 threshold and the second slew threshold, Ck is the ladder load whose crossing time equals the pi's,
 by linear interpolation within one bracket of neighbouring rungs. The crossing time need not grow
 along the ladder: on a light load the Miller charge of a fast input first pushes the output past its
@@ -392,8 +395,22 @@ slews miss by 10.7% to 14.3% against the 10% bound. Every mux2i_2, xnor3_1 and e
 at both ends, ebufn_4's enable arc included. ``make playback`` lists fa_1 A to SUM (near slew
 -11.2%) and xnor3_1 A to X (near slew -5.0%, 1.00003 of the bound) and holds the other six samples.
 
-On the held-out loads the gate's prediction with our tables holds inv_8, nand2_1 A and B, buf_1 and
-a2111oi_1 D1 at both ends. Its worst near-end error on any arc is 0.69 of the bound (a2111oi_1 A2
-slew). The four listed arcs miss at the far end, and A1 and A2 also on the held-out points that
-have no value. With the kit's tables at the same effective capacitances the worst near-end error of
-each arc lies between 16.1% (nand2_1 A) and 49.5% (a2111oi_1 C1) (``make driver-report`` on a2fd3fe, ``reports/driver_model_first_cells.md``).
+With the far end from the table, ``make check-ceff`` validates 28 of the 30 arcs at both ends on the
+held-out loads and the twelve named cases, and lists a2111oi_1 A1 and A2 only for three
+rising-output held-out points without a value (A1 h0 and h3, A2 h3), where the single-port model
+leaves its table as described above. Over every arc the gate's worst held-out errors with our
+tables are -3.1% in near delay (inv_8 fall), -4.3% in near slew (ebufn_4 A to Z fall), -2.9% in far
+delay and -3.4% in far slew (a2111oi_1 A2 fall), and 717 of 720 held-out points hold both ends. The
+model's own waveform holds the far end on 679 of them. With the kit's tables at the same effective
+capacitances, 21 points hold the near end and 174 the far end, and the worst errors reach +78% in
+delay (xnor3_1 B to X) and +87% in near slew (mux2i_2 S to Y) (``make driver-report`` on 11dcf9d,
+``reports/driver_model_first_cells.md``). Every named case holds both ends; the fresh fa_1 cases,
+whose far slew the first build missed by 10.4% to 14.0%, now miss by 1.9% at most.
+
+The held-out draw of seed 20261220, whose misses became the fresh named cases, was run again on this
+method in a scratch copy of the project with that seed (the committed seed stays 1481): 0 of its 718
+points with a value miss the far end, against 38 with the model's own waveform on the same eight
+cells. Of the eleven worst re-timed errors that the planning run gives by arc and edge for these
+cells, ten come out within 0.1 of a point. The eleventh, a2111oi_1 A1 rising, is -2.4% against
+-0.6%, and its worst point (h9) gets its value only through the bracket rule, as the planning run's
+points of up to -2.5% did.
