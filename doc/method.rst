@@ -399,11 +399,11 @@ With the far end from the table, ``make check-ceff`` validates 28 of the 30 arcs
 held-out loads and the twelve named cases, and lists a2111oi_1 A1 and A2 only for three
 rising-output held-out points without a value (A1 h0 and h3, A2 h3), where the single-port model
 leaves its table as described above. Over every arc the gate's worst held-out errors with our
-tables are -3.1% in near delay (inv_8 fall), -4.3% in near slew (ebufn_4 A to Z fall), -2.9% in far
+tables are -3.2% in near delay (inv_8 fall), -4.3% in near slew (ebufn_4 A to Z fall), -2.9% in far
 delay and -3.4% in far slew (a2111oi_1 A2 fall), and 717 of 720 held-out points hold both ends. The
 model's own waveform holds the far end on 679 of them. With the kit's tables at the same effective
-capacitances, 21 points hold the near end and 174 the far end, and the worst errors reach +78% in
-delay (xnor3_1 B to X) and +87% in near slew (mux2i_2 S to Y) (``make driver-report`` on 11dcf9d,
+capacitances, 22 points hold the near end and 174 the far end, and the worst errors reach +78% in
+delay (xnor3_1 B to X) and +87% in near slew (mux2i_2 S to Y) (``make driver-report`` on 9e916be,
 ``reports/driver_model_first_cells.md``). Every named case holds both ends; the fresh fa_1 cases,
 whose far slew the first build missed by 10.4% to 14.0%, now miss by 1.9% at most.
 

@@ -39,8 +39,8 @@ driver models (`make driver`), predicts the loads from the tables and holds both
 in `spec/limits.toml`, on the held-out loads of each arc and on each named case of
 `tests/cases/ceff/review_loads.json` by name. Its last line is `check-ceff: PASS` or `check-ceff: FAIL`. `make playback`
 plays one driver model per cell back in ngspice against the transistor runs. `make driver-report`
-writes `reports/driver_model_first_cells.md`, and `make ceff-grid` adds the full grid (about 4,700
-transients) and writes `reports/ceff_first_cells.md`.
+writes `reports/driver_model_first_cells.md`, and `make ceff-grid` adds the full grid (about 16,500
+pi-load transients for the eight cells, 26 minutes on six cores) and writes `reports/ceff_first_cells.md`.
 
 ## Tools
 
