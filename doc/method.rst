@@ -325,7 +325,10 @@ resistance the real near end passes the upper threshold early and then creeps to
 are reported beside it as ``driver_waveform``. The first build took the far end from that waveform,
 and it missed by up to 58% in delay on the stacked a2111oi_1 arcs and by 10.7% to 14.3% in slew on
 five fa_1 SUM arcs, whose Vd is an internal net recorded with SUM held, so the output's Miller
-charge on it is lost; re-timed, every one of them holds (see Results).
+charge on it is lost; re-timed, every one of them holds (see Results). The choice rests on the grid
+and the named cases: on the grid of the eight cells the re-timed far end holds all 9,358 points
+that have a value, where the model's own far end misses 722 (``make ceff-grid`` on 1b3d8c8,
+``reports/ceff_first_cells.md``).
 
 The tables, the gate waveforms, every load's Ck and the chosen state's near-end waveform (as
 progress against time from the input's crossing) are in ``build/driver/KIND/CELL.npz`` and
@@ -370,6 +373,11 @@ run, and fails the gate when a worst error grows past the recorded one by more t
 margin in both percent and picoseconds, or when more points lose their value. A row whose arc passes
 fails the gate too, so it cannot stay on the list unseen.
 
+On the grid and the named cases of the eight cells, ``driver_ceff`` holds both near-end figures on
+9,357 of 9,384 points (99.7%), against 81.8% for ``thevenin``, the best NLDM method. The 25 grid
+points it misses are all falling near-end slews behind 6.4 kΩ, by -5.0% to -9.5%, on the stacked
+a2111oi_1 A1, A2 and B1 and on the internal-Vd fa_1 SUM and ebufn_4 A to Z arcs, and stand in
+``signoff/pending`` under the two remedies that are not built (``make ceff-grid`` on 1b3d8c8).
 Before the driver model the gate judged the NLDM method with the largest share of grid and review
 points inside the near-end bound: ``thevenin`` had 87.0% of 2,820 points, against 85.5% for
 ``per_threshold``, 75.5% for ``total_c`` and 69.9% for ``single_ceff`` (``make ceff-grid`` on
