@@ -56,6 +56,10 @@ last), which costs the 233 s and 88 s that those two steps gained. The check-cef
 ten pi-load decks of the six new named cases and the re-timed far end of every load, which costs
 about 14 ms per load, edge and table in the Ceff stage.
 
+The same run on all 8 cores, on a clean clone of 8f35bd0 (docs and pending rows on top of 5a3482e),
+passed in 1,627 s: venv 77, tests 180, sample 356, driver 444, check-ceff 295, playback 30, Yosys 1
+and ``signoff`` 244.
+
 An earlier 2-core run on commit e1610cb, before the faults were pinned and while a grid run of
 ``vane-load direct`` kept the other six cores busy, took 65 min 56 s and is not a budget figure:
 its characterisation, which this change does not touch, ran 27% slower than on cddb727.
