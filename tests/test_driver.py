@@ -4,9 +4,10 @@ from pathlib import Path
 import pytest
 
 from vane_load.ceff import CeffError, read_driver
-from vane_load.characterise import open_stage
-from vane_load.driver import (DriverDeckWriter, DriverError, arc_models, arc_states, by_related_pin, effective,
-                              ladder_ceff, load_entry, plan_transient, slowest_state)
+from vane_load.driver import effective, ladder_ceff, load_entry, slowest_state
+from vane_load.driver_tables import (DriverDeckWriter, DriverError, arc_models, arc_states, by_related_pin,
+                                     plan_transient)
+from vane_load.stage import open_stage
 from vane_load.stage_nets import read_subcircuit
 
 LADDER = [1.0, 2.0, 4.0, 8.0]

@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 
 from vane_load import spec
-from vane_load.characterise import open_stage
-from vane_load.driver import DriverError, driver, read_tables
+from vane_load.driver import driver
+from vane_load.driver_tables import DriverError, read_tables
 from vane_load.loads import write_loads
 from vane_load.solver import DriverTable, graded_axis, solve
+from vane_load.stage import open_stage
 
 pytestmark = pytest.mark.ngspice
 

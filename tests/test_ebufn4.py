@@ -8,11 +8,12 @@ import numpy as np
 import pytest
 
 from vane_load import ROOT, liberty, runner, spec
-from vane_load.characterise import (CharacteriseError, DeckWriter, OutputCapacitanceWriter, corner_of,
-                                    disabled_states, open_stage, output_capacitance_decks, output_capacitances,
-                                    plan_arcs, unit_scale)
+from vane_load.characterise import (CharacteriseError, OutputCapacitanceWriter, disabled_states,
+                                    output_capacitance_decks, output_capacitances, plan_arcs)
+from vane_load.decks import DeckError, DeckWriter
 from vane_load.kit import open_kit
 from vane_load.logic import FunctionError
+from vane_load.stage import corner_of, open_stage, unit_scale
 
 CELL = "sky130_fd_sc_hd__ebufn_4"
 CASES = Path(__file__).parent / "cases"
@@ -217,5 +218,5 @@ def test_load_index_at_z_capacitance_fails(kit, kit_library):
     writer = DeckWriter(header, corner_of("plain")[1], kit.models, 1e-9, 1e-12)
     [plan] = [plan for plan in plan_arcs(CELL, kit_cell) if plan.arc.timing_type == "three_state_disable"]
     state = plan.edges["rise"].states[0]
-    with pytest.raises(CharacteriseError, match="not above"):
+    with pytest.raises(DeckError, match="not above"):
         writer.point("x", plan, "rise", state, plan.slews[0], 0.005, ["A", "TE_B"], offset=0.005, floating=True)

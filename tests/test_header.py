@@ -3,8 +3,10 @@ import re
 import pytest
 
 from vane_load import liberty
-from vane_load.characterise import ArcPlan, Corner, DeckWriter
+from vane_load.characterise import ArcPlan
+from vane_load.decks import DeckWriter
 from vane_load.logic import EdgeSetup
+from vane_load.stage import Corner
 
 VDD = 1.8
 

@@ -5,11 +5,11 @@ import pytest
 
 from tests.test_inv8_point import start_hand_deck
 from vane_load import liberty, netlists, runner
-from vane_load.characterise import corner_of, unit_scale
 from vane_load.direct import PiDeckWriter, collect
 from vane_load.kit import open_kit
 from vane_load.loads import PiLoad
 from vane_load.logic import arc_edges
+from vane_load.stage import corner_of, unit_scale
 
 pytestmark = pytest.mark.ngspice
 

@@ -6,9 +6,11 @@ from pathlib import Path
 import pytest
 
 from vane_load import liberty, netlists, runner
-from vane_load.characterise import ArcPlan, DeckWriter, corner_of, unit_scale
+from vane_load.characterise import ArcPlan
+from vane_load.decks import DeckWriter
 from vane_load.kit import open_kit
 from vane_load.logic import arc_edges
+from vane_load.stage import corner_of, unit_scale
 
 pytestmark = pytest.mark.ngspice
 

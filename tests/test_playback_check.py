@@ -1,9 +1,9 @@
 import pytest
 
 from vane_load import spec
-from vane_load.characterise import open_stage
 from vane_load.logic import arc_edges
 from vane_load.playback_check import SAMPLE, PlaybackCheckError, check_cell
+from vane_load.stage import open_stage
 
 
 def test_a_cell_without_a_sample_fails(tmp_path):

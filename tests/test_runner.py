@@ -3,10 +3,11 @@ import re
 import pytest
 
 from vane_load import netlists, runner
-from vane_load.characterise import corner_of, report_lines
+from vane_load.decks import report_lines
 from vane_load.direct import PiDeckWriter
 from vane_load.kit import open_kit
 from vane_load.runner import Deck, RunError
+from vane_load.stage import corner_of
 
 DIVIDER = """* resistor divider for the runner tests
 v1 a 0 pwl(0 0 1n 1)

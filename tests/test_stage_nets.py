@@ -3,10 +3,10 @@ import itertools
 import pytest
 
 from vane_load import netlists
-from vane_load.characterise import corner_of
 from vane_load.kit import open_kit
 from vane_load.liberty import read_liberty
 from vane_load.logic import arc_edges
+from vane_load.stage import corner_of
 from vane_load.stage_nets import StageError, component, evaluate, moving_gate, read_subcircuit, table_key
 
 # moving gate by output pin, None for the related pin; a switching input flips one gate of these stages

@@ -14,9 +14,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.characterise import open_stage, unit_scale
-from vane_load.driver import DriverError, read_near
+from vane_load.driver import read_near
+from vane_load.driver_tables import DriverError
 from vane_load.loads import cell_loads, library_units
+from vane_load.stage import open_stage, unit_scale
 from vane_load.waveform import (WaveformError, far_end, far_figures, fit_thevenin, levels, measure, ramp, retime,
                                 source_into_pi, through_crossings)
 

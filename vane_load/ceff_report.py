@@ -7,12 +7,12 @@ from datetime import date
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.characterise import corner_of, unit_scale
 from vane_load.ceff import PREDICTIONS, TABLE_SOURCES, read_predictions
 from vane_load.check import FIGURES, GATE_METHOD, arc_name, check_ceff, point_error
 from vane_load.direct import read_direct
 from vane_load.kit import open_kit
 from vane_load.loads import REVIEW_CASES
+from vane_load.stage import corner_of, unit_scale
 
 GENERATOR = "vane_load/ceff_report.py"
 

@@ -18,9 +18,9 @@ from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.ceff import PREDICTIONS, read_predictions
-from vane_load.characterise import corner_of, unit_scale
 from vane_load.direct import read_direct
 from vane_load.kit import open_kit
+from vane_load.stage import corner_of, unit_scale
 
 GATE_METHOD = "driver_ceff"
 FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")

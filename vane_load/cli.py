@@ -9,7 +9,7 @@ from vane_load import ROOT, VaneError
 
 def _cells(arguments):
     from vane_load.kit import open_kit
-    from vane_load.characterise import corner_of
+    from vane_load.stage import corner_of
     kit_name, _ = corner_of(arguments.netlist)
     kit = open_kit(kit_name)
     return kit_name, [kit.cell(cell) for cell in arguments.cells]
@@ -71,8 +71,8 @@ def merge(arguments):
 
 def loads(arguments):
     from vane_load import spec
-    from vane_load.characterise import open_stage
     from vane_load.loads import write_loads
+    from vane_load.stage import open_stage
     stage = open_stage(arguments.cells, arguments.netlist)
     limits = spec.limits()
     for cell in stage.names:

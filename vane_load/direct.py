@@ -9,11 +9,12 @@ import json
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty
-from vane_load.characterise import (START, DeckWriter, floating_outputs, open_stage, report_lines, slowest, transient,
-                                    unit_scale)
+from vane_load.characterise import floating_outputs, slowest
+from vane_load.decks import START, DeckWriter, report_lines, transient
 from vane_load.loads import SETS, cell_loads, library_units
 from vane_load.logic import FunctionError, arc_edges
 from vane_load.runner import STOPPED, run_decks
+from vane_load.stage import open_stage, unit_scale
 
 # ngspice refuses a zero resistor; 1 mohm moves the far node by R C2, under 1e-3 ps at 1 pF
 ZERO_OHM = 1e-3

@@ -6,8 +6,8 @@ from pathlib import Path
 from vane_load import ROOT, liberty, spec
 from vane_load.ceff import PREDICTIONS, TABLE_SOURCES
 from vane_load.ceff_report import _pairs, report_cells, run_name, table
-from vane_load.characterise import unit_scale
 from vane_load.check import FIGURES, GATE_METHOD, bounds_of, point_error
+from vane_load.stage import unit_scale
 
 GENERATOR = "vane_load/driver_report.py"
 OWN_METHOD = "driver_waveform"

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.characterise import unit_scale
+from vane_load.stage import unit_scale
 
 SETS = ("review", "held_out", "grid")
 GRID_RESISTANCES_OHM = (0.0, 100.0, 400.0, 1600.0, 6400.0)

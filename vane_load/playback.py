@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from vane_load import ROOT, VaneError, liberty
-from vane_load.characterise import fill
+from vane_load.decks import fill
 from vane_load.runner import Deck, run_decks
 from vane_load.solver import NEAR_STEPS
 

@@ -5,12 +5,13 @@ import json
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.characterise import open_stage, unit_scale
 from vane_load.check import FIGURES, arc_name, bounds_of, judge, point_error, read_listed, worst
 from vane_load.direct import read_direct
-from vane_load.driver import level_volts, read_tables, window
+from vane_load.driver import level_volts, window
+from vane_load.driver_tables import read_tables
 from vane_load.loads import cell_loads
 from vane_load.playback import LEVELS, play_back
+from vane_load.stage import open_stage, unit_scale
 from vane_load.waveform import levels
 
 # One arc and state per cell: (arc key, state index). a2111oi_1's D1 state 2 (A1 A2 = 10) is the

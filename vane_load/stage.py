@@ -1,0 +1,70 @@
+"""Set-up of a simulation stage: its corner, the kit's Liberty header and cells, and its deck writer."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from vane_load import ROOT, VaneError, liberty, netlists, spec
+from vane_load.decks import DeckWriter
+from vane_load.kit import open_kit
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+class SetupError(VaneError):
+    pass
+
+
+def unit_scale(text, base):
+    match = re.fullmatch(r"\s*([0-9.]+)?\s*([fpnumk]?)" + base + r"\s*", text.lower())
+    if match is None:
+        raise SetupError(f"unit {text!r} is not a multiple of {base}")
+    return float(match.group(1) or 1.0) * SCALE[match.group(2)]
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corner_of(kind, root=ROOT):
+    table = spec.signoff_limits(kind, root)
+    corners = spec.value(table, "corner")
+    if len(corners) != 1:
+        raise SetupError(f"signoff/{kind}.limits.toml: expected one corner, found {len(corners)}")
+    corner = corners[0]
+    return table["kit"], Corner(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
+
+
+@dataclass
+class Stage:
+    """What every simulation stage of one netlist kind reads before it writes decks."""
+    kit: object
+    corner: Corner
+    header: liberty.Header
+    kit_cells: dict
+    writer: DeckWriter
+    names: list
+
+    def netlist(self, name, kind, build):
+        if kind != "plain":
+            raise SetupError(f"netlist kind {kind} is not built yet")
+        netlist = netlists.plain(self.kit, name, Path(build) / "netlists" / kind)
+        return netlist, netlists.ports(netlist.read_text(), name)
+
+
+def open_stage(cells, kind, root=ROOT, writer_class=DeckWriter):
+    kit_name, corner = corner_of(kind, root)
+    kit = open_kit(kit_name)
+    names = [kit.cell(cell) for cell in cells]
+    header, kit_cells = liberty.read_liberty(kit.liberty(), names)
+    conditions = header.conditions
+    if abs(conditions["voltage"] - corner.vdd) > 1e-9 or abs(conditions["temperature"] - corner.temp) > 1e-9:
+        raise SetupError(f"{header.path}: operating conditions {conditions} differ from corner {corner}")
+    time_scale = unit_scale(header.time_unit, "s")
+    cap_scale = header.capacitance_unit[0] * unit_scale(header.capacitance_unit[1], "f")
+    writer = writer_class(header, corner, kit.models, time_scale, cap_scale)
+    return Stage(kit, corner, header, kit_cells, writer, names)
