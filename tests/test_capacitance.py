@@ -6,6 +6,7 @@ import pytest
 
 from vane_load import ROOT, liberty, netlists
 from vane_load.kit import open_kit
+from vane_load.models import reduced_for
 
 CELL = "sky130_fd_sc_hd__inv_8"
 
@@ -15,7 +16,7 @@ def test_inv_8_capacitance_against_resistor_charge(tmp_path):
     kit = open_kit("sky130hd")
     netlist = netlists.plain(kit, CELL, tmp_path)
     deck = (ROOT / "tests" / "cases" / "inv_8_capacitance.sp").read_text()
-    deck = deck.replace("@MODELS@", str(kit.models)).replace("@NETLIST@", str(netlist))
+    deck = deck.replace("@MODELS@", str(reduced_for(kit, "tt", tmp_path))).replace("@NETLIST@", str(netlist))
     (tmp_path / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env={"OMP_NUM_THREADS": "1", "PATH": "/usr/local/bin:/usr/bin:/bin"})

@@ -210,7 +210,7 @@ def test_fa_1_decks_hold_two_tables_and_a_gate_deck_per_related_pin():
     port_order, _ = read_subcircuit(netlist_text, name)
     states = arc_states(name, kit_cell, devices)
     writer = DriverDeckWriter(stage)
-    text, expected = writer.deck(name, netlist_text, "cell.sp", port_order, states)
+    text, expected = writer.deck(name, netlist_text, "cell.sp", "models.spice", port_order, states)
     assert sorted(point for point in expected if point.startswith("dc.")) == ["dc.0", "dc.1"]
     assert expected["ac.0.0"] == 4
     assert [line.split()[-1] for line in text.splitlines() if line.startswith("x")] == [
@@ -222,7 +222,7 @@ def test_fa_1_decks_hold_two_tables_and_a_gate_deck_per_related_pin():
     assert {pin: len(waveforms) for pin, waveforms in groups.items()} == {"A": 24, "B": 24, "CIN": 24}
     recorded = []
     for waveforms in groups.values():
-        _, expected = writer.gate_deck(name, netlist_text, "cell.sp", port_order, transient, waveforms)
+        _, expected = writer.gate_deck(name, netlist_text, "cell.sp", "models.spice", port_order, transient, waveforms)
         recorded += expected
     assert sorted(recorded) == sorted(f"tran.{waveform.key}" for waveform in transient.waveforms)
 

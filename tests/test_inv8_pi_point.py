@@ -9,6 +9,7 @@ from vane_load.direct import PiDeckWriter, collect
 from vane_load.kit import open_kit
 from vane_load.loads import PiLoad
 from vane_load.logic import arc_edges
+from vane_load.models import reduced_for
 from vane_load.stage import corner_of, unit_scale
 
 pytestmark = pytest.mark.ngspice
@@ -22,7 +23,7 @@ FIGURES = ["fall_far_delay", "fall_far_slew", "fall_near_delay", "fall_near_slew
 
 def product_results(kit, corner, build):
     header, cells = liberty.read_liberty(kit.liberty(), [CELL])
-    writer = PiDeckWriter(header, corner, kit.models, unit_scale(header.time_unit, "s"),
+    writer = PiDeckWriter(header, corner, reduced_for(kit, corner.process, build), unit_scale(header.time_unit, "s"),
                           header.capacitance_unit[0] * unit_scale(header.capacitance_unit[1], "f"))
     netlist = netlists.plain(kit, CELL, build / "netlists")
     [arc] = cells[CELL].arcs
@@ -31,8 +32,8 @@ def product_results(kit, corner, build):
         setup = arc_edges(cells[CELL], arc)[edge]
         lines, width, window = writer.pi_point(f"{LOAD.id}.s0", arc, setup, edge, {}, LOAD, ["A"],
                                                unit_scale(header.resistance_unit, "ohm"))
-        text = writer.deck(f"{CELL}.A.Y", CELL, netlist, netlists.ports(netlist.read_text(), CELL), ["A"], "Y",
-                           lines)
+        text = writer.deck(f"{CELL}.A.Y", CELL, netlist, writer.models, netlists.ports(netlist.read_text(), CELL),
+                           ["A"], "Y", lines)
         deck = runner.Deck(f"{CELL}.A.Y.{edge}", text, {f"{LOAD.id}.s0": width}, includes=[netlist],
                            models=(str(writer.models), corner.process), stops={f"{LOAD.id}.s0": window})
         results[edge] = runner.run_deck(deck, build / "runs" / edge, build / "cache")

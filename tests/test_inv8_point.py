@@ -10,6 +10,7 @@ from vane_load.characterise import ArcPlan
 from vane_load.decks import DeckWriter
 from vane_load.kit import open_kit
 from vane_load.logic import arc_edges
+from vane_load.models import reduced_for
 from vane_load.stage import corner_of, unit_scale
 
 pytestmark = pytest.mark.ngspice
@@ -46,7 +47,7 @@ def hand_results(process, run_dir):
 def product_results(kit, corner, build):
     header, cells = liberty.read_liberty(kit.liberty(), [CELL])
     cell = cells[CELL]
-    writer = DeckWriter(header, corner, kit.models, unit_scale(header.time_unit, "s"),
+    writer = DeckWriter(header, corner, reduced_for(kit, corner.process, build), unit_scale(header.time_unit, "s"),
                         header.capacitance_unit[0] * unit_scale(header.capacitance_unit[1], "f"))
     netlist = netlists.plain(kit, CELL, build / "netlists")
     port_order = netlists.ports(netlist.read_text(), CELL)
@@ -61,7 +62,7 @@ def product_results(kit, corner, build):
         lines, width, stops[edge] = writer.point(edge, plan, edge, {}, SLEW_NS, LOAD_PF, inputs)
         body += lines
         points[edge] = width
-    text = writer.deck(f"{CELL}.A.Y", CELL, netlist, port_order, inputs, "Y", body)
+    text = writer.deck(f"{CELL}.A.Y", CELL, netlist, writer.models, port_order, inputs, "Y", body)
     deck = runner.Deck(f"{CELL}.A.Y", text, points, includes=[netlist],
                        models=(str(writer.models), corner.process), stops=stops)
     values = runner.run_deck(deck, build / "runs", build / "cache")

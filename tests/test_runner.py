@@ -6,6 +6,7 @@ from vane_load import netlists, runner
 from vane_load.decks import report_lines
 from vane_load.direct import PiDeckWriter
 from vane_load.kit import open_kit
+from vane_load.models import reduced_for
 from vane_load.runner import Deck, RunError
 from vane_load.stage import corner_of
 
@@ -282,13 +283,14 @@ def test_real_abort_at_stop_time_is_accepted(tmp_path):
                  f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", "meas tran t_in when v(cin)=0.9 fall=1",
                  "meas tran near_delay when v(cout)=0.9 fall=1"]
         body += report_lines(point, ["$&t_in", "$&near_delay"])
-    writer = PiDeckWriter(None, corner, kit.models, 1e-9, 1e-12)
+    library = reduced_for(kit, corner.process, tmp_path)
+    writer = PiDeckWriter(None, corner, library, 1e-9, 1e-12)
     name = f"{FA1}.CIN.COUT.fall"
-    text = writer.deck(name, FA1, netlist.resolve(), netlists.ports(netlist.read_text(), FA1), ["A", "B", "CIN"],
-                       "COUT", body)
+    text = writer.deck(name, FA1, netlist.resolve(), library, netlists.ports(netlist.read_text(), FA1),
+                       ["A", "B", "CIN"], "COUT", body)
     stops = {point: (stop, step) for point, (_, _, step, stop) in FA1_POINTS.items()}
     deck = Deck(name, text, {point: 2 for point in FA1_POINTS}, includes=[netlist],
-                models=(str(kit.models), corner.process), stops=stops)
+                models=(str(library), corner.process), stops=stops)
 
     # the last transient is the aborted one, so ngspice also exits with status 1
     values = runner.run_deck(deck, tmp_path / "run", tmp_path / "cache")
@@ -309,3 +311,51 @@ def test_the_pool_follows_the_cpu_affinity(monkeypatch):
     monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 1})
     monkeypatch.setattr(runner.os, "cpu_count", lambda: 8)
     assert runner.default_workers() == 2
+
+
+def pool_size(monkeypatch, workers):
+    """The worker count that run_decks gives its pool, with no deck to run."""
+    sizes = []
+    real = runner.ThreadPoolExecutor
+
+    def recording(max_workers):
+        sizes.append(max_workers)
+        return real(max_workers=max_workers)
+
+    monkeypatch.setattr(runner, "ThreadPoolExecutor", recording)
+    runner.run_decks([], "run", "cache", workers)
+    return sizes[0]
+
+
+def test_an_explicit_worker_count_wins_over_the_affinity(monkeypatch):
+    monkeypatch.setattr(runner.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert pool_size(monkeypatch, None) == 2
+    assert pool_size(monkeypatch, 3) == 3
+
+
+def test_decks_go_by_their_least_number_of_steps():
+    many_points = Deck("many", "", {f"p{i}": 1 for i in range(50)})
+    long_steps = Deck("long", "", {"p0": 1, "p1": 1}, stops={"p0": (2e-9, 1e-12), "p1": (1e-9, 1e-12)})
+    short_steps = Deck("short", "", {"p0": 1}, stops={"p0": (1e-9, 1e-10)})
+    assert runner.work(long_steps) == pytest.approx(3000)
+    assert runner.work(short_steps) == pytest.approx(10)
+    assert runner.work(many_points) == 50
+    for decks in ([many_points, long_steps, short_steps], [short_steps, long_steps, many_points]):
+        assert [deck.name for deck in runner.ordered(decks)] == ["long", "many", "short"]
+
+
+def square_or_fail(value):
+    if value < 0:
+        raise RunError(f"negative {value}")
+    return value * value
+
+
+def test_in_parallel_keeps_the_order_of_the_jobs():
+    assert runner.in_parallel(square_or_fail, [(3,), (1,), (2,)], workers=2) == [9, 1, 4]
+    assert runner.in_parallel(square_or_fail, [(3,)], workers=2) == [9]
+
+
+@pytest.mark.parametrize("jobs", [[(1,), (-2,), (3,)], [(3,), (1,), (-2,)]])
+def test_in_parallel_stops_on_an_error_of_any_job(jobs):
+    with pytest.raises(RunError, match="negative -2"):
+        runner.in_parallel(square_or_fail, jobs, workers=2)

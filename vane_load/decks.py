@@ -161,7 +161,8 @@ class DeckWriter:
                       f".ic v({stem})={{{stem}_ic}}"]
         return lines
 
-    def deck(self, name, cell, netlist, port_order, inputs, output, body, floating=()):
+    def deck(self, name, cell, netlist, models, port_order, inputs, output, body, floating=()):
+        """Deck text that reads the netlist and the model library by the paths given."""
         nets = {port: SUPPLIES.get(port, port.lower()) for port in port_order}
         params = []
         sources = []
@@ -171,7 +172,7 @@ class DeckWriter:
             sources.append(f"v{stem} {stem} 0 pwl(0 {{{stem}_v0}} {START:.4e} {{{stem}_v0}} "
                            f"{{{START:.4e}+{stem}_tr}} {{{stem}_v1}})")
         values = {
-            "CELL": cell, "PIN": name.split(".")[1], "MODELS": str(self.models),
+            "CELL": cell, "PIN": name.split(".")[1], "MODELS": str(models),
             "CORNER": self.corner.process, "NETLIST": str(netlist), "TEMP": f"{self.corner.temp:g}",
             "OPTIONS": "method=gear", "VDD": f"{self.corner.vdd:g}", "PARAMS": "\n".join(params),
             "SOURCES": "\n".join(sources), "PORTS": " ".join(nets[port] for port in port_order),
@@ -182,12 +183,14 @@ class DeckWriter:
 
     def make_deck(self, name, cell, netlist, run_root, port_order, inputs, output, body, expected, floating=(),
                   stops=None):
-        """A Deck whose text includes the netlist by a path relative to its run folder.
+        """A Deck whose text reads the netlist and the model library by paths relative to its run folder.
 
         `stops` holds the (stop time, maximum step) of every point that prints its end time.
         """
-        relative = os.path.relpath(Path(netlist).resolve(), (Path(run_root) / name).resolve())
-        text = self.deck(name, cell, relative, port_order, inputs, output, body, floating)
+        folder = (Path(run_root) / name).resolve()
+        text = self.deck(name, cell, os.path.relpath(Path(netlist).resolve(), folder),
+                         os.path.relpath(Path(self.models).resolve(), folder), port_order, inputs, output, body,
+                         floating)
         return Deck(name, text, expected, includes=[netlist], models=(str(self.models), self.corner.process),
                     stops=stops)
 

@@ -363,12 +363,14 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
         writer = DriverDeckWriter(stage)
 
         # every deck runs in a folder of its own directly under run_root, so one relative path serves all
-        relative = os.path.relpath(Path(netlist).resolve(), (run_root / f"{cell}.driver").resolve())
-        texts = {f"{cell}.driver": writer.deck(cell, text, relative, port_order, states)}
+        folder = (run_root / f"{cell}.driver").resolve()
+        relative = (os.path.relpath(Path(netlist).resolve(), folder),
+                    os.path.relpath(Path(stage.writer.models).resolve(), folder))
+        texts = {f"{cell}.driver": writer.deck(cell, text, *relative, port_order, states)}
 
         # one gate deck per related pin, so that the runner's workers share a cell's waveforms
         for pin, waveforms in by_related_pin(transient.waveforms).items():
-            texts[f"{cell}.driver_gate.{pin}"] = writer.gate_deck(cell, text, relative, port_order, transient,
+            texts[f"{cell}.driver_gate.{pin}"] = writer.gate_deck(cell, text, *relative, port_order, transient,
                                                                   waveforms)
         cell_decks = [Deck(name, deck_text, expected, includes=[netlist],
                            models=(str(stage.writer.models), stage.corner.process))

@@ -209,17 +209,17 @@ class DriverDeckWriter:
     def _subcircuit(self, cell, arc_state):
         return copy_name(cell, arc_state.moving) if arc_state.internal else cell
 
-    def _fill(self, cell, netlist_text, relative_netlist, arc_states, instances, points):
+    def _fill(self, cell, netlist_text, relative_netlist, relative_models, arc_states, instances, points):
         copies = sorted({arc_state.moving for arc_state in arc_states if arc_state.internal})
         values = {
-            "CELL": cell, "MODELS": str(self.stage.writer.models), "CORNER": self.stage.corner.process,
+            "CELL": cell, "MODELS": str(relative_models), "CORNER": self.stage.corner.process,
             "NETLIST": str(relative_netlist), "COPIES": "".join(port_copy(netlist_text, cell, net) for net in copies),
             "TEMP": f"{self.stage.corner.temp:g}", "OPTIONS": "method=gear", "VDD": f"{self.stage.corner.vdd:g}",
             "INSTANCES": "\n".join(instances), "POINTS": "\n".join(points),
         }
         return fill(self.template, values)
 
-    def deck(self, cell, netlist_text, relative_netlist, port_order, arc_states):
+    def deck(self, cell, netlist_text, relative_netlist, relative_models, port_order, arc_states):
         """The table deck: the dc sweep and ac grid of every table, each on its first model."""
         arc_states = table_models(arc_states)
         instances = []
@@ -232,9 +232,11 @@ class DriverDeckWriter:
                 instances.append(f"x{k}{side} {' '.join(nodes)} {self._subcircuit(cell, arc_state)}")
                 instances.append(f"vam{k}{side} y{k}{side} o{side} 0")
         points, expected = self._control(arc_states)
-        return self._fill(cell, netlist_text, relative_netlist, arc_states, instances, points), expected
+        return (self._fill(cell, netlist_text, relative_netlist, relative_models, arc_states, instances, points),
+                expected)
 
-    def gate_deck(self, cell, netlist_text, relative_netlist, port_order, transient, waveforms):
+    def gate_deck(self, cell, netlist_text, relative_netlist, relative_models, port_order, transient,
+                  waveforms):
         """A gate deck: one transient on the cell's time axis that records some of its internal gate
         waveforms.
 
@@ -262,7 +264,8 @@ class DriverDeckWriter:
             points += [f"let w{key} = v(w{key})", f"echo POINT tran.{key} $&w{key}"]
             expected[f"tran.{key}"] = transient.steps + 1
         arc_states = [waveform.arc_state for waveform in waveforms]
-        return self._fill(cell, netlist_text, relative_netlist, arc_states, instances, points), expected
+        return (self._fill(cell, netlist_text, relative_netlist, relative_models, arc_states, instances, points),
+                expected)
 
     def _control(self, arc_states):
         lines = []

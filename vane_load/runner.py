@@ -19,7 +19,7 @@ import os
 import re
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -249,6 +249,18 @@ def run_deck(deck, run_dir, cache_dir):
     return values
 
 
+def work(deck):
+    """A deck's expected cost for ordering: the least number of time steps of its transients, which
+    their stop times over their maximum steps give, and one for every other point."""
+    stops = deck.stops or {}
+    return sum(stops[point][0] / stops[point][1] if point in stops else 1.0 for point in deck.points)
+
+
+def ordered(decks):
+    """Decks with the most work first, so that no long deck starts last; equal ones keep their order."""
+    return sorted(decks, key=lambda deck: -work(deck))
+
+
 def default_workers():
     """One worker per core the process may run on: its CPU affinity, which taskset and a CI machine set,
     where os.cpu_count() gives every core of the host."""
@@ -256,13 +268,13 @@ def default_workers():
 
 
 def run_decks(decks, run_root, cache_dir, workers=None):
-    """Run decks in parallel, one ngspice process and one run folder each, longest first."""
+    """Run decks in parallel, one ngspice process and one run folder each, the most work first."""
     workers = workers or default_workers()
     names = [deck.name for deck in decks]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         raise RunError(f"decks share a name and so a run folder: {', '.join(repeated)}")
-    order = sorted(decks, key=lambda deck: -len(deck.points))
+    order = ordered(decks)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {deck.name: pool.submit(run_deck, deck, Path(run_root) / deck.name, cache_dir)
                    for deck in order}
@@ -276,3 +288,25 @@ def run_decks(decks, run_root, cache_dir, workers=None):
     if errors:
         raise RunError("\n".join(errors))
     return results
+
+
+def in_parallel(function, jobs, workers=None):
+    """function(*job) for every job, in worker processes, as a list in the order of `jobs`.
+
+    The first error of any job stops the caller after every job has ended.
+    """
+    workers = min(workers or default_workers(), max(len(jobs), 1))
+    if workers == 1:
+        return [function(*job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *job) for job in jobs]
+        outcomes = []
+        for future in futures:
+            try:
+                outcomes.append(future.result())
+            except VaneError as error:
+                outcomes.append(error)
+    errors = [outcome for outcome in outcomes if isinstance(outcome, VaneError)]
+    if errors:
+        raise errors[0]
+    return outcomes

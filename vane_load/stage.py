@@ -7,6 +7,7 @@ from pathlib import Path
 from vane_load import ROOT, VaneError, liberty, netlists, spec
 from vane_load.decks import DeckWriter
 from vane_load.kit import open_kit
+from vane_load.models import reduced_for
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -66,5 +67,5 @@ def open_stage(cells, kind, root=ROOT, writer_class=DeckWriter):
         raise SetupError(f"{header.path}: operating conditions {conditions} differ from corner {corner}")
     time_scale = unit_scale(header.time_unit, "s")
     cap_scale = header.capacitance_unit[0] * unit_scale(header.capacitance_unit[1], "f")
-    writer = writer_class(header, corner, kit.models, time_scale, cap_scale)
+    writer = writer_class(header, corner, reduced_for(kit, corner.process, root / "build"), time_scale, cap_scale)
     return Stage(kit, corner, header, kit_cells, writer, names)
