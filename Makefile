@@ -7,6 +7,8 @@ LIBRARY_CELLS = inv_8 a2111oi_1 nand2_1 buf_1 mux2i_2 fa_1 xnor3_1 ebufn_4
 # the cells CI measures again; the others come from their committed per-cell Liberty
 SAMPLE_CELLS = inv_8 a2111oi_1 ebufn_4 mux2i_2
 CELLS ?= $(LIBRARY_CELLS)
+# with PINS, `make measure` re-measures only the arcs related to those pins of one measured cell
+PINS ?=
 LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
 SETS ?= review held_out
 YOSYS_TMP ?= /tmp
@@ -16,7 +18,7 @@ YOSYS_TMP ?= /tmp
 all: lib yosys
 
 measure:
-	$(VANE) characterise --netlist $(KIND) --cells $(CELLS)
+	$(VANE) characterise --netlist $(KIND) --cells $(CELLS) $(if $(PINS),--pins $(PINS))
 
 cells: measure
 	$(VANE) write --netlist $(KIND) --cells $(CELLS)

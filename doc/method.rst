@@ -15,6 +15,18 @@ The corner comes from the locked signoff limits of the netlist kind (tt, 1.8 V, 
 ``sky130_fd_sc_hd__tt_025C_1v80.lib`` and stops when they differ. Devices come from
 ``libs.tech/combined/sky130.lib.spice`` at the corner's process section.
 
+ngspice takes about 13 s to read that section, because it holds every device of the PDK (its
+``models_fet.spice`` alone is 2 MB), and a held-out pi-load deck simulates for about 6 s after it.
+Every deck therefore reads a reduced copy of the section, ``build/models/sky130hd.tt.spice``, which
+``vane_load/models.py`` writes at the start of each stage. It keeps every top-level directive of the
+section's files (all the ``.param`` lines) in the order ngspice reads them, and of the
+``.subckt`` and ``.model`` blocks only those of the six devices that the kit's hd cells instantiate
+(``nfet_01v8``, ``pfet_01v8_hvt``, ``special_nfet_01v8``, ``special_pfet_01v8_hvt``,
+``diode_pw2nd_05v5`` and ``res_generic_po``) and the blocks that those reach, each copied verbatim.
+ngspice reads it in 0.4 s. The circuit it simulates is the same: ``tests/test_models.py`` runs one
+inv_8 transient on both and compares the printed values as text, and the hand decks of the inv_8
+tests still read the kit's whole section.
+
 Plain netlists are the kit's subcircuits, copied from ``libs.ref/sky130_fd_sc_hd/spice`` into
 ``build/netlists/plain/CELL.sp`` at run time. The subcircuit's own port order is used when the cell
 is placed in a deck. VPWR and VPB are tied to vdd, VGND and VNB to ground.
@@ -135,7 +147,9 @@ run in parallel, one ngspice process with one thread each, in a folder of their 
 
 A result is cached under ``build/cache`` by the SHA-256 of the deck text, the included netlist,
 every file that the model section reads (the include tree is followed, because the kit's files all
-carry the same date) and the ngspice version. A run is accepted only when ngspice exits with status
+carry the same date) and the ngspice version. A deck names the netlist and the reduced models by
+paths relative to its run folder, so its text and key do not depend on where the project lies, and
+a copy of the project with its build reuses the cache. A run is accepted only when ngspice exits with status
 0, no log line holds an error, a failed ``meas`` or ``timestep too small``, and every point printed
 a number for every value. Anything else stops the stage with the deck's path and the failing line,
 and no value is filled in.

@@ -17,6 +17,7 @@ from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.driver import read_near
 from vane_load.driver_tables import DriverError
 from vane_load.loads import cell_loads, library_units
+from vane_load.runner import in_parallel
 from vane_load.stage import open_stage, unit_scale
 from vane_load.waveform import (WaveformError, far_end, far_figures, fit_thevenin, levels, measure, ramp, retime,
                                 source_into_pi, through_crossings)
@@ -355,16 +356,20 @@ def read_driver(path):
     return _arcs_by_key(path, "driver results", "vane-load driver")
 
 
-def ceff(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", root=ROOT):
+def ceff(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", root=ROOT, workers=None):
     stage = open_stage(cells, kind, root)
     limits = spec.limits()
     out_dir = Path(build) / "ceff" / kind
     out_dir.mkdir(parents=True, exist_ok=True)
+    jobs = [(out_dir, cell, kind, sets, stage.header, stage.kit_cells[cell], build, limits) for cell in stage.names]
+    return [path for paths in in_parallel(write_predictions, jobs, workers) for path in paths]
+
+
+def write_predictions(out_dir, cell, kind, sets, kit_header, kit_cell, build, limits):
+    """Predict one cell and write a file per load set; cells go to worker processes."""
     written = []
-    for cell in stage.names:
-        for load_set, data in predict_cell(cell, kind, sets, stage.header, stage.kit_cells[cell], build,
-                                           limits).items():
-            path = out_dir / f"{cell}.{load_set}.json"
-            path.write_text(json.dumps(data, indent=1))
-            written.append(path)
+    for load_set, data in predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits).items():
+        path = out_dir / f"{cell}.{load_set}.json"
+        path.write_text(json.dumps(data, indent=1))
+        written.append(path)
     return written

@@ -260,24 +260,71 @@ def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, write
             "area": kit_cell.area, "pins": pins, "arcs": arcs}
 
 
-def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=ROOT):
+def arc_identity(arc):
+    return arc["related_pin"], arc["pin"], arc["timing_type"], arc["timing_sense"]
+
+
+def measured_before(path, pins, kit_cell):
+    """The measurement file that a measurement of some related pins only is merged into."""
+    related = {arc.related_pin for arc in kit_cell.arcs}
+    unknown = sorted(set(pins) - related)
+    if unknown:
+        raise CharacteriseError(f"{kit_cell.name}: no arc is related to pin {', '.join(unknown)}")
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: not found; measuring pins {' '.join(pins)} alone needs the whole cell "
+                                f"measured first")
+    try:
+        data = json.loads(path.read_text())
+        keys = [arc_identity(arc) for arc in data["arcs"]]
+        if not isinstance(data["pins"], dict):
+            raise TypeError("pins is not a table")
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"{path}: garbled measurement ({type(error).__name__}: {error})") from None
+    expected = [(arc.related_pin, arc.pin, arc.timing_type, arc.timing_sense) for arc in kit_cell.arcs]
+    if sorted(keys) != sorted(expected):
+        raise CharacteriseError(f"{path}: its arcs differ from the kit's arcs of {kit_cell.name}")
+    return data
+
+
+def merged(before, data, pins):
+    """`before` with the arcs and input capacitances of `pins` taken from `data`."""
+    fresh = {arc_identity(arc): arc for arc in data["arcs"]}
+    arcs = [fresh.get(arc_identity(arc), arc) for arc in before["arcs"]]
+    pins_of = dict(before["pins"])
+    pins_of.update({pin: data["pins"][pin] for pin in pins})
+    return {**before, "pins": pins_of, "arcs": arcs, "measured_pins": sorted(pins)}
+
+
+def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=ROOT, pins=None):
+    """Measure every arc of the cells, or with `pins` only the arcs related to those pins of one cell,
+    whose other arcs and pin capacitances come from its measurement file as it stands."""
     stage = open_stage(cells, kind, root)
     build = Path(build)
     run_root = build / "runs" / kind
     cache = build / "cache"
+    out_dir = build / "measure" / kind
+    if pins and len(stage.names) != 1:
+        raise CharacteriseError(f"pins {' '.join(pins)} can be measured alone on one cell, not {len(stage.names)}")
+    before = {name: measured_before(out_dir / f"{name}.json", pins, stage.kit_cells[name])
+              for name in stage.names} if pins else {}
     planned = {}
     for name in stage.names:
         netlist, port_order = stage.netlist(name, kind, build)
-        planned[name] = (netlist, port_order, plan_arcs(name, stage.kit_cells[name]))
+        plans = plan_arcs(name, stage.kit_cells[name])
+        if pins:
+            plans = [plan for plan in plans if plan.arc.related_pin in pins]
+        planned[name] = (netlist, port_order, plans)
 
     # three-state outputs first, because their capacitance is part of every load index
     capacitance_decks = {name: output_capacitance_decks(name, stage.kit_cells[name], plans,
                                                         OutputCapacitanceWriter(*stage.writer.settings),
                                                         netlist, port_order, run_root)
-                         for name, (netlist, port_order, plans) in planned.items()}
+                         for name, (netlist, port_order, plans) in planned.items() if name not in before}
     results = run_decks([deck for decks in capacitance_decks.values() for deck in decks], run_root, cache, workers)
     outputs = {name: output_capacitances(stage.kit_cells[name], decks, results, stage.corner.vdd,
                                          stage.writer.cap_scale) for name, decks in capacitance_decks.items()}
+    for name, data in before.items():
+        outputs[name] = {pin.name: data["pins"][pin.name] for pin in floating_outputs(stage.kit_cells[name])}
 
     all_decks = []
     per_cell = {}
@@ -288,12 +335,13 @@ def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=R
         per_cell[name] = (plans, decks, meaning)
         all_decks += decks
     results = run_decks(all_decks, run_root, cache, workers)
-    out_dir = build / "measure" / kind
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name, (plans, decks, meaning) in per_cell.items():
         data = assemble(name, kind, stage.header, stage.kit_cells[name], plans, decks, meaning, results,
                         stage.writer, outputs[name])
+        if name in before:
+            data = merged(before[name], data, pins)
         path = out_dir / f"{name}.json"
         path.write_text(json.dumps(data, indent=1))
         written.append(path)

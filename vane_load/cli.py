@@ -17,7 +17,8 @@ def _cells(arguments):
 
 def characterise(arguments):
     from vane_load.characterise import characterise as run
-    for path in run(arguments.cells, arguments.netlist, Path(arguments.build), arguments.workers):
+    for path in run(arguments.cells, arguments.netlist, Path(arguments.build), arguments.workers,
+                    pins=arguments.pins):
         print(f"wrote {path}")
 
 
@@ -94,7 +95,8 @@ def driver(arguments):
 
 def ceff(arguments):
     from vane_load.ceff import ceff as run
-    for path in run(arguments.cells, arguments.netlist, arguments.sets, Path(arguments.build)):
+    for path in run(arguments.cells, arguments.netlist, arguments.sets, Path(arguments.build),
+                    workers=arguments.workers):
         print(f"wrote {path}")
 
 
@@ -149,6 +151,9 @@ def main(argv=None):
         command.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
         command.add_argument("--build", default=str(ROOT / "build"))
         command.add_argument("--workers", type=int, default=None)
+        if name == "characterise":
+            command.add_argument("--pins", nargs="+", default=None,
+                                 help="measure only the arcs related to these pins of one measured cell")
         if name in ("direct", "driver", "ceff"):
             command.add_argument("--sets", nargs="+", default=["review", "held_out"],
                                  help="load sets: review, held_out, grid")

@@ -20,7 +20,7 @@ from vane_load.driver_tables import (CAP_GRID_POINTS, GRID_POINTS, SETTLED_FRACT
                                      DriverError, arc_states, by_related_pin, check_swing, plan_transient, served,
                                      stage_arrays, tables_of, voltage_axis)
 from vane_load.loads import cell_loads, library_units
-from vane_load.runner import Deck, cache_key, run_decks
+from vane_load.runner import Deck, cache_key, in_parallel, run_decks
 from vane_load.solver import crossings, graded_axis, solve
 from vane_load.stage import open_stage, unit_scale
 from vane_load.stage_nets import read_subcircuit
@@ -339,6 +339,33 @@ def _stage_key(cell_decks, loads_path, sets):
     return digest.hexdigest()
 
 
+def write_model(out_dir, cell, kind, key, sets, states, transient, arc_loads, kit_cell, values, header, scales,
+                vdd):
+    """Solve one cell's models into its loads and write CELL.npz and CELL.json; cells go to worker processes."""
+    tables, drives, arcs, waveforms = model_cell(states, transient, arc_loads, kit_cell, values, header, scales, vdd)
+    arrays = {"voltages": voltage_axis(GRID_POINTS), "cap_voltages": voltage_axis(CAP_GRID_POINTS)}
+    for k, table in tables.items():
+        arrays.update({f"current.{k}": table.current, f"miller.{k}": table.miller, f"output.{k}": table.output})
+    for (k, edge, slew), drive in drives.items():
+        stem = f"drive.{k}.{edge}.{slew!r}"
+        arrays.update({f"{stem}.t": drive.times, f"{stem}.v": drive.values,
+                       f"{stem}.marks": np.array([drive.t_input, drive.settled])})
+    for name, (times, progress) in waveforms.items():
+        arrays.update({f"{name}.t": times, f"{name}.v": progress})
+    np.savez_compressed(out_dir / f"{cell}.npz", **arrays)
+    data = {"cell": cell, "kind": kind, "key": key, "sets": list(sets), "units": library_units(header),
+            "arc_states": [{"index": s.index, "arc": s.arc.key, "state": s.state, "moving": s.moving,
+                            "internal": s.internal, "related_level": s.related_level, "table": s.table,
+                            "edges": {edge: {"state_index": use.state_index, "in_edge": use.in_edge,
+                                             "start": use.start, "held": use.held}
+                                      for edge, use in s.edges.items()}}
+                           for s in states],
+            "arcs": arcs}
+    path = out_dir / f"{cell}.json"
+    path.write_text(json.dumps(data, indent=1))
+    return path
+
+
 def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build", workers=None, root=ROOT):
     stage = open_stage(cells, kind, root)
     header = stage.header
@@ -388,32 +415,11 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
     results = run_decks(decks, run_root, build / "cache", workers)
 
     out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
+    jobs = []
     for cell, states, transient, arc_loads, cell_decks, key in plans:
         values = {}
         for deck in cell_decks:
             values.update(results[deck.name])
-        tables, drives, arcs, waveforms = model_cell(states, transient, arc_loads, stage.kit_cells[cell], values,
-                                                     header, scales, stage.corner.vdd)
-        arrays = {"voltages": voltage_axis(GRID_POINTS), "cap_voltages": voltage_axis(CAP_GRID_POINTS)}
-        for k, table in tables.items():
-            arrays.update({f"current.{k}": table.current, f"miller.{k}": table.miller, f"output.{k}": table.output})
-        for (k, edge, slew), drive in drives.items():
-            stem = f"drive.{k}.{edge}.{slew!r}"
-            arrays.update({f"{stem}.t": drive.times, f"{stem}.v": drive.values,
-                           f"{stem}.marks": np.array([drive.t_input, drive.settled])})
-        for name, (times, progress) in waveforms.items():
-            arrays.update({f"{name}.t": times, f"{name}.v": progress})
-        np.savez_compressed(out_dir / f"{cell}.npz", **arrays)
-        data = {"cell": cell, "kind": kind, "key": key, "sets": list(sets), "units": library_units(header),
-                "arc_states": [{"index": s.index, "arc": s.arc.key, "state": s.state, "moving": s.moving,
-                                "internal": s.internal, "related_level": s.related_level, "table": s.table,
-                                "edges": {edge: {"state_index": use.state_index, "in_edge": use.in_edge,
-                                                 "start": use.start, "held": use.held}
-                                          for edge, use in s.edges.items()}}
-                               for s in states],
-                "arcs": arcs}
-        path = out_dir / f"{cell}.json"
-        path.write_text(json.dumps(data, indent=1))
-        written.append(path)
-    return written
+        jobs.append((out_dir, cell, kind, key, sets, states, transient, arc_loads, stage.kit_cells[cell], values,
+                     header, scales, stage.corner.vdd))
+    return in_parallel(write_model, jobs, workers)
