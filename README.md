@@ -30,7 +30,10 @@ tests run with
 
 `make commit-liberty` copies the per-cell files just built over the committed ones in
 `liberty/plain/`. `make lib CELLS=inv_8` re-measures one cell and merges the library again from the
-other cells' files. CI is `.ci/run`. It re-measures `make sample` (inv_8, a2111oi_1, ebufn_4 and
+other cells' files, and `make lib CELLS=a2111oi_1 PINS='A1 A2'` re-measures only the arcs of those
+pins of a cell measured before, which is what the a2111oi fault's build does. Decks read the kit's
+model section reduced to the devices of its cells (`build/models/`), which ngspice reads in 0.4 s
+instead of 13 s. CI is `.ci/run`. It re-measures `make sample` (inv_8, a2111oi_1, ebufn_4 and
 mux2i_2, the cells that the planted faults need) and takes the other four cells from their
 committed files.
 
