@@ -25,7 +25,10 @@ section's files (all the ``.param`` lines) in the order ngspice reads them, and 
 ``diode_pw2nd_05v5`` and ``res_generic_po``) and the blocks that those reach, each copied verbatim.
 ngspice reads it in 0.4 s. The circuit it simulates is the same: ``tests/test_models.py`` runs one
 inv_8 transient on both and compares the printed values as text, and the hand decks of the inv_8
-tests still read the kit's whole section.
+tests still read the kit's whole section. On all eight cells, ``make lib`` on the reduced section
+(commit 0eb8415, fresh clone, empty ``build/``) wrote every per-cell Liberty file equal byte for
+byte to the committed one, and ``make driver check-ceff playback`` wrote the same direct runs,
+driver tables and solves, predictions and gate output as the whole section gave on 723295c.
 
 Plain netlists are the kit's subcircuits, copied from ``libs.ref/sky130_fd_sc_hd/spice`` into
 ``build/netlists/plain/CELL.sp`` at run time. The subcircuit's own port order is used when the cell
@@ -143,7 +146,15 @@ Runs and failures
 One deck is written per cell, related pin and output. It loads the models once and holds every
 state, both output edges and all grid points of that arc, plus the two capacitance points. Decks
 run in parallel, one ngspice process with one thread each, in a folder of their own under
-``build/runs``.
+``build/runs``. The runner starts the decks with the most work first, counting a deck's work as the
+least number of time steps its transients take (each stop time over its maximum step), because a
+point of the arc decks takes from about 1,200 such steps on average (inv_8) to 2,100 (fa_1 SUM).
+
+Because every deck holds one related pin, the arcs of some pins of a cell can be measured again
+alone (``make lib CELLS=a2111oi_1 PINS='A1 A2'``). The cell's measurement file must exist, its other
+arcs and pin capacitances are kept as they are, and the file lists the pins measured again
+(``measured_pins``). The a2111oi fault builds this way, because its patched NMOS lies on the pull-down
+path of A1 and A2 only.
 
 A result is cached under ``build/cache`` by the SHA-256 of the deck text, the included netlist,
 every file that the model section reads (the include tree is followed, because the kit's files all
@@ -282,13 +293,21 @@ falling Z. mux2i_2 S takes S for the negative arc and its inverse a_27_47# for t
 Disable arcs have no driver model. An internal
 Vd is brought out as the last port of a copy of the subcircuit, and its waveform is recorded once per
 input slew and edge in a transient of the cell with its output held at the starting rail. A recorded
-waveform must start and end within 2% of the supply of its two rails.
+waveform must start and end within 2% of the supply of its two rails. Every waveform of a cell is
+recorded on one step, a fortieth of the fastest input ramp rounded to two digits, and one gate deck
+runs per related pin and slew, over 20 ps, two of its own ramps and 1 ns. Before, one deck per
+related pin ran every slew over the slowest slew's window. Run six at a time on the same six cores,
+the 30 gate decks per slew of the eight cells took 176 s of CPU and the 10 decks per related pin
+268 s, both on the reduced model section. The smaller decks also change
+ngspice's own step choice slightly: against the decks per related pin, no load changed its state,
+every figure of the driver stage moved by under 0.008% (at most 0.08 ps, fa_1 h6 rising slew at
+1.544 ns), and ``make check-ceff`` and ``make playback`` gave the same verdicts, with two printed
+errors 0.01 ps apart.
 
 ``decks/driver.sp`` builds every table of a cell in one ngspice session. Each distinct output-stage
 table has two instances on shared sources. Models whose output, stage transistors, Vd and held gate
 levels match share one table, because the rest of the cell reaches the output only through those
-gates: fa_1 needs 2 tables for its 36 arc, state and edge models and xnor3_1 needs 1. The internal
-gate waveforms run in one deck per related pin, so the cores share them. The first gives the current, with a nested ``dc`` sweep of Vd and Vo
+gates: fa_1 needs 2 tables for its 36 arc, state and edge models and xnor3_1 needs 1. The first gives the current, with a nested ``dc`` sweep of Vd and Vo
 from -0.5 V to 2.3 V on a 73 by 73 grid, and, with the small-signal source on Vd, Cm = Im(I)/ω. The
 second has the small-signal source on Vo and gives Co = -Im(I)/ω. The capacitances come from one
 ``ac`` run at 100 MHz per operating point of a 25 by 25 grid over the same span, set with ``alter``.

@@ -5,7 +5,7 @@ import pytest
 
 from vane_load.ceff import CeffError, read_driver
 from vane_load.driver import effective, ladder_ceff, load_entry, slowest_state
-from vane_load.driver_tables import (DriverDeckWriter, DriverError, arc_models, arc_states, by_related_pin,
+from vane_load.driver_tables import (DriverDeckWriter, DriverError, arc_models, arc_states, gate_groups,
                                      plan_transient)
 from vane_load.stage import open_stage
 from vane_load.stage_nets import read_subcircuit
@@ -218,13 +218,29 @@ def test_fa_1_decks_hold_two_tables_and_a_gate_deck_per_related_pin():
 
     slews = {arc.key: [0.05, 0.4] for arc in kit_cell.driven_arcs}
     transient = plan_transient(states, slews, stage.header, stage.writer.time_scale)
-    groups = by_related_pin(transient.waveforms)
-    assert {pin: len(waveforms) for pin, waveforms in groups.items()} == {"A": 24, "B": 24, "CIN": 24}
+    groups = gate_groups(transient.waveforms)
+    assert {key: len(waveforms) for key, waveforms in groups.items()} == {
+        (pin, position): 12 for pin in ("A", "B", "CIN") for position in (0, 1)}
     recorded = []
-    for waveforms in groups.values():
-        _, expected = writer.gate_deck(name, netlist_text, "cell.sp", "models.spice", port_order, transient, waveforms)
+    stops = {}
+    for (pin, position), waveforms in groups.items():
+        text, expected = writer.gate_deck(name, netlist_text, "cell.sp", "models.spice", port_order, transient,
+                                          waveforms)
         recorded += expected
+        [tran] = [line.split() for line in text.splitlines() if line.startswith("tran ")]
+        assert float(tran[1]) == transient.step
+        stops[position] = float(tran[2])
     assert sorted(recorded) == sorted(f"tran.{waveform.key}" for waveform in transient.waveforms)
+
+    # one step for every slew, and the window of each slew's own ramp: 20 ps, two ramps and 1 ns
+    for position, slew in enumerate([0.05, 0.4]):
+        ramp = stage.header.ramp_time(slew, "rise") * 1e-9
+        assert stops[position] == pytest.approx(20e-12 + 2 * ramp + 1e-9, abs=transient.step)
+    assert transient.step == pytest.approx(float(f"{stage.header.ramp_time(0.05, 'rise') * 1e-9 / 40:.2g}"))
+
+    mixed = groups[("A", 0)][:1] + groups[("A", 1)][:1]
+    with pytest.raises(DriverError, match="2 transient lengths"):
+        writer.gate_deck(name, netlist_text, "cell.sp", "models.spice", port_order, transient, mixed)
 
 
 def test_read_predictions_missing_and_garbled(tmp_path):

@@ -17,7 +17,7 @@ from vane_load import ROOT, liberty
 from vane_load.characterise import slowest
 from vane_load.decks import START
 from vane_load.driver_tables import (CAP_GRID_POINTS, GRID_POINTS, SETTLED_FRACTION, ArcState, Drive, DriverDeckWriter,
-                                     DriverError, arc_states, by_related_pin, check_swing, plan_transient, served,
+                                     DriverError, arc_states, check_swing, gate_groups, plan_transient, served,
                                      stage_arrays, tables_of, voltage_axis)
 from vane_load.loads import cell_loads, library_units
 from vane_load.runner import Deck, cache_key, in_parallel, run_decks
@@ -47,7 +47,7 @@ def input_crossing(header, in_edge, ramp):
 
 def recorded_drive(waveform, transient, samples, header, vdd):
     in_edge = waveform.arc_state.edges[waveform.edge].in_edge
-    times = transient.times()
+    times = waveform.times(transient.step)
     samples = np.asarray(samples)
     outside = np.nonzero(np.abs(samples - samples[-1]) > SETTLED_FRACTION * vdd)[0]
     settled = times[outside[-1] + 1] if len(outside) else times[0]
@@ -395,10 +395,11 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
                     os.path.relpath(Path(stage.writer.models).resolve(), folder))
         texts = {f"{cell}.driver": writer.deck(cell, text, *relative, port_order, states)}
 
-        # one gate deck per related pin, so that the runner's workers share a cell's waveforms
-        for pin, waveforms in by_related_pin(transient.waveforms).items():
-            texts[f"{cell}.driver_gate.{pin}"] = writer.gate_deck(cell, text, *relative, port_order, transient,
-                                                                  waveforms)
+        # one gate deck per related pin and slew, so that the runner's workers share a cell's waveforms and
+        # the fast ramps are not recorded over the slow ramps' window
+        for (pin, position), waveforms in gate_groups(transient.waveforms).items():
+            texts[f"{cell}.driver_gate.{pin}.{position}"] = writer.gate_deck(cell, text, *relative, port_order,
+                                                                              transient, waveforms)
         cell_decks = [Deck(name, deck_text, expected, includes=[netlist],
                            models=(str(stage.writer.models), stage.corner.process))
                       for name, (deck_text, expected) in texts.items()]

@@ -153,27 +153,28 @@ def voltage_axis(points):
 
 @dataclass
 class Waveform:
-    """A recorded internal gate waveform: one input slew and edge, output held at its first rail."""
+    """A recorded internal gate waveform: one input slew and edge, output held at its first rail.
+
+    `position` is the slew's place in its arc's list of slews, and `steps` the number of steps of the
+    transient that records it.
+    """
     key: str
     arc_state: ArcState
     edge: str
     slew: float
     ramp: float
+    position: int
+    steps: int = 0
+
+    def times(self, step):
+        return step * np.arange(self.steps + 1)
 
 
 @dataclass
 class Transient:
-    """The one transient of a cell's deck that records every internal gate waveform."""
+    """The internal gate waveforms of a cell and the one time step on which every one is recorded."""
     waveforms: list
     step: float
-    steps: int
-
-    @property
-    def stop(self):
-        return self.step * self.steps
-
-    def times(self):
-        return self.step * np.arange(self.steps + 1)
 
 
 class DriverDeckWriter:
@@ -257,12 +258,17 @@ class DriverDeckWriter:
                           f"vp{key} p{key} 0 pwl(0 {v0:g} {START:.4e} {v0:g} {START + waveform.ramp:.6e} {v1:g})"]
 
         # internal gate waveforms, output held at its first rail
-        points = [f"tran {transient.step:.6e} {transient.stop:.6e} 0 {transient.step:.6e}", "linearize"]
+        steps = {waveform.steps for waveform in waveforms}
+        if len(steps) != 1:
+            raise DriverError(f"{cell}: the waveforms of one gate deck need {len(steps)} transient lengths")
+        [steps] = steps
+        stop = transient.step * steps
+        points = [f"tran {transient.step:.6e} {stop:.6e} 0 {transient.step:.6e}", "linearize"]
         expected = {}
         for waveform in waveforms:
             key = waveform.key
             points += [f"let w{key} = v(w{key})", f"echo POINT tran.{key} $&w{key}"]
-            expected[f"tran.{key}"] = transient.steps + 1
+            expected[f"tran.{key}"] = steps + 1
         arc_states = [waveform.arc_state for waveform in waveforms]
         return (self._fill(cell, netlist_text, relative_netlist, relative_models, arc_states, instances, points),
                 expected)
@@ -303,7 +309,8 @@ def served(arc_state):
 
 
 def plan_transient(arc_states, slews_by_arc, header, time_scale):
-    """Waveforms to record, one per internal arc state, output edge and input slew, on one time axis."""
+    """Waveforms to record, one per internal arc state, output edge and input slew, all on the step of
+    the fastest ramp, each over the window of the slowest ramp of its gate deck."""
     waveforms = []
     for arc_state in arc_states:
         if not arc_state.internal:
@@ -312,23 +319,25 @@ def plan_transient(arc_states, slews_by_arc, header, time_scale):
             in_edge = arc_state.edges[edge].in_edge
             for m, slew in enumerate(slews_by_arc[arc_state.arc.key]):
                 ramp = header.ramp_time(slew, in_edge) * time_scale
-                waveforms.append(Waveform(f"{arc_state.index}{edge[0]}{m}", arc_state, edge, slew, ramp))
+                waveforms.append(Waveform(f"{arc_state.index}{edge[0]}{m}", arc_state, edge, slew, ramp, m))
     if not waveforms:
-        return Transient([], 0.0, 0)
-    fastest = min(waveform.ramp for waveform in waveforms)
-    slowest_ramp = max(waveform.ramp for waveform in waveforms)
+        return Transient([], 0.0)
 
     # a round step, so that linearize gives exactly steps + 1 samples
-    step = float(f"{fastest / WAVEFORM_STEPS_PER_RAMP:.2g}")
-    stop = START + 2 * slowest_ramp + 1e-9
-    return Transient(waveforms, step, int(np.ceil(stop / step)))
+    step = float(f"{min(waveform.ramp for waveform in waveforms) / WAVEFORM_STEPS_PER_RAMP:.2g}")
+    for group in gate_groups(waveforms).values():
+        stop = START + 2 * max(waveform.ramp for waveform in group) + 1e-9
+        for waveform in group:
+            waveform.steps = int(np.ceil(stop / step))
+    return Transient(waveforms, step)
 
 
-def by_related_pin(waveforms):
-    """Waveforms grouped by the related pin of their arc, in the order of first appearance."""
+def gate_groups(waveforms):
+    """Waveforms grouped by the related pin of their arc and the slew's position, in the order of first
+    appearance; each group is one gate deck."""
     groups = {}
     for waveform in waveforms:
-        groups.setdefault(waveform.arc_state.arc.related_pin, []).append(waveform)
+        groups.setdefault((waveform.arc_state.arc.related_pin, waveform.position), []).append(waveform)
     return groups
 
 
