@@ -209,6 +209,15 @@ stand-in circuit.
        ``tests/test_ceff.py`` (``driver_ceff``'s far end against the modal solution of the same
        waveform, with C1 and C2 in both orders). ``make check-ceff`` judges the far end of every
        arc.
+   * - 18
+     - The 2-core budget undercounted every measured step, and plain alone took 52 minutes on 2
+       cores (cddb727), so a second netlist kind did not fit in 60.
+     - Decks read the kit's model section reduced to the devices of the hd cells (13 s to 0.4 s a
+       load, the same results), the a2111oi fault re-measures only A1 and A2, driver solves and
+       predictions run one cell per core, gate decks run per slew, and the runner starts the decks
+       with the most time steps first.
+     - ``doc/budget.rst`` (clean-clone CI on 2 and 8 cores with CPU per step),
+       ``tests/test_models.py``, ``tests/test_characterise_pins.py``, ``tests/test_runner.py``.
    * - 19
      - A fresh draw's miss became a named case, but the gate judged only the held-out file, so a
        case that still missed would leave its arc validated.
@@ -236,5 +245,3 @@ stand-in circuit.
      - ``tests/test_runner.py`` (at, just inside and just past one step before the stop time, a
        measurement missing, an early end, the exit status of a last aborted transient, and a real
        abort of the fa_1 point) and the named case ``fresh_fa1_cin_cout_stop``, which runs.
-
-Row 18, on the CI budget, belongs to the CI budget work.

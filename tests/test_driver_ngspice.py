@@ -1,12 +1,16 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
 from vane_load import spec
 from vane_load.driver import driver
-from vane_load.driver_tables import DriverError, read_tables
+from vane_load.driver_tables import DriverDeckWriter, DriverError, arc_states, gate_groups, plan_transient, read_tables
 from vane_load.loads import write_loads
+from vane_load.runner import Deck, run_deck
 from vane_load.solver import DriverTable, graded_axis, solve
 from vane_load.stage import open_stage
+from vane_load.stage_nets import read_subcircuit
 
 pytestmark = pytest.mark.ngspice
 
@@ -82,3 +86,40 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     np.savez(empty, voltages=np.zeros(3))
     with pytest.raises(DriverError, match="holds no driver table"):
         read_tables(empty)
+
+
+def test_gate_decks_per_slew_record_what_one_deck_per_pin_did(tmp_path):
+    """buf_1's gate net recorded per slew over each slew's own window, against all slews in one deck
+    over the slowest slew's window as the stage did before."""
+    stage = open_stage(["buf_1"], "plain")
+    [cell] = stage.names
+    netlist, port_order = stage.netlist(cell, "plain", tmp_path)
+    text = netlist.read_text()
+    _, devices = read_subcircuit(text, cell)
+    states = arc_states(cell, stage.kit_cells[cell], devices)
+    slews = {arc.key: [0.01, 0.05, 0.2] for arc in stage.kit_cells[cell].driven_arcs}
+    transient = plan_transient(states, slews, stage.header, stage.writer.time_scale)
+    writer = DriverDeckWriter(stage)
+    library = stage.writer.models
+
+    def record(name, waveforms):
+        deck_text, expected = writer.gate_deck(cell, text, str(netlist), str(library), port_order, transient,
+                                               waveforms)
+        deck = Deck(name, deck_text, expected, includes=[netlist], models=(str(library), stage.corner.process))
+        return run_deck(deck, tmp_path / "runs" / name, tmp_path / "cache")
+
+    per_slew = {}
+    for (pin, position), waveforms in gate_groups(transient.waveforms).items():
+        per_slew.update(record(f"per_slew.{position}", waveforms))
+    longest = max(waveform.steps for waveform in transient.waveforms)
+    assert min(waveform.steps for waveform in transient.waveforms) < 0.7 * longest
+    one_deck = record("per_pin", [replace(waveform, steps=longest) for waveform in transient.waveforms])
+
+    assert len(per_slew) == len(one_deck) == 6
+    for point, values in per_slew.items():
+        before = np.asarray(one_deck[point][:len(values)])
+        assert np.max(np.abs(np.asarray(values) - before)) < 2e-3
+        times = transient.step * np.arange(len(values))
+        half = [np.interp(0.9, *(np.array([samples, times])[:, np.argsort(samples)]))
+                for samples in (np.asarray(values), before)]
+        assert abs(half[0] - half[1]) < 0.05e-12
