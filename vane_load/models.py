@@ -34,13 +34,21 @@ class Item:
 def read_items(library, section):
     """Every item that `.lib library section` reads, in reading order, with includes read in place."""
     items = []
-    _read(Path(library).resolve(), section, items)
+    _read(Path(library).resolve(), section, items, [])
     return items
 
 
-def _read(path, section, items):
+def tree_files(library, section):
+    """Every file that `.lib library section` reads, in the order ngspice reads them."""
+    files = []
+    _read(Path(library).resolve(), section, [], files)
+    return tuple(files)
+
+
+def _read(path, section, items, files):
     if not path.is_file():
         raise ModelError(f"model file {path} not found")
+    files.append(str(path))
     lines = path.read_text(errors="replace").splitlines()
     inside = section is None
     found = False
@@ -64,7 +72,7 @@ def _read(path, section, items):
             nested = include.group(3) if include.group(1).lower() == "lib" else None
             if include.group(1).lower() == "lib" and nested is None:
                 raise ModelError(f"{path}: `.lib` without a section: {line.strip()}")
-            _read(target, nested, items)
+            _read(target, nested, items, files)
             continue
 
         # a block runs to its `.ends` (a subcircuit) or over its continuation lines (a model)

@@ -23,7 +23,8 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from vane_load import VaneError
+from vane_load import VaneError, models
+from vane_load.models import ModelError
 
 FAILURE = re.compile(r"\berror\b|timestep too small|failed!", re.I)
 TIMESTEP = re.compile(r"timestep too small;\s*time\s*=\s*([^\s,;:]+)", re.I)
@@ -36,7 +37,6 @@ NOTHING_RUN = (re.compile(r"^\s*error: incomplete or empty netlist\s*$", re.I),
 PRINTED_DIGITS = 6
 # points whose stop time matched an accepted `timestep too small`; no point id has a space
 STOPPED = "stopped at stop time"
-INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+\"?([^\s\"]+)\"?(?:\s+(\S+))?", re.I)
 
 
 class RunError(VaneError):
@@ -67,37 +67,10 @@ def model_tree(library, section):
 
 @functools.cache
 def _model_tree(library, section):
-    files = [library]
-    _walk(Path(library), section, files)
-    return tuple(files)
-
-
-def _walk(path, section, files):
-    if not path.is_file():
-        raise RunError(f"model file {path} not found")
-    inside = section is None
-    for line in path.read_text(errors="replace").splitlines():
-        stripped = line.strip()
-        lower = stripped.lower()
-        if section is not None:
-            if re.match(r"\.lib\s+" + re.escape(section.lower()) + r"\s*$", lower):
-                inside = True
-                continue
-            if inside and lower.startswith(".endl"):
-                return
-        if not inside:
-            continue
-        match = INCLUDE.match(stripped)
-        if not match:
-            continue
-        target = (path.parent / match.group(2)).resolve()
-        files.append(str(target))
-        if match.group(1).lower() == "lib" and match.group(3):
-            _walk(target, match.group(3), files)
-        else:
-            _walk(target, None, files)
-    if section is not None and not inside:
-        raise RunError(f"{path}: section {section} not found")
+    try:
+        return models.tree_files(library, section)
+    except ModelError as error:
+        raise RunError(str(error)) from None
 
 
 @functools.cache
