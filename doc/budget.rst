@@ -141,9 +141,47 @@ work.
 
    * - Step
      - 8f35bd0 wall
-     - ba5e996 wall
-     - ba5e996 CPU
-@EIGHT@
+     - 789da02 wall
+     - 789da02 CPU
+   * - venv and pip install
+     - 77
+     - 66
+     - 64
+   * - ``make test``
+     - 180
+     - 132
+     - 153
+   * - sample characterisation and the Liberty
+     - 356
+     - 224
+     - 1,424
+   * - ``make driver``
+     - 444
+     - 189
+     - 669
+   * - ``make check-ceff``
+     - 295
+     - 139
+     - 874
+   * - ``make playback``
+     - 30
+     - 26
+     - 31
+   * - Yosys mapping
+     - 1
+     - 1
+     - 0
+   * - ``signoff`` with its four faults
+     - 244
+     - 87
+     - 286
+   * - total
+     - 1,627
+     - 864
+     - 3,501
+
+789da02 passed in 14 min 24 s. On eight cores every deck runs slower than on two (the sample's
+12 decks took 1,424 s of CPU here and 1,149 s on two cores), so its CPU is the higher figure.
 
 Budget for the extracted kind
 -----------------------------

@@ -321,7 +321,11 @@ change in Vd. Every circuit has 3,000 steps: 1,500 uniform ones up to t_near = t
 C2 + Co and Rd = (Vdd/2) / I at the final Vd and Vo = Vdd/2. Each step takes at most 12 Newton
 iterations to 0.1 µV. A circuit that leaves the table, whose iteration does not settle, or whose
 ends have not settled within 2% of the rail at the end stops, and its load gets no value with the
-reason; the other circuits go on. Nothing is extrapolated.
+reason; the other circuits go on. Nothing is extrapolated. The circuits of several arc states go
+into one solve, up to 4,000 circuits, and each Newton iteration works only on the circuits that have
+not settled. Both leave every circuit's arithmetic as it was, and the eight cells' driver files came
+out equal to the last bit, while the solves took 127 s of CPU instead of 302 s (six cells at a time
+on the same six cores, from cached decks).
 
 Each arc, state, edge and input slew has a ladder of 40 lumped loads: the cell with no external
 load, then 39 loads spaced geometrically from 0.1 fF, the 38th of which is the kit's largest load

@@ -1,8 +1,10 @@
+import json
 from dataclasses import replace
 
 import numpy as np
 import pytest
 
+from vane_load import driver as driver_stage
 from vane_load import spec
 from vane_load.driver import driver
 from vane_load.driver_tables import DriverDeckWriter, DriverError, arc_states, gate_groups, plan_transient, read_tables
@@ -14,7 +16,7 @@ from vane_load.stage_nets import read_subcircuit
 
 pytestmark = pytest.mark.ngspice
 
-CELLS = ["inv_8", "buf_1"]
+CELLS = ["inv_8", "buf_1", "nand2_1"]
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +37,16 @@ def test_buf_1_gate_net_swings_rail_to_rail(built):
         # a_27_47# is the inverse of A: it falls for a rising X and rises for a falling X
         first, last = (1.8, 0.0) if edge == "rise" else (0.0, 1.8)
         assert abs(values[0] - first) < 0.036 and abs(values[-1] - last) < 0.036
+
+
+def test_arc_states_solved_together_give_what_each_alone_gives(built, monkeypatch):
+    path = built / "driver" / "plain" / "sky130_fd_sc_hd__nand2_1.json"
+    together = json.loads(path.read_text())
+    assert len(together["arc_states"]) > 1
+    path.unlink()
+    monkeypatch.setattr(driver_stage, "BATCH_CIRCUITS", 1)
+    driver(["nand2_1"], "plain", ("held_out",), built)
+    assert json.loads(path.read_text()) == together
 
 
 def light_load_solve(table, input_edge="rise"):

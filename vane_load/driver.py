@@ -30,6 +30,7 @@ LADDER_LOADS = 40
 LADDER_LIGHTEST_F = 0.1e-15
 NEAR_WINDOW_TIME_CONSTANTS = 8.0
 TAIL_TIME_CONSTANTS = 12.0
+BATCH_CIRCUITS = 4000
 
 
 def ramp_drive(arc_state, edge, slew, header, vdd, time_scale):
@@ -208,8 +209,8 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
         drives[(waveform.arc_state.index, waveform.edge, waveform.slew)] = recorded_drive(
             waveform, transient, samples, header, vdd)
 
-    figures = {}
-    waveforms = {}
+    # the circuits of several arc states go into one solve, because the solver's cost is mostly per step
+    batches = [[]]
     for arc_state in states:
         arc = arc_state.arc
         ladder = ladder_of(arc, cap_scale)
@@ -220,10 +221,18 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
                              for n, c in enumerate(ladder)]
                 circuits += [Circuit(arc_state, edge, slew, load.c1 * cap_scale, load.r * ohm, load.c2 * cap_scale,
                                      ("load", load.id)) for load in arc_loads[arc.key] if load.slew == slew]
+        if batches[-1] and len(batches[-1]) + len(circuits) > BATCH_CIRCUITS:
+            batches.append([])
+        batches[-1] += circuits
+
+    figures = {}
+    waveforms = {}
+    for circuits in batches:
         times, near, far, failures = solve_circuits(circuits, tables, drives, vdd)
         near_t = edge_crossings(times, near, circuits, header, vdd)
         far_t = edge_crossings(times, far, circuits, header, vdd)
         for n, circuit in enumerate(circuits):
+            arc_state = circuit.arc_state
             key = (arc_state.index, circuit.edge, circuit.slew, circuit.tag)
             crossed = all(np.isfinite(t[name][n]) for t in (near_t, far_t) for name in t)
             if n in failures or not crossed:

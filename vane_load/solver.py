@@ -69,16 +69,28 @@ class DriverTable:
 
 def _bilinear(axis, table, which, x, y):
     """Bilinear value of table[which] and its slope in y, with x and y held inside the axis."""
+    return _interpolate(table, which, _cell(axis, x, y))
+
+
+def _cell(axis, x, y):
+    """The table cell of each (x, y), held inside the axis, and the place within it."""
     step = axis[1] - axis[0]
     last = len(axis) - 2
     u = np.clip((x - axis[0]) / step, 0.0, last + 1.0)
     w = np.clip((y - axis[0]) / step, 0.0, last + 1.0)
     i = np.minimum(u.astype(int), last)
     j = np.minimum(w.astype(int), last)
-    fu = u - i
-    fw = w - j
-    low = table[which, i, j] * (1 - fu) + table[which, i + 1, j] * fu
-    high = table[which, i, j + 1] * (1 - fu) + table[which, i + 1, j + 1] * fu
+    return i, j, u - i, w - j, step
+
+
+def _interpolate(table, which, cell):
+    # one flat index gathers the four corners several times faster than three index arrays
+    i, j, fu, fw, step = cell
+    n = table.shape[-1]
+    flat = table.reshape(-1)
+    corner = (which * n + i) * n + j
+    low = flat[corner] * (1 - fu) + flat[corner + n] * fu
+    high = flat[corner + 1] * (1 - fu) + flat[corner + n + 1] * fu
     return low * (1 - fw) + high * fw, (high - low) / step
 
 
@@ -125,8 +137,9 @@ class _Stack:
 
     def at(self, which, vd, vo):
         current, d_current = _bilinear(self.voltages, self.current, which, vd, vo)
-        miller, d_miller = _bilinear(self.cap_voltages, self.miller, which, vd, vo)
-        output, d_output = _bilinear(self.cap_voltages, self.output, which, vd, vo)
+        cell = _cell(self.cap_voltages, vd, vo)
+        miller, d_miller = _interpolate(self.miller, which, cell)
+        output, d_output = _interpolate(self.output, which, cell)
         return current, d_current, miller, d_miller, output, d_output
 
 
@@ -167,20 +180,25 @@ def solve(tables, which, times, vd, c1, r, c2, v_start):
         dvd = vd[:, n] - vd[:, n - 1]
         x = vo[:, n - 1].copy()
         settled = ~alive
+
+        # Newton on the circuits that have not settled yet; a settled one keeps its x
         for _ in range(NEWTON_LIMIT):
-            i1, di1, m1, dm1, o1, do1 = stack.at(which, vd[:, n], x)
-            far = (far_base + a * x) / (1 + a)
-            charge_c = near_c + (output + o1) / 2
-            residual = (charge_c * (x - vo[:, n - 1])
-                        - h / 2 * (current - wire0 + i1 - (x - far) * conductance)
-                        - (miller + m1) / 2 * dvd)
-            slope = (charge_c + (x - vo[:, n - 1]) * do1 / 2
-                     - h / 2 * (di1 - conductance / (1 + a)) - dm1 / 2 * dvd)
-            change = np.where(settled, 0.0, residual / slope)
-            x -= change
-            settled |= np.abs(change) < NEWTON_TOLERANCE_V
-            if np.all(settled):
+            live = np.nonzero(~settled)[0]
+            if len(live) == 0:
                 break
+            xk = x[live]
+            i1, di1, m1, dm1, o1, do1 = stack.at(which[live], vd[live, n], xk)
+            far = (far_base[live] + a[live] * xk) / (1 + a[live])
+            charge_c = near_c[live] + (output[live] + o1) / 2
+            moved = xk - vo[live, n - 1]
+            residual = (charge_c * moved
+                        - h[live] / 2 * (current[live] - wire0[live] + i1 - (xk - far) * conductance[live])
+                        - (miller[live] + m1) / 2 * dvd[live])
+            slope = (charge_c + moved * do1 / 2
+                     - h[live] / 2 * (di1 - conductance[live] / (1 + a[live])) - dm1 / 2 * dvd[live])
+            change = residual / slope
+            x[live] = xk - change
+            settled[live] = np.abs(change) < NEWTON_TOLERANCE_V
         for k in np.nonzero(~settled)[0]:
             failures[int(k)] = (f"Newton iteration did not settle in {NEWTON_LIMIT} steps at "
                                 f"t = {times[k, n]:.4e} s")
