@@ -24,8 +24,9 @@ section's files (all the ``.param`` lines) in the order ngspice reads them, and 
 (``nfet_01v8``, ``pfet_01v8_hvt``, ``special_nfet_01v8``, ``special_pfet_01v8_hvt``,
 ``diode_pw2nd_05v5`` and ``res_generic_po``) and the blocks that those reach, each copied verbatim.
 ngspice reads it in 0.4 s. The circuit it simulates is the same: ``tests/test_models.py`` runs one
-inv_8 transient on both and compares the printed values as text, and the hand decks of the inv_8
-tests still read the kit's whole section. On all eight cells, ``make lib`` on the reduced section
+inv_8 transient on both and compares the printed values as text. The committed hand decks of the
+tests name the kit's whole section, so that they run by hand as they are, and the tests run them on
+the reduced one. On all eight cells, ``make lib`` on the reduced section
 (commit 0eb8415, fresh clone, empty ``build/``) wrote every per-cell Liberty file equal byte for
 byte to the committed one, and ``make driver check-ceff playback`` wrote the same direct runs,
 driver tables and solves, predictions and gate output as the whole section gave on 723295c.

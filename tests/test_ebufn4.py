@@ -12,6 +12,7 @@ from vane_load.characterise import (CharacteriseError, OutputCapacitanceWriter, 
                                     output_capacitance_decks, output_capacitances, plan_arcs)
 from vane_load.decks import DeckError, DeckWriter
 from vane_load.kit import open_kit
+from vane_load.models import reduced_for
 from vane_load.logic import FunctionError
 from vane_load.stage import corner_of, open_stage, unit_scale
 
@@ -63,6 +64,11 @@ def start_hand_deck(kit, run_dir, deck, zcap=None):
 
     # the deck names the kit under /opt/pdk
     text = deck.read_text().replace("/opt/pdk/", f"{kit.pdk_root}/")
+
+    # and reads the reduced model section, which tests/test_models.py holds equal to the kit's
+    library = f'"{reduced_for(kit, "tt", run_dir)}"'
+    assert text.count(f'"{kit.models}"') == 1, deck
+    text = text.replace(f'"{kit.models}"', library)
     if zcap is not None:
         text, count = re.subn(r"\bzcap=\S+", f"zcap={zcap:.6e}", text)
         assert count == 1, deck

@@ -30,6 +30,11 @@ def start_hand_deck(kit, run_dir, deck=HAND_DECK):
 
     # the deck names the kit under /opt/pdk
     text = deck.read_text().replace("/opt/pdk/", f"{kit.pdk_root}/")
+
+    # and reads the reduced model section, which tests/test_models.py holds equal to the kit's
+    library = f'"{reduced_for(kit, "tt", run_dir)}"'
+    assert text.count(f'"{kit.models}"') == 1, deck
+    text = text.replace(f'"{kit.models}"', library)
     (run_dir / deck.name).write_text(text)
     with (run_dir / deck.with_suffix(".log").name).open("w") as log:
         return subprocess.Popen(["ngspice", "-b", deck.name], cwd=run_dir, stdout=log,
