@@ -4,130 +4,108 @@ Run-time budget
 The figures below are measured, and each table names the run that made it. Times are in seconds.
 A step's CPU time is the user and system time of every process it started, which ``.ci/run`` reads
 from the shell's reaped children and prints beside the step's wall time. The same decks run up to
-a quarter faster or slower from one run to the next on this machine (the check-ceff decks of the
-two runs below took 545 s and 677 s summed), so a difference under that is not a saving.
+a quarter faster or slower from one run to the next on this machine, so a difference smaller than
+that between two runs is not a saving. For example the 12 sample decks, unchanged between the
+runs, took 1,142 s summed on ba5e996 and 1,425 s on 789da02, both on 2 cores.
 
 CI on 2 cores
 -------------
 
 ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with an empty ``HOME``, ``CI=true`` and
-``../shared`` beside it (2026-12-20). During the run of fc83316 other work used the machine's other
-six cores, and during the runs of @BASE@ and ba5e996 nothing else ran. cddb727 and 5a3482e were
-timed before ``.ci/run`` printed CPU per step, so only their totals are known.
+``../shared`` beside it, and nothing else running on the machine (2026-12-20). fba7357 is the last
+commit before this work, run again with only the CPU count of ``.ci/run`` added. cddb727 was timed
+before ``.ci/run`` counted CPU per step.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - cddb727 wall
-     - 5a3482e wall
-     - @BASE@ wall
-     - @BASE@ CPU
-     - fc83316 wall
-     - fc83316 CPU
-     - ba5e996 wall
-     - ba5e996 CPU
+     - fba7357 wall
+     - fba7357 CPU
+     - dbf4e1a wall
+     - dbf4e1a CPU
    * - venv and pip install
      - 40
-     - 72
-     - @venv_w@
-     - @venv_c@
-     - 83
-     - 78
-     - 41
-     - 39
+     - 60
+     - 59
+     - 65
+     - 64
    * - ``make test``
      - 116
-     - 185
-     - @test_w@
-     - @test_c@
-     - 165
-     - 175
-     - 95
-     - 108
+     - 118
+     - 156
+     - 105
+     - 123
    * - sample characterisation (inv_8, a2111oi_1, ebufn_4, mux2i_2) and the Liberty
      - 672
-     - 905
-     - @sample_w@
-     - @sample_c@
-     - 683
-     - 1,316
-     - 595
-     - 1,149
+     - 728
+     - 1,411
+     - 644
+     - 1,237
    * - ``make driver``: pi loads, driver decks and the solves
      - 628
-     - 716
-     - @driver_w@
-     - @driver_c@
-     - 344
-     - 672
-     - 336
-     - 640
+     - 637
+     - 1,022
+     - 202
+     - 394
    * - ``make check-ceff``: pi-load runs, predictions and the gate
      - 686
-     - 657
-     - @check_w@
-     - @check_c@
-     - 314
-     - 612
-     - 397
-     - 771
+     - 639
+     - 1,191
+     - 373
+     - 727
    * - ``make playback``
      - 25
-     - 24
-     - @playback_w@
-     - @playback_c@
+     - 25
+     - 26
+     - 20
      - 21
-     - 22
-     - 23
-     - 24
    * - Yosys mapping
      - 1
-     - 0
-     - @yosys_w@
-     - @yosys_c@
+     - 1
      - 1
      - 0
-     - 1
      - 1
    * - ``signoff run signoff/plain.toml`` with its four faults
      - 944
-     - 376
-     - @signoff_w@
-     - @signoff_c@
-     - 115
-     - 203
-     - 151
-     - 261
+     - 436
+     - 844
+     - 142
+     - 253
    * - total
      - 3,112
-     - 2,935
-     - @total_w@
-     - @total_c@
-     - 1,725
-     - 3,078
-     - 1,638
-     - 2,994
+     - 2,645
+     - 4,711
+     - 1,552
+     - 2,820
 
-ba5e996 passed in 27 min 18 s of wall time and 49.9 min of CPU, against 51 min 52 s and 92.1 min
-on cddb727. Its decks summed to 1,142 s in the sample, 294 s in the driver step (38 decks, none
-over 56 s) and 677 s in check-ceff (72 decks); the rest of the driver step's CPU is the solves.
-In ``signoff`` the four faults took 129 s.
+dbf4e1a passed in 25 min 52 s of wall time and 47.0 min of CPU, against 44 min 5 s and 78.5 min on
+fba7357 and 51 min 52 s and 92.1 min on cddb727. Its decks summed to 1,234 s in the sample (12 decks, the longest ebufn_4 TE_B to Z at
+167 s), 269 s in the driver step (38 decks, none over 47 s) and 645 s in check-ceff (72 decks, none
+over 26 s). The rest of the driver step's CPU is the solves, and in ``signoff`` the four faults took
+122 s. Runs of the same kind on commits on the way gave 28 min 45 s and 51.3 min of CPU (fc83316,
+with other work on the other six cores), 27 min 18 s and 49.9 min (ba5e996), and 31 min 43 s and
+57.6 min (789da02, the slow run quoted above, before the last two changes below).
 
 These changes moved the steps, in the order they were made:
 
 - Every deck reads ``build/models/sky130hd.tt.spice``, the kit's tt section reduced to the devices
   of the hd cells, which ngspice reads in 0.4 s where the whole section took 13 s. That was most of
-  a held-out pi-load deck's time and a tenth of a short arc deck's. The results are the same
-  (doc/method.rst, "Corner and netlists").
+  a held-out pi-load deck's time and 12 s of every arc and driver deck. The results are the same
+  (``doc/method.rst``, "Corner and netlists").
 - The a2111oi fault re-measures only A1 and A2 (404 of a2111oi_1's 2,210 points).
 - The driver solves and the Ceff predictions run one cell per worker process, where they ran one
   cell after another.
 - The driver stage records the internal gate waveforms in one deck per related pin and slew, each
   over its own slew's window, where one deck per pin ran every slew over the slowest one's window.
-  Side by side the gate decks took 176 s of CPU instead of 268 s, and the largest of them 23 s
-  instead of 115 s, so they no longer leave one core idle at the end of the step.
+  Side by side the gate decks took 176 s of CPU instead of 268 s, and the longest of them 22 s
+  instead of 73 s, so they no longer leave one core idle at the end of the step.
 - The runner starts the decks with the most time steps first.
+- The driver solver takes the circuits of several arc states in one solve and iterates only on the
+  circuits that have not settled. Side by side the solves took 127 s of CPU instead of 302 s, with
+  every result equal to the last bit.
+- The tests run their committed hand decks on the reduced model section too.
 
 CI on 8 cores
 -------------
@@ -141,56 +119,56 @@ work.
 
    * - Step
      - 8f35bd0 wall
-     - 789da02 wall
-     - 789da02 CPU
+     - dbf4e1a wall
+     - dbf4e1a CPU
    * - venv and pip install
      - 77
-     - 66
-     - 64
+     - 57
+     - 55
    * - ``make test``
      - 180
-     - 132
-     - 153
-   * - sample characterisation and the Liberty
+     - 85
+     - 110
+   * - sample characterisation (inv_8, a2111oi_1, ebufn_4, mux2i_2) and the Liberty
      - 356
-     - 224
-     - 1,424
-   * - ``make driver``
-     - 444
      - 189
-     - 669
-   * - ``make check-ceff``
+     - 1,238
+   * - ``make driver``: pi loads, driver decks and the solves
+     - 444
+     - 90
+     - 422
+   * - ``make check-ceff``: pi-load runs, predictions and the gate
      - 295
-     - 139
-     - 874
+     - 110
+     - 710
    * - ``make playback``
      - 30
-     - 26
-     - 31
+     - 21
+     - 27
    * - Yosys mapping
      - 1
      - 1
      - 0
-   * - ``signoff`` with its four faults
+   * - ``signoff run signoff/plain.toml`` with its four faults
      - 244
-     - 87
-     - 286
+     - 72
+     - 260
    * - total
      - 1,627
-     - 864
-     - 3,501
+     - 625
+     - 2,822
 
-789da02 passed in 14 min 24 s. On eight cores every deck runs slower than on two (the sample's
-12 decks took 1,424 s of CPU here and 1,149 s on two cores), so its CPU is the higher figure.
+dbf4e1a passed in 10 min 25 s on eight cores, against 27 min 7 s on 8f35bd0, with about the CPU
+of the 2-core run (2,822 s against 2,820 s).
 
 Budget for the extracted kind
 -----------------------------
 
-CI must end within 60 minutes on 2 cores. The plain work took 27.3 minutes of wall time on
-ba5e996, so 32.7 minutes are left for the extracted kind. The plain steps kept both cores busy for
-most of that (49.9 minutes of CPU), and the ones the extracted kind repeats cost, on the same run,
-19.2 minutes of CPU for a four-cell sample, 10.7 for the driver models of eight cells, 12.9 for
-their pi-load runs and gate, and 4.4 for ``signoff`` with four faults.
+CI must end within 60 minutes on 2 cores. The plain work took 25.9 minutes of wall time on
+dbf4e1a, so 34.1 minutes are left for the extracted kind. The plain steps kept both cores busy for
+most of that (47.0 minutes of CPU), and the ones the extracted kind repeats cost, on the same run,
+20.6 minutes of CPU for a four-cell sample, 6.6 for the driver models of eight cells, 12.1 for
+their pi-load runs and gate, and 4.2 for ``signoff`` with four faults.
 
 Characterisation per cell
 -------------------------

@@ -214,8 +214,9 @@ stand-in circuit.
        cores (cddb727), so a second netlist kind did not fit in 60.
      - Decks read the kit's model section reduced to the devices of the hd cells (13 s to 0.4 s a
        load, the same results), the a2111oi fault re-measures only A1 and A2, driver solves and
-       predictions run one cell per core, gate decks run per slew, and the runner starts the decks
-       with the most time steps first.
+       predictions run one cell per core and the solver takes several arc states at once, gate
+       decks run per slew, and the runner starts the decks with the most time steps first. Plain CI
+       took 25 min 52 s and 47.0 min of CPU on 2 cores (dbf4e1a).
      - ``doc/budget.rst`` (clean-clone CI on 2 and 8 cores with CPU per step),
        ``tests/test_models.py``, ``tests/test_characterise_pins.py``, ``tests/test_runner.py``.
    * - 19
