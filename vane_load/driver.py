@@ -210,7 +210,7 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
             waveform, transient, samples, header, vdd)
 
     # the circuits of several arc states go into one solve, because the solver's cost is mostly per step
-    batches = [[]]
+    batches = []
     for arc_state in states:
         arc = arc_state.arc
         ladder = ladder_of(arc, cap_scale)
@@ -221,7 +221,7 @@ def model_cell(states, transient, arc_loads, kit_cell, values, header, scales, v
                              for n, c in enumerate(ladder)]
                 circuits += [Circuit(arc_state, edge, slew, load.c1 * cap_scale, load.r * ohm, load.c2 * cap_scale,
                                      ("load", load.id)) for load in arc_loads[arc.key] if load.slew == slew]
-        if batches[-1] and len(batches[-1]) + len(circuits) > BATCH_CIRCUITS:
+        if not batches or len(batches[-1]) + len(circuits) > BATCH_CIRCUITS:
             batches.append([])
         batches[-1] += circuits
 
