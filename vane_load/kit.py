@@ -45,6 +45,10 @@ class Kit:
         return self.reference / "lef" / f"{self.library}.lef"
 
     @property
+    def magicrc(self):
+        return self.pdk_root / self.pdk / "libs.tech" / "magic" / f"{self.pdk}.magicrc"
+
+    @property
     def models(self):
         return self.pdk_root / self.pdk / "libs.tech" / "combined" / "sky130.lib.spice"
 

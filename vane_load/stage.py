@@ -1,7 +1,7 @@
 """Set-up of a simulation stage: its corner, the kit's Liberty header and cells, and its deck writer."""
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, netlists, spec
@@ -49,11 +49,21 @@ class Stage:
     kit_cells: dict
     writer: DeckWriter
     names: list
+    extracted: dict = field(default_factory=dict)
 
     def netlist(self, name, kind, build):
-        if kind != "plain":
-            raise SetupError(f"netlist kind {kind} is not built yet")
-        netlist = netlists.plain(self.kit, name, Path(build) / "netlists" / kind)
+        """The netlist of cell `name` of this stage and its port order. The first extracted netlist
+        asked for extracts every cell of the stage that needs it, in one Magic run."""
+        out_dir = Path(build) / "netlists" / kind
+        if kind == "plain":
+            netlist = netlists.plain(self.kit, name, out_dir)
+        elif kind == "extracted":
+            if name not in self.extracted:
+                self.extracted.update(netlists.extracted(self.kit, self.names, out_dir,
+                                                         Path(build) / "runs" / kind / "magic"))
+            netlist = self.extracted[name]
+        else:
+            raise SetupError(f"unknown netlist kind {kind}")
         return netlist, netlists.ports(netlist.read_text(), name)
 
 

@@ -28,7 +28,7 @@ class Transistor:
 
 
 def read_subcircuit(text, cell):
-    """Ports and transistors of the subcircuit `cell` in a SPICE netlist."""
+    """Ports and transistors of the subcircuit `cell` in a SPICE netlist, kit or extracted."""
     match = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if match is None:
         raise StageError(f"subcircuit {cell} not found")
@@ -38,6 +38,8 @@ def read_subcircuit(text, cell):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
+        if fields[0].upper().startswith("C") and len(fields) == 4:
+            continue  # a parasitic capacitor of an extracted netlist: it carries no channel
         if not fields[0].upper().startswith("X") or len(fields) < 6:
             raise StageError(f"{cell}: cannot read device line {line.strip()!r}")
         model = fields[5].lower()
