@@ -4,7 +4,7 @@ import pytest
 
 from vane_load import spec
 from vane_load.check import (FIGURES, CheckError, Error, arc_errors, bounds_of, grew, judge, point_error, read_listed,
-                             worst)
+                             row_prefix, worst)
 
 LIMITS = spec.limits()
 PCT = LIMITS["ceff"]["near_pct"]
@@ -59,6 +59,7 @@ def figures(**changed):
     return values
 
 
+PREFIX = "vane-load:ceff:plain:"
 RECORDED = {"near_delay_pct": 3.0, "near_delay_ps": 1.0, "near_slew_pct": -30.0, "near_slew_ps": -8.0,
             "far_delay_pct": 1.0, "far_delay_ps": 1.0, "far_slew_pct": 1.0, "far_slew_ps": 1.0, "missing": 0}
 
@@ -66,24 +67,24 @@ RECORDED = {"near_delay_pct": 3.0, "near_delay_ps": 1.0, "near_slew_pct": -30.0,
 def test_judge():
     within = figures(near_delay=error(0.9), near_slew=error(0.8))
     miss = figures(near_delay=error(0.9), near_slew=Error(-30.0, -8.0, 4.0, "h1", "fall"))
-    assert judge("c/A-Y", within, [], None, LIMITS)[0] == "pass"
-    status, reason = judge("c/A-Y", miss, [], None, LIMITS, 1600.0)
+    assert judge("c/A-Y", within, [], None, LIMITS, PREFIX)[0] == "pass"
+    status, reason = judge("c/A-Y", miss, [], None, LIMITS, PREFIX, 1600.0)
     assert status == "fail" and ("from R = 1600 ohm up; worst near delay +1.0% (+1.00 ps), near slew -30.0% "
                                  "(-8.00 ps), far delay +1.0% (+1.00 ps), far slew +1.0% (+1.00 ps)") in reason
-    assert judge("c/A-Y", miss, [], RECORDED, LIMITS)[0] == "listed"
-    assert judge("c/A-Y", within, [], RECORDED, LIMITS)[0] == "fail"
+    assert judge("c/A-Y", miss, [], RECORDED, LIMITS, PREFIX)[0] == "listed"
+    assert judge("c/A-Y", within, [], RECORDED, LIMITS, PREFIX)[0] == "fail"
     grown = {**miss, "near_slew": Error(-31.5, -8.6, 4.3, "h1", "fall")}
-    assert judge("c/A-Y", grown, [], RECORDED, LIMITS)[0] == "fail"
-    assert judge("c/A-Y", within, ["h2 rise: did not converge"], None, LIMITS)[0] == "fail"
+    assert judge("c/A-Y", grown, [], RECORDED, LIMITS, PREFIX)[0] == "fail"
+    assert judge("c/A-Y", within, ["h2 rise: did not converge"], None, LIMITS, PREFIX)[0] == "fail"
 
 
 def test_judge_far_end():
     far_miss = figures(far_delay=Error(12.0, 3.0, 1.2, "h3", "fall"))
-    assert judge("c/A-Y", far_miss, [], None, LIMITS)[0] == "fail"
+    assert judge("c/A-Y", far_miss, [], None, LIMITS, PREFIX)[0] == "fail"
     recorded = {**RECORDED, "far_delay_pct": 12.0, "far_delay_ps": 3.0}
-    assert judge("c/A-Y", far_miss, [], recorded, LIMITS)[0] == "listed"
+    assert judge("c/A-Y", far_miss, [], recorded, LIMITS, PREFIX)[0] == "listed"
     grown = figures(far_delay=Error(13.1, 3.6, 1.31, "h3", "fall"))
-    assert judge("c/A-Y", grown, [], recorded, LIMITS) == ("fail", "far_delay grew to +13.1% (+3.60 ps) from the "
+    assert judge("c/A-Y", grown, [], recorded, LIMITS, PREFIX) == ("fail", "far_delay grew to +13.1% (+3.60 ps) from the "
                                                            "recorded +12.0% (+3.00 ps)")
 
 
@@ -91,11 +92,11 @@ def test_judge_counts_points_without_a_value():
     recorded = {**RECORDED, "missing": 2}
     miss = figures(near_slew=Error(-30.0, -8.0, 4.0, "h1", "fall"))
     two = ["h0 rise: leaves the driver table", "h3 rise: leaves the driver table"]
-    assert judge("c/A-Y", miss, two, recorded, LIMITS)[0] == "listed"
-    status, reason = judge("c/A-Y", miss, two + ["h6 rise: leaves the driver table"], recorded, LIMITS)
+    assert judge("c/A-Y", miss, two, recorded, LIMITS, PREFIX)[0] == "listed"
+    status, reason = judge("c/A-Y", miss, two + ["h6 rise: leaves the driver table"], recorded, LIMITS, PREFIX)
     assert status == "fail" and reason.startswith("gives no value on 3 points, 2 recorded")
     assert "no value on 2 of 24 held-out points (first h0 rise: leaves the driver table)" in \
-        judge("c/A-Y", miss, two, None, LIMITS, None, 24)[1]
+        judge("c/A-Y", miss, two, None, LIMITS, PREFIX, None, 24)[1]
 
 
 def test_far_end_bound_has_no_floor():
@@ -129,17 +130,35 @@ def test_arc_errors_take_the_worst_edge_and_report_missing_values():
 def test_read_listed(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("vane-load:stage:x  not built\n"
-                       "vane-load:ceff:cell/A-Y  no value on 4 of 24 held-out points (first h0 rise: x); "
+                       "vane-load:ceff:plain:cell/A-Y  no value on 4 of 24 held-out points (first h0 rise: x); "
                        "worst near delay +3.2% (+1.10 ps), near slew -45.1% (-20.30 ps), far delay +58.1% "
                        "(+20.95 ps), far slew +11.1% (+3.99 ps)\n")
-    assert read_listed(pending) == {"cell/A-Y": {
+    assert read_listed(pending, PREFIX) == {"cell/A-Y": {
         "near_delay_pct": 3.2, "near_delay_ps": 1.1, "near_slew_pct": -45.1, "near_slew_ps": -20.3,
         "far_delay_pct": 58.1, "far_delay_ps": 20.95, "far_slew_pct": 11.1, "far_slew_ps": 3.99, "missing": 4}}
-    pending.write_text("vane-load:ceff:cell/A-Y  worst near delay +3.2% (+1.10 ps), near slew -45.1% (-20.30 ps)\n")
+    assert read_listed(pending, "vane-load:ceff:extracted:") == {}
+    pending.write_text("vane-load:ceff:plain:cell/A-Y  worst near delay +3.2% (+1.10 ps), near slew -45.1% (-20.30 ps)\n")
     with pytest.raises(CheckError, match="does not give"):
-        read_listed(pending)
+        read_listed(pending, PREFIX)
     with pytest.raises(CheckError, match="not found"):
-        read_listed(tmp_path / "none")
+        read_listed(tmp_path / "none", PREFIX)
+
+
+@pytest.mark.parametrize("key", ["vane-load:ceff:cell/A-Y", "vane-load:ceff:nokind:cell/A-Y"])
+def test_listed_row_without_a_netlist_kind_fails(tmp_path, key):
+    pending = tmp_path / "pending"
+    pending.write_text(f"{key}  worst near delay +3.2% (+1.10 ps), near slew -45.1% (-20.30 ps), far delay +58.1% "
+                       "(+20.95 ps), far slew +11.1% (+3.99 ps)\n")
+    for kind in ("plain", "extracted"):
+        with pytest.raises(CheckError, match=f"row {key} names no netlist kind"):
+            read_listed(pending, row_prefix(kind))
+
+
+def test_row_prefix_names_the_kind():
+    assert row_prefix("extracted") == "vane-load:ceff:extracted:"
+    assert row_prefix("plain", "vane-load:playback:") == "vane-load:playback:plain:"
+    with pytest.raises(CheckError, match="unknown netlist kind nokind"):
+        row_prefix("nokind")
 
 
 @pytest.mark.parametrize("keys", [["S->Y:negative_unate", "S->Y:positive_unate", "A0->Y:negative_unate"],
@@ -156,10 +175,12 @@ def test_listed_rows_are_read_by_their_prefix(tmp_path):
     figures = "worst near delay -1.0% (-2.00 ps), near slew -11.2% (-7.26 ps), far delay +1.0% (+1.00 ps), " \
               "far slew +2.0% (+1.00 ps)"
     path = tmp_path / "pending"
-    path.write_text(f"vane-load:ceff:cell/A-Y  misses; {figures}\n"
-                    f"vane-load:playback:cell/B-Y/state0  misses; {figures.replace('-11.2', '-9.9')}\n")
-    assert list(read_listed(path)) == ["cell/A-Y"]
-    playback = read_listed(path, "vane-load:playback:")
+    path.write_text(f"vane-load:ceff:plain:cell/A-Y  misses; {figures}\n"
+                    f"vane-load:ceff:extracted:cell/C-Y  misses; {figures}\n"
+                    f"vane-load:playback:plain:cell/B-Y/state0  misses; {figures.replace('-11.2', '-9.9')}\n")
+    assert list(read_listed(path, PREFIX)) == ["cell/A-Y"]
+    assert list(read_listed(path, "vane-load:ceff:extracted:")) == ["cell/C-Y"]
+    playback = read_listed(path, "vane-load:playback:plain:")
     assert list(playback) == ["cell/B-Y/state0"]
     assert playback["cell/B-Y/state0"]["near_slew_pct"] == -9.9
 
@@ -184,7 +205,7 @@ def write_cell(build, held_out_slew, case_far_slew):
             path.write_text(json.dumps({"units": units, "arcs": [{**arc, "loads": {load_id: entry}}]}))
 
 
-CASE_ROW = ("vane-load:ceff:sky130_fd_sc_hd__inv_8/A-Y@named  worst near delay +0.0% (+0.00 ps), near slew +0.0% "
+CASE_ROW = ("vane-load:ceff:plain:sky130_fd_sc_hd__inv_8/A-Y@named  worst near delay +0.0% (+0.00 ps), near slew +0.0% "
             "(+0.00 ps), far delay +0.0% (+0.00 ps), far slew +12.0% (+24.00 ps)\n")
 
 

@@ -3,12 +3,12 @@ at both ends.
 
 An arc passes when the gate's method, with our table, holds the worst near-end delay and slew
 within the near-end bound of spec/limits.toml and the worst far-end delay and slew within the
-path bound. An arc that misses must stand in signoff/pending under vane-load:ceff:CELL/PIN-OUTPUT
-with its recorded worst errors and the count of points without a value; it is still judged, and
+path bound. An arc that misses must stand in signoff/pending under vane-load:ceff:KIND:CELL/PIN-OUTPUT,
+KIND being the netlist kind it was measured on, with its recorded worst errors and the count of points without a value; it is still judged, and
 fails when a worst error grows past the recorded one by more than the listed margin or when more
 points lose their value. A row whose arc now passes fails too, because it no longer stands for a
 miss. Each named review case of an arc is judged the same way on its own, under
-vane-load:ceff:CELL/PIN-OUTPUT@CASE, so a case that once showed a miss cannot drop out of the gate.
+vane-load:ceff:KIND:CELL/PIN-OUTPUT@CASE, so a case that once showed a miss cannot drop out of the gate.
 """
 
 import json
@@ -25,6 +25,7 @@ from vane_load.stage import corner_of, unit_scale
 GATE_METHOD = "driver_ceff"
 FIGURES = ("near_delay", "near_slew", "far_delay", "far_slew")
 ROW_PREFIX = "vane-load:ceff:"
+KINDS = ("plain", "extracted")
 _NUMBER = r"[+-]?\d+(?:\.\d+)?"
 RECORDED = re.compile(r"worst " + ", ".join(
     rf"{figure.replace('_', ' ')} (?P<{figure}_pct>{_NUMBER})% \((?P<{figure}_ps>{_NUMBER}) ps\)"
@@ -103,13 +104,25 @@ def arc_errors(direct_loads, predicted_loads, method, time_ps, bounds, where):
     return worst_errors, missing, min(miss_resistances, default=None)
 
 
-def read_listed(path, prefix=ROW_PREFIX):
-    """Recorded worst errors and missing counts of the arcs that signoff/pending lists as misses."""
+def row_prefix(kind, stem=ROW_PREFIX):
+    """The start of a listed miss's key on netlist kind `kind`: vane-load:ceff:plain: and the like."""
+    if kind not in KINDS:
+        raise CheckError(f"unknown netlist kind {kind}; the kinds are {', '.join(KINDS)}")
+    return f"{stem}{kind}:"
+
+
+def read_listed(path, prefix):
+    """Recorded worst errors and missing counts of the arcs that signoff/pending lists as misses
+    under `prefix` (a stem and a netlist kind). A row of the stem that names no netlist kind fails."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: not found")
+    stem = prefix.rstrip(":").rpartition(":")[0] + ":"
     listed = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith(stem) and line[len(stem):].split(":", 1)[0] not in KINDS:
+            raise CheckError(f"{path}:{number}: row {line.split(' ', 1)[0]} names no netlist kind "
+                             f"({', '.join(KINDS)}) after {stem}")
         if not line.startswith(prefix):
             continue
         key, _, reason = line.partition(" ")
@@ -129,7 +142,7 @@ def grew(error, recorded_pct, recorded_ps, margin_pct, margin_ps):
     return (abs(error.pct) - abs(recorded_pct) > margin_pct) and (abs(error.ps) - abs(recorded_ps) > margin_ps)
 
 
-def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=None, prefix=ROW_PREFIX):
+def judge(name, worst_errors, missing, recorded, limits, prefix, miss_ohm=None, points=None):
     """Verdict of one arc: pass, listed (a recorded miss), or fail with the reason."""
     margin_pct = spec.value(limits, "ceff", "listed_margin_pct")
     margin_ps = spec.value(limits, "ceff", "listed_margin_ps")
@@ -138,7 +151,7 @@ def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=N
         if not misses:
             return "pass", ""
         return "fail", ("misses and is not listed; list it as "
-                        + row(name, worst_errors, missing, points, miss_ohm, prefix))
+                        + row(name, worst_errors, missing, prefix, points, miss_ohm))
     if not misses:
         return "fail", f"passes, so its signoff/pending row {prefix}{name} must be removed"
     if len(missing) > recorded["missing"]:
@@ -154,7 +167,7 @@ def judge(name, worst_errors, missing, recorded, limits, miss_ohm=None, points=N
     return "listed", "recorded miss"
 
 
-def row(name, worst_errors, missing, points=None, miss_ohm=None, prefix=ROW_PREFIX):
+def row(name, worst_errors, missing, prefix, points=None, miss_ohm=None):
     parts = []
     if missing:
         what = "points" if CASE_MARK in name else "held-out points"
@@ -174,11 +187,11 @@ def arc_name(key, keys):
     return f"{related_pin}-{pin}" + (f"~{sense[:3]}" if split else "")
 
 
-def _verdict(name, direct_loads, predicted_loads, method, time_ps, ohm, bounds, listed, limits, where):
+def _verdict(name, direct_loads, predicted_loads, method, time_ps, ohm, bounds, listed, limits, where, prefix):
     worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_loads, method, time_ps, bounds, where)
     miss_ohm = miss_r * ohm if miss_r is not None else None
     points = len(direct_loads) * len(liberty.EDGES)
-    status, reason = judge(name, worst_errors, missing, listed.get(name), limits, miss_ohm, points)
+    status, reason = judge(name, worst_errors, missing, listed.get(name), limits, prefix, miss_ohm, points)
     return {"arc": name, "status": status, "reason": reason, "missing": missing, "miss_ohm": miss_ohm,
             **{figure: asdict(error) if error else None for figure, error in worst_errors.items()}}
 
@@ -193,7 +206,8 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
     bounds = bounds_of(limits)
     kit_name, _ = corner_of(kind)
     kit = open_kit(kit_name)
-    listed = read_listed(pending)
+    prefix = row_prefix(kind)
+    listed = read_listed(pending, prefix)
     build = Path(build)
     verdicts = []
     for cell in (kit.cell(name) for name in cells):
@@ -211,12 +225,12 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
                 where = f"{predicted_path}: arc {key}"
                 if load_set == "held_out":
                     verdicts.append(_verdict(name, direct_loads, predicted_arcs[key], method, time_ps, ohm, bounds,
-                                             listed, limits, where))
+                                             listed, limits, where, prefix))
                     continue
                 for load_id, edges in direct_loads.items():
                     case = load_id.split(":", 1)[1]
                     verdicts.append(_verdict(f"{name}{CASE_MARK}{case}", {load_id: edges}, predicted_arcs[key],
-                                             method, time_ps, ohm, bounds, listed, limits, where))
+                                             method, time_ps, ohm, bounds, listed, limits, where, prefix))
     names = {verdict["arc"] for verdict in verdicts}
     cells_run = {name.split("/")[0] for name in names}
     for name in listed:

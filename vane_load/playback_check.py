@@ -5,7 +5,7 @@ import json
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.check import FIGURES, arc_name, bounds_of, judge, point_error, read_listed, worst
+from vane_load.check import FIGURES, arc_name, bounds_of, judge, point_error, read_listed, row_prefix, worst
 from vane_load.direct import read_direct
 from vane_load.driver import level_volts, window
 from vane_load.driver_tables import read_tables
@@ -88,7 +88,8 @@ def check_cell(stage, cell, kind, build, limits):
 def check_playback(cells, kind="plain", build=ROOT / "build", limits=None, pending=ROOT / "signoff" / "pending"):
     """A sample outside the gate's bounds must stand in `pending` with its worst errors, as check-ceff's misses do."""
     limits = limits or spec.limits()
-    listed = read_listed(pending, ROW_PREFIX)
+    prefix = row_prefix(kind, ROW_PREFIX)
+    listed = read_listed(pending, prefix)
     stage = open_stage(cells, kind)
     lines = ["playback: the driver model in ngspice against transistor runs, near and far end, held-out loads "
              + ", ".join(LOADS)]
@@ -98,7 +99,7 @@ def check_playback(cells, kind="plain", build=ROOT / "build", limits=None, pendi
         name, errors = check_cell(stage, cell, kind, Path(build), limits)
         names.add(name)
         worst_errors = {figure: worst([error for kind_of, error in errors if kind_of == figure]) for figure in FIGURES}
-        status, reason = judge(name, worst_errors, [], listed.get(name), limits, prefix=ROW_PREFIX)
+        status, reason = judge(name, worst_errors, [], listed.get(name), limits, prefix)
         counts[status] += 1
         lines.append(f"{status.upper():7s} {name}: " + "; ".join(
             f"{figure} {error.text()} at {error.load} {error.edge}, {error.ratio:.2f} of the bound"
