@@ -135,6 +135,26 @@ def disabled_states(kit_cell, output):
     return [state for state in states if disabled(state)]
 
 
+def floored_loads(cell, kit_cell, plan, own_capacitance):
+    """The load grid of an arc of a three-state output, whose index is total net capacitance.
+
+    The kit's first index is its own capacitance of the pin plus the smallest load it simulated
+    outside the cell. Our grid keeps the kit's last index and starts no lower than our measured
+    capacitance plus that same outside load, so the first column stands for the same load on the
+    net on either netlist kind: where ours exceeds the kit's (the extracted ebufn_4's Z), the kit's
+    first index would lie below the pin's own capacitance.
+    """
+    index = plan.arc.tables["cell_rise"].index_2
+    kit_capacitance = kit_cell.pins[plan.arc.pin].capacitance
+    if kit_capacitance is None:
+        raise CharacteriseError(f"{cell}: three-state output {plan.arc.pin} has no capacitance in the kit's Liberty")
+    outside = index[0] - kit_capacitance
+    if outside <= 0:
+        raise CharacteriseError(f"{cell}: the kit's first load index {index[0]} of {plan.arc.key} is not above "
+                                f"its capacitance {kit_capacitance} of {plan.arc.pin}")
+    return log_grid(max(index[0], own_capacitance + outside), index[-1])
+
+
 def output_capacitance_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root):
     """One deck per three-state output: the output driven by a ramp in every state that disables it.
 
@@ -330,6 +350,9 @@ def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=R
     per_cell = {}
     for name, (netlist, port_order, plans) in planned.items():
         offsets = {output: pin["capacitance"] for output, pin in outputs[name].items()}
+        for plan in plans:
+            if plan.arc.pin in offsets:
+                plan.loads = floored_loads(name, stage.kit_cells[name], plan, offsets[plan.arc.pin])
         decks, meaning = cell_decks(name, stage.kit_cells[name], plans, stage.writer, netlist, port_order,
                                     run_root, offsets)
         per_cell[name] = (plans, decks, meaning)

@@ -1,10 +1,10 @@
-* ebufn_4 A to Z at index_1 0.0531329 ns and index_2 0.0439319 pF, Z rise then fall
+* ebufn_4 A to Z at index_1 0.0531329 ns and index_2 0.0451959 pF, Z rise then fall
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "ebufn_4.spice"
 .temp 25
 
 * zcap is the written Liberty's Z capacitance, which the test sets from the committed file
-.param vdd=1.8 slew=0.0531329n index=43.9319f zcap=5.58f
+.param vdd=1.8 slew=0.0531329n index=45.1959f zcap=5.58f
 .param ramp={slew/0.6}
 
 vvpwr vpwr 0 {vdd}

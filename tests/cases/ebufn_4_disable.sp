@@ -1,11 +1,11 @@
-* ebufn_4 TE_B to Z disable at index_1 0.0531329 ns and index_2 0.0439319 pF, 0-to-Z and 1-to-Z
+* ebufn_4 TE_B to Z disable at index_1 0.0531329 ns and index_2 0.0451959 pF, 0-to-Z and 1-to-Z
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "ebufn_4.spice"
 .temp 25
 
 * the index is total net capacitance, so the capacitor is the index less Z's own capacitance;
 * zcap is the written Liberty's figure, which the test sets from the committed file
-.param vdd=1.8 slew=0.0531329n index=43.9319f zcap=5.58f
+.param vdd=1.8 slew=0.0531329n index=45.1959f zcap=5.58f
 .param ramp={slew/0.6} move={0.1*vdd}
 
 vvpwr vpwr 0 {vdd}
