@@ -4,8 +4,9 @@ PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
 VANE = PYTHONPATH=$(CURDIR) $(PYTHON) -m vane_load.cli
 KIND ?= plain
 LIBRARY_CELLS = inv_8 a2111oi_1 nand2_1 buf_1 mux2i_2 fa_1 xnor3_1 ebufn_4
-# the cells CI measures again; the others come from their committed per-cell Liberty
-SAMPLE_CELLS = inv_8 a2111oi_1 ebufn_4 mux2i_2
+# the cells CI measures again, per netlist kind; the others come from their committed per-cell Liberty
+SAMPLE_CELLS_plain = inv_8 a2111oi_1 ebufn_4 mux2i_2
+SAMPLE_CELLS_extracted = inv_8
 CELLS ?= $(LIBRARY_CELLS)
 # with PINS, `make measure` re-measures only the arcs related to those pins of one measured cell
 PINS ?=
@@ -13,9 +14,14 @@ LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
 SETS ?= review held_out
 YOSYS_TMP ?= /tmp
 
-.PHONY: all measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid driver-report test signoff clean
+.PHONY: all netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid driver-report report-extracted test signoff clean
 
 all: lib yosys
+
+# the cells' netlists; every stage writes those it needs, and an extraction runs again when
+# tcl/extract_cell.tcl, Magic or the kit's files change
+netlists:
+	$(VANE) netlists --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
 measure:
 	$(VANE) characterise --netlist $(KIND) --cells $(CELLS) $(if $(PINS),--pins $(PINS))
@@ -27,7 +33,7 @@ lib: cells
 	$(VANE) merge --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
 sample:
-	$(MAKE) lib CELLS="$(SAMPLE_CELLS)"
+	$(MAKE) lib CELLS="$(SAMPLE_CELLS_$(KIND))"
 
 # copy the per-cell files just built over the committed ones
 commit-liberty:
@@ -63,6 +69,10 @@ ceff-grid:
 
 driver-report: check-ceff
 	$(VANE) report-driver --netlist $(KIND) --cells $(LIBRARY_CELLS)
+
+# plain and extracted tables against the kit's, after `make signoff` of both kinds
+report-extracted:
+	$(VANE) report-extracted --cells $(LIBRARY_CELLS)
 
 test:
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

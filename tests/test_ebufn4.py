@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from vane_load import ROOT, liberty, runner, spec
-from vane_load.characterise import (CharacteriseError, OutputCapacitanceWriter, disabled_states,
+from vane_load.characterise import (CharacteriseError, OutputCapacitanceWriter, disabled_states, floored_loads,
                                     output_capacitance_decks, output_capacitances, plan_arcs)
 from vane_load.decks import DeckError, DeckWriter
 from vane_load.kit import open_kit
@@ -18,7 +18,6 @@ from vane_load.stage import corner_of, open_stage, unit_scale
 
 CELL = "sky130_fd_sc_hd__ebufn_4"
 CASES = Path(__file__).parent / "cases"
-LIBERTY = ROOT / "liberty" / "plain" / f"{CELL}.lib"
 
 
 @pytest.fixture(scope="module")
@@ -37,10 +36,23 @@ def kit_cell(kit_library):
     return kit_library[1]
 
 
-@pytest.fixture(scope="module")
-def written():
-    header, cells = liberty.read_liberty(LIBERTY, [CELL])
+def written(kind):
+    header, cells = liberty.read_liberty(ROOT / "liberty" / kind / f"{CELL}.lib", [CELL])
     return header, cells[CELL]
+
+
+@pytest.fixture(scope="module")
+def extracted_netlist(tmp_path_factory):
+    netlist, _ = open_stage([CELL], "extracted").netlist(CELL, "extracted", tmp_path_factory.mktemp("extracted"))
+    return netlist
+
+
+def netlist_of(kind, extracted_netlist):
+    return extracted_netlist if kind == "extracted" else None
+
+
+def case_deck(name, kind):
+    return CASES / (f"{name}.sp" if kind == "plain" else f"{name}_{kind}.sp")
 
 
 def within_table_bound(value, reference):
@@ -52,14 +64,15 @@ def within_table_bound(value, reference):
 
 # hand decks
 
-def start_hand_deck(kit, run_dir, deck, zcap=None):
-    """Start a committed deck on the kit's own ebufn_4 subcircuit; the caller waits.
+def start_hand_deck(kit, run_dir, deck, zcap=None, netlist=None):
+    """Start a committed deck on ebufn_4's subcircuit, the kit's own or the one in the file
+    `netlist`; the caller waits.
 
     `zcap` (farads) replaces the deck's Z capacitance with the written Liberty's figure.
     """
-    spice = kit.spice.read_text()
+    spice = Path(netlist).read_text() if netlist else kit.spice.read_text()
     match = re.search(r"^\.subckt " + CELL + r"\s.*?^\.ends", spice, re.M | re.S | re.I)
-    assert match, f"{kit.spice}: no subcircuit {CELL}"
+    assert match, f"{netlist or kit.spice}: no subcircuit {CELL}"
     (run_dir / "ebufn_4.spice").write_text(match.group(0) + "\n")
 
     # the deck names the kit under /opt/pdk
@@ -106,13 +119,13 @@ def grid_position(axis, scale, value):
     return position
 
 
-def run_point_deck(kit, written, run_dir, deck, timing_type, names):
+def run_point_deck(kit, written, run_dir, deck, timing_type, names, netlist=None):
     """Hand figures of a point deck, the written arc, its grid position and the time unit."""
     header, cell = written
     [arc] = [arc for arc in cell.arcs if arc.timing_type == timing_type]
     i, j = deck_point(deck, header, arc.tables["cell_rise"])
     cap_scale = header.capacitance_unit[0] * unit_scale(header.capacitance_unit[1], "f")
-    process = start_hand_deck(kit, run_dir, deck, cell.pins["Z"].capacitance * cap_scale)
+    process = start_hand_deck(kit, run_dir, deck, cell.pins["Z"].capacitance * cap_scale, netlist)
     process.wait(timeout=300)
     hand = hand_measures(hand_log(process, run_dir, deck), names)
     return hand, arc, (i, j), unit_scale(header.time_unit, "s")
@@ -120,25 +133,32 @@ def run_point_deck(kit, written, run_dir, deck, timing_type, names):
 
 # Z capacitance
 
-def product_z_capacitance(build):
-    stage = open_stage([CELL], "plain")
+def product_z_capacitance(build, kind="plain"):
+    stage = open_stage([CELL], kind)
     kit_cell = stage.kit_cells[CELL]
-    netlist, port_order = stage.netlist(CELL, "plain", build)
+    netlist, port_order = stage.netlist(CELL, kind, build)
     decks = output_capacitance_decks(CELL, kit_cell, plan_arcs(CELL, kit_cell),
                                      OutputCapacitanceWriter(*stage.writer.settings), netlist, port_order,
                                      build / "runs")
     results = runner.run_decks(decks, build / "runs", build / "cache", workers=1)
     pins = output_capacitances(kit_cell, decks, results, stage.corner.vdd, stage.writer.cap_scale)
-    return pins["Z"], stage.writer.cap_scale
+    return pins["Z"], stage.writer.cap_scale, netlist
 
 
 @pytest.mark.ngspice
-def test_z_capacitance_agrees_with_ac_sweep(kit, tmp_path_factory):
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+def test_z_capacitance_agrees_with_ac_sweep(kit, tmp_path_factory, kind):
+    # the product's netlist first, so that the extracted kind's hand deck reads Magic's netlist too
+    product_dir = tmp_path_factory.mktemp("product")
+    if kind == "extracted":
+        netlist, _ = open_stage([CELL], kind).netlist(CELL, kind, product_dir)
+    else:
+        netlist = None
     deck = CASES / "ebufn_4_z_ac.sp"
     hand_dir = tmp_path_factory.mktemp("hand")
-    process = start_hand_deck(kit, hand_dir, deck)
+    process = start_hand_deck(kit, hand_dir, deck, netlist=netlist)
     try:
-        product, cap_scale = product_z_capacitance(tmp_path_factory.mktemp("product"))
+        product, cap_scale, _ = product_z_capacitance(product_dir, kind)
     finally:
         process.wait(timeout=300)
     rows = re.findall(r"^CAP (\S+) (\S+) (\S+)", hand_log(process, hand_dir, deck), re.M)
@@ -161,20 +181,24 @@ def test_z_capacitance_agrees_with_ac_sweep(kit, tmp_path_factory):
 # disable and A to Z points
 
 @pytest.mark.ngspice
-def test_disable_point_agrees_with_second_simulation(kit, written, tmp_path):
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+def test_disable_point_agrees_with_second_simulation(kit, extracted_netlist, tmp_path, kind):
     names = ["rise_delay", "fall_delay"]
-    hand, arc, (i, j), time_scale = run_point_deck(kit, written, tmp_path, CASES / "ebufn_4_disable.sp",
-                                                   "three_state_disable", names)
+    hand, arc, (i, j), time_scale = run_point_deck(kit, written(kind), tmp_path, case_deck("ebufn_4_disable", kind),
+                                                   "three_state_disable", names, netlist_of(kind, extracted_netlist))
     for edge in liberty.EDGES:
         table = arc.tables[f"cell_{edge}"].values[i, j] * time_scale
         assert within_table_bound(table, hand[f"{edge}_delay"]), (edge, table, hand[f"{edge}_delay"])
 
 
 @pytest.mark.ngspice
-def test_a_to_z_point_counts_total_net_capacitance(kit, written, tmp_path):
+@pytest.mark.parametrize("kind", ["plain", "extracted"])
+def test_a_to_z_point_counts_total_net_capacitance(kit, extracted_netlist, tmp_path, kind):
     names = ["rise_delay", "fall_delay", "whole_rise_delay", "whole_fall_delay"]
-    hand, arc, (i, j), time_scale = run_point_deck(kit, written, tmp_path, CASES / "ebufn_4_a_z.sp",
-                                                   "combinational", names)
+    hand, arc, (i, j), time_scale = run_point_deck(kit, written(kind), tmp_path, case_deck("ebufn_4_a_z", kind),
+                                                   "combinational", names, netlist_of(kind, extracted_netlist))
+    print(kind, {name: f"{value * 1e12:.1f} ps" for name, value in hand.items()},
+          {edge: f"{arc.tables[f'cell_{edge}'].values[i, j] * time_scale * 1e12:.1f} ps" for edge in liberty.EDGES})
     floor = spec.value(spec.limits(), "table", "floor_ps") * 1e-12
     for edge in liberty.EDGES:
         table = arc.tables[f"cell_{edge}"].values[i, j] * time_scale
@@ -226,3 +250,30 @@ def test_load_index_at_z_capacitance_fails(kit, kit_library):
     state = plan.edges["rise"].states[0]
     with pytest.raises(DeckError, match="not above"):
         writer.point("x", plan, "rise", state, plan.slews[0], 0.005, ["A", "TE_B"], offset=0.005, floating=True)
+
+
+# the load grid of Z
+
+def test_load_grid_starts_at_the_kits_outside_load(kit_cell):
+    [plan] = [plan for plan in plan_arcs(CELL, kit_cell) if plan.arc.timing_type == "combinational"]
+    index = plan.arc.tables["cell_rise"].index_2
+    kit_capacitance = kit_cell.pins["Z"].capacitance
+    outside = index[0] - kit_capacitance
+    assert outside == pytest.approx(0.0005, rel=1e-3)
+    # a Z lighter than the kit's keeps the kit's range, and one just heavier starts past it
+    assert floored_loads(CELL, kit_cell, plan, kit_capacitance - 1e-7) == plan.loads
+    heavier = floored_loads(CELL, kit_cell, plan, kit_capacitance + 1e-6)
+    assert heavier[0] == pytest.approx(index[0] + 1e-6, rel=1e-5) and heavier[0] > plan.loads[0]
+    assert heavier[-1] == plan.loads[-1]
+    # the extracted Z
+    assert floored_loads(CELL, kit_cell, plan, 0.0087429)[0] == pytest.approx(0.0092428, rel=1e-5)
+
+
+def test_load_grid_needs_the_kits_capacitance_below_its_first_index(kit_cell):
+    [plan] = [plan for plan in plan_arcs(CELL, kit_cell) if plan.arc.timing_type == "combinational"]
+    index = plan.arc.tables["cell_rise"].index_2
+    for capacitance, message in ((None, "has no capacitance"), (index[0], "is not above")):
+        pin = dataclasses.replace(kit_cell.pins["Z"], capacitance=capacitance)
+        cell = dataclasses.replace(kit_cell, pins={**kit_cell.pins, "Z": pin})
+        with pytest.raises(CharacteriseError, match=message):
+            floored_loads(CELL, cell, plan, 0.005)

@@ -15,6 +15,14 @@ def _cells(arguments):
     return kit_name, [kit.cell(cell) for cell in arguments.cells]
 
 
+def netlists(arguments):
+    from vane_load.stage import open_stage
+    stage = open_stage(arguments.cells, arguments.netlist)
+    for cell in stage.names:
+        path, _ = stage.netlist(cell, arguments.netlist, Path(arguments.build))
+        print(f"wrote {path}")
+
+
 def characterise(arguments):
     from vane_load.characterise import characterise as run
     for path in run(arguments.cells, arguments.netlist, Path(arguments.build), arguments.workers,
@@ -130,10 +138,16 @@ class CheckFailed(VaneError):
     pass
 
 
+def report_extracted(arguments):
+    from vane_load.extracted_report import write_report
+    print(f"wrote {write_report(arguments.cells, Path(arguments.build))}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="vane-load")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function, text in (("characterise", characterise, "measure cells on lumped loads"),
+    for name, function, text in (("netlists", netlists, "write the cell netlists of a kind (extracted: by Magic)"),
+                                 ("characterise", characterise, "measure cells on lumped loads"),
                                  ("write", write, "write one Liberty file per measured cell"),
                                  ("merge", merge, "merge per-cell Liberty files into one library"),
                                  ("loads", loads, "write the pi loads of every arc"),
@@ -145,7 +159,8 @@ def main(argv=None):
                                  ("playback", playback, "play the driver models back in ngspice against transistor "
                                                         "runs"),
                                  ("report-ceff", report_ceff, "write reports/ceff_first_cells.md"),
-                                 ("report-driver", report_driver, "write reports/driver_model_first_cells.md")):
+                                 ("report-driver", report_driver, "write reports/driver_model_first_cells.md"),
+                                 ("report-extracted", report_extracted, "write reports/extracted.md")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--cells", nargs="+", required=True)
         command.add_argument("--netlist", default="plain", choices=["plain", "extracted"])
