@@ -246,3 +246,28 @@ stand-in circuit.
      - ``tests/test_runner.py`` (at, just inside and just past one step before the stop time, a
        measurement missing, an early end, the exit status of a last aborted transient, and a real
        abort of the fa_1 point) and the named case ``fresh_fa1_cin_cout_stop``, which runs.
+   * - 22
+     - On Magic's netlist ebufn_4's Z has 8.74 fF of its own, above the kit's first load index of
+       5.70 fF, so the first column of a table indexed by total net capacitance asked for a negative
+       capacitor and the extracted characterisation stopped.
+     - A three-state output's grid keeps the kit's last index and starts at our Z capacitance plus
+       the kit's smallest outside load (its first index less its Z capacitance), on both kinds, so
+       the plain ebufn_4 was measured again from 6.08 fF.
+     - ``tests/test_ebufn4.py`` (a Z just lighter and just heavier than the kit's, the extracted Z, a
+       kit pin without capacitance or at its first index), and the hand decks of both kinds at the
+       new grid points.
+   * - 23
+     - Magic writes an extracted cell's capacitors in another order on every run, so the netlist
+       text, every deck's cache key and possibly the last digits of the results changed from run to
+       run of the same layout.
+     - ``tcl/extract_cell.tcl`` writes each capacitor with its nets sorted and numbers them in sorted
+       order.
+     - Two extractions of inv_8 and fa_1 gave the same text; ``tests/test_inv8_extracted_point.py``
+       holds its committed deck's subcircuit equal to a fresh extraction.
+   * - 24
+     - With a second netlist kind, a listed Ceff or playback miss did not say which kind it was
+       measured on, so a plain row would stand for an extracted miss too.
+     - Rows are keyed ``vane-load:ceff:KIND:`` and ``vane-load:playback:KIND:``, each gate reads only
+       its own kind's rows, and a row of the stem that names no kind fails both.
+     - ``tests/test_check.py`` (rows of both kinds in one file, a row without a kind and one with an
+       unknown kind).

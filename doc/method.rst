@@ -35,6 +35,31 @@ Plain netlists are the kit's subcircuits, copied from ``libs.ref/sky130_fd_sc_hd
 ``build/netlists/plain/CELL.sp`` at run time. The subcircuit's own port order is used when the cell
 is placed in a deck. VPWR and VPB are tied to vdd, VGND and VNB to ground.
 
+Extracted netlists are Magic's C-only extractions of the kit's layout, written by
+``tcl/extract_cell.tcl`` into ``build/netlists/extracted/CELL.sp``. Magic 8.3 with the kit's
+``sky130A.magicrc`` reads the kit's GDS (``libs.ref/sky130_fd_sc_hd/gds``) once per run and, for each
+cell, runs ``load``, ``extract all``, ``ext2spice lvs``, ``ext2spice cthresh 0`` and ``ext2spice``,
+which gives the kit's devices with their drawn diffusion areas and perimeters and every parasitic
+capacitor (inv_8: 16 devices and 15 capacitors; fa_1: 28 and 112). The script rewrites the
+subcircuit header from Magic's port order, which follows label positions (inv_8: VNB VPB VGND VPWR Y
+A), into the kit's, and ``vane_load/netlists.py`` then checks every header against the kit's
+subcircuit and stops with the cell named when they differ. Magic writes the capacitors in an order
+that changes from one run to the next, so the script writes each with its two nets sorted and numbers
+them in sorted order, and one layout always gives the same text. A cell missing from the GDS, a Magic
+error or a netlist that Magic did not write stops the stage with the cell named. The first line of
+each netlist holds a key of Magic's version, the script and the kit's GDS, SPICE and magicrc files;
+every stage extracts again, in one Magic run for all the cells it needs, when the key differs.
+Internal nets keep Magic's names, which are the kit's netlists' names too (both come from the same
+layout), and the switch-level reader of ``vane_load/stage_nets.py`` skips the capacitors, so the
+output stages and the gate nets that drive the driver models are the same on both kinds
+(``tests/test_extract.py``). ``signoff/extracted.toml`` names these files with ``netlist``, so
+``signoff`` simulates the very circuits that we measured.
+
+A first run of the extraction reproduced all sixteen points of the planning note's first look at
+Magic-extracted cells, and its plain column, to 0.1 ps (inv_8, xnor3_1, a2111oi_1 and mux2i_2; one
+ngspice transient per point at 100 ps and 10 or 50 fF, by an exploratory script that is not part of the
+project, on 2026-12-20).
+
 Stimulus and thresholds
 -----------------------
 
@@ -101,17 +126,28 @@ driver's own Z included, and the kit indexes ebufn_4's tables the same way (its 
 capacitance: the simulated capacitor is the index less our measured Z capacitance, and every table
 lookup on an external load (``vane_load/ceff.py``) adds the pin's capacitance of that library
 first. The capacitance decks run before the arc decks, because every load of the arc decks
-depends on them. Our Z capacitance is 5.58 fF: 5.13 fF with A low and 6.03 fF with A high, where
-the internal node between the output PMOS and the header follows Z. An ``ac`` analysis of the same
-netlist at 100 MHz, averaged over the swing, gives 5.58 fF too (``tests/test_ebufn4.py``).
+depends on them. Our Z capacitance is 5.58 fF on the plain netlist: 5.13 fF with A low and 6.03 fF
+with A high, where the internal node between the output PMOS and the header follows Z. On Magic's
+netlist it is 8.74 fF, with the drawn drain areas of the four output devices and the wiring on Z.
+An ``ac`` analysis of the same netlist at 100 MHz, averaged over the swing, gives the same figure
+within 5% on both kinds (``tests/test_ebufn4.py``).
+
+The load grid of a three-state output keeps the kit's last index and starts at our measured
+capacitance plus the smallest load that the kit placed outside the cell, its first index less its
+own capacitance of the pin (0.50 fF), unless the kit's first index is larger
+(``characterise.floored_loads``). The first column then stands for the same load on the net on both
+kinds: 6.08 fF on plain and 9.24 fF on extracted netlists, where the kit's 5.70 fF would lie below
+the extracted Z's own capacitance.
 
 ``signoff`` arcs places a capacitor equal to the index on Z, where OpenSTA's
 ``total_output_net_capacitance`` already holds Z's own capacitance (``report_dcalc`` on ebufn_4
 with ``set_load 0`` reports 0.005580 pF). Every ebufn_4 point it simulates is therefore 5.58 fF
 heavier than our table, and the items that fall outside its bound stand in ``signoff/pending`` as a
 ``tool:`` row. The hand deck in ``tests/test_ebufn4.py`` holds one A to Z point both ways: at
-53.1 ps and 43.9 fF the rise delay is 237.2 ps at the index less Z's capacitance, as in our table,
-and 259.4 ps at the whole index.
+53.1 ps and 45.2 fF the rise delay is 242.2 ps at the index less Z's capacitance, as in our table,
+and 264.5 ps at the whole index. On the extracted netlist, whose Z has 8.74 fF, the same holds at
+53.1 ps and 54.4 fF: 289.0 ps at the index less Z's capacitance, as in our table, and 323.8 ps at the
+whole index, and ``signoff``'s extracted arcs miss the same ebufn_4 items for the same reason.
 
 Grid and simulation control
 ---------------------------
@@ -403,8 +439,8 @@ near-end delay and slew within 5% or 2 ps, and the worst far-end delay and slew 
 ``spec/limits.toml``. Each named case is judged on its own with the same bounds, under
 ``CELL/PIN-OUTPUT@CASE``, and an arc counts as validated only when its held-out loads and all its
 named cases pass. An arc that misses stands in ``signoff/pending`` as
-``vane-load:ceff:CELL/PIN-OUTPUT`` (with ``~pos`` or ``~neg`` after a split arc, as in
-``fa_1/A-SUM~neg``) with its four worst errors, the count of held-out points without
+``vane-load:ceff:KIND:CELL/PIN-OUTPUT``, KIND being the netlist kind it was measured on (with
+``~pos`` or ``~neg`` after a split arc, as in ``fa_1/A-SUM~neg``), with its four worst errors, the count of held-out points without
 a value and the smallest held-out R at which it misses. A named case that misses stands under its
 own name with its own errors until it passes. It is still simulated and judged in every
 run, and fails the gate when a worst error grows past the recorded one by more than the listed

@@ -5,14 +5,17 @@ rather than a lumped capacitor. It re-measures the cells in ngspice with its own
 own small Liberty library from those measurements, and compares the kit's tables, our tables and
 OpenSTA's delay calculation against direct transistor-level runs.
 
-Built so far: the kit's Liberty reader, the lumped-load characterisation of the eight cells
+Built so far: the kit's Liberty reader, and the lumped-load characterisation of the eight cells
 `inv_8`, `a2111oi_1`, `nand2_1`, `buf_1`, `mux2i_2`, `fa_1`, `xnor3_1` and `ebufn_4` (with its
-three-state enable and disable arcs) on the kit's plain netlists at tt_025C_1v80, the Liberty writer
-and a Yosys mapping check that uses every cell. On top of these come the pi loads of every arc, direct ngspice runs into them at both
-ends, four NLDM predictions from effective capacitance (ours and the kit's tables), a driver model of
-every arc from its measured output current with its ngspice playback, and the `check-ceff` gate on
-held-out loads and named review cases, which judges our tables at the driver model's effective
-capacitances at both ends (the far end from the model's near end re-timed through the table). What the plan
+three-state enable and disable arcs) at tt_025C_1v80 on two netlist kinds: the kit's plain SPICE
+netlists, and Magic's C-only extractions of the kit's layout (`tcl/extract_cell.tcl`), which carry
+the layout capacitance that the kit's tables hold. Each kind has its own Liberty library, signed off
+by its own configuration, and a Yosys mapping check that uses every cell. On top of these come the
+pi loads of every arc, direct ngspice runs into them at both ends, four NLDM predictions from
+effective capacitance (ours and the kit's tables), a driver model of every arc from its measured
+output current with its ngspice playback, and the `check-ceff` gate on held-out loads and named
+review cases, which judges our tables at the driver model's effective capacitances at both ends (the
+far end from the model's near end re-timed through the table), all on both kinds. What the plan
 holds beyond that is listed, row by row, in `signoff/pending`, together with the arcs that miss the
 gate and their measured errors.
 
@@ -28,14 +31,17 @@ tests run with
 
     python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && make test
 
+Every target takes `KIND=plain` (the default) or `KIND=extracted`. `make netlists KIND=extracted`
+writes Magic's extractions into `build/netlists/extracted/`, and every stage of that kind extracts
+again by itself when `tcl/extract_cell.tcl`, Magic or the kit's files change.
 `make commit-liberty` copies the per-cell files just built over the committed ones in
-`liberty/plain/`. `make lib CELLS=inv_8` re-measures one cell and merges the library again from the
+`liberty/KIND/`. `make lib CELLS=inv_8` re-measures one cell and merges the library again from the
 other cells' files, and `make lib CELLS=a2111oi_1 PINS='A1 A2'` re-measures only the arcs of those
 pins of a cell measured before, which is what the a2111oi fault's build does. Decks read the kit's
 model section reduced to the devices of its cells (`build/models/`), which ngspice reads in 0.4 s
-instead of 13 s. CI is `.ci/run`. It re-measures `make sample` (inv_8, a2111oi_1, ebufn_4 and
-mux2i_2, the cells that the planted faults need) and takes the other four cells from their
-committed files.
+instead of 13 s. CI is `.ci/run`, which builds and checks both kinds. Its `make sample` re-measures inv_8, a2111oi_1,
+ebufn_4 and mux2i_2 on plain netlists and inv_8 on extracted ones (the cells that the planted faults
+need) and takes the other cells from their committed files.
 
 `make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, builds the
 driver models (`make driver`), predicts the loads from the tables and holds both ends to the bounds
@@ -52,11 +58,14 @@ pi-load transients for the eight cells, 26 minutes on six cores) and writes `rep
 | ngspice 45 | every measurement |
 | Yosys | mapping a design with each written library |
 | OpenSTA (`sta`) | delay calculation on RC nets (not built yet) |
-| Magic 8.3 | extracted netlists and the fanout net (not built yet) |
+| Magic 8.3 | extracted netlists; the fanout net (not built yet) |
 | `signoff` | sign-off of every written library |
 
 The Python packages are pinned in `pyproject.toml` (numpy, scipy, matplotlib, liberty-parser and
 pytest). The process kit is sky130A under `$PDK_ROOT`.
 
-`signoff` is the project's sign-off. `signoff run signoff/plain.toml` re-simulates our tables and
-compares them with the kit's, and its last line is the verdict. Only SIGNOFF PASS is signed off.
+`signoff` is the project's sign-off. `signoff run signoff/plain.toml` and
+`signoff run signoff/extracted.toml` (or `make signoff KIND=...`) re-simulate our tables on the
+netlists we measured and compare them with the kit's, and the last line of each is its verdict. Only
+SIGNOFF PASS is signed off. `make report-extracted`, after both, writes `reports/extracted.md`, our
+tables of both kinds against the kit's per cell and arc.
