@@ -84,8 +84,8 @@ def test_judge_far_end():
     recorded = {**RECORDED, "far_delay_pct": 12.0, "far_delay_ps": 3.0}
     assert judge("c/A-Y", far_miss, [], recorded, LIMITS, PREFIX)[0] == "listed"
     grown = figures(far_delay=Error(13.1, 3.6, 1.31, "h3", "fall"))
-    assert judge("c/A-Y", grown, [], recorded, LIMITS, PREFIX) == ("fail", "far_delay grew to +13.1% (+3.60 ps) from the "
-                                                           "recorded +12.0% (+3.00 ps)")
+    assert judge("c/A-Y", grown, [], recorded, LIMITS, PREFIX) == (
+        "fail", "far_delay grew to +13.1% (+3.60 ps) from the recorded +12.0% (+3.00 ps)")
 
 
 def test_judge_counts_points_without_a_value():
@@ -137,7 +137,8 @@ def test_read_listed(tmp_path):
         "near_delay_pct": 3.2, "near_delay_ps": 1.1, "near_slew_pct": -45.1, "near_slew_ps": -20.3,
         "far_delay_pct": 58.1, "far_delay_ps": 20.95, "far_slew_pct": 11.1, "far_slew_ps": 3.99, "missing": 4}}
     assert read_listed(pending, "vane-load:ceff:extracted:") == {}
-    pending.write_text("vane-load:ceff:plain:cell/A-Y  worst near delay +3.2% (+1.10 ps), near slew -45.1% (-20.30 ps)\n")
+    pending.write_text("vane-load:ceff:plain:cell/A-Y  worst near delay +3.2% (+1.10 ps), "
+                       "near slew -45.1% (-20.30 ps)\n")
     with pytest.raises(CheckError, match="does not give"):
         read_listed(pending, PREFIX)
     with pytest.raises(CheckError, match="not found"):

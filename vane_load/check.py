@@ -3,10 +3,11 @@ at both ends.
 
 An arc passes when the gate's method, with our table, holds the worst near-end delay and slew
 within the near-end bound of spec/limits.toml and the worst far-end delay and slew within the
-path bound. An arc that misses must stand in signoff/pending under vane-load:ceff:KIND:CELL/PIN-OUTPUT,
-KIND being the netlist kind it was measured on, with its recorded worst errors and the count of points without a value; it is still judged, and
-fails when a worst error grows past the recorded one by more than the listed margin or when more
-points lose their value. A row whose arc now passes fails too, because it no longer stands for a
+path bound. An arc that misses must stand in signoff/pending under
+vane-load:ceff:KIND:CELL/PIN-OUTPUT, KIND being the netlist kind it was measured on, with its
+recorded worst errors and the count of points without a value; it is still judged, and fails when
+a worst error grows past the recorded one by more than the listed margin or when more points lose
+their value. A row whose arc now passes fails too, because it no longer stands for a
 miss. Each named review case of an arc is judged the same way on its own, under
 vane-load:ceff:KIND:CELL/PIN-OUTPUT@CASE, so a case that once showed a miss cannot drop out of the gate.
 """
