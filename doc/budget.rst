@@ -12,88 +12,141 @@ CI on 2 cores
 -------------
 
 ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with an empty ``HOME``, ``CI=true`` and
-``../shared`` beside it, and nothing else running on the machine (2026-12-20). fba7357 is the last
-commit before this work, run again with only the CPU count of ``.ci/run`` added. cddb727 was timed
-before ``.ci/run`` counted CPU per step.
+``../shared`` beside it, and nothing else running on the machine (2026-12-20). 5ec1b3b is the first
+commit that builds and signs off both netlist kinds. dbf4e1a is the last plain-only commit, and
+fba7357 the last one before the plain work was made cheaper.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - cddb727 wall
      - fba7357 wall
      - fba7357 CPU
      - dbf4e1a wall
      - dbf4e1a CPU
+     - 5ec1b3b wall
+     - 5ec1b3b CPU
    * - venv and pip install
-     - 40
      - 60
      - 59
      - 65
      - 64
+     - 47
+     - 45
    * - ``make test``
-     - 116
      - 118
      - 156
      - 105
      - 123
-   * - sample characterisation (inv_8, a2111oi_1, ebufn_4, mux2i_2) and the Liberty
-     - 672
+     - 191
+     - 298
+   * - plain sample (inv_8, a2111oi_1, ebufn_4, mux2i_2) and the Liberty
      - 728
      - 1,411
      - 644
      - 1,237
-   * - ``make driver``: pi loads, driver decks and the solves
-     - 628
+     - 608
+     - 1,171
+   * - plain ``make driver``: pi loads, driver decks and the solves
      - 637
      - 1,022
      - 202
      - 394
-   * - ``make check-ceff``: pi-load runs, predictions and the gate
-     - 686
+     - 206
+     - 400
+   * - plain ``make check-ceff``: pi-load runs, predictions and the gate
      - 639
      - 1,191
      - 373
      - 727
-   * - ``make playback``
-     - 25
+     - 332
+     - 647
+   * - plain ``make playback``
      - 25
      - 26
      - 20
      - 21
-   * - Yosys mapping
-     - 1
+     - 21
+     - 22
+   * - extracted sample (inv_8) and the Liberty
+     -
+     -
+     -
+     -
+     - 62
+     - 62
+   * - extracted ``make driver``
+     -
+     -
+     -
+     -
+     - 201
+     - 386
+   * - extracted ``make check-ceff``
+     -
+     -
+     -
+     -
+     - 356
+     - 697
+   * - extracted ``make playback``
+     -
+     -
+     -
+     -
+     - 17
+     - 17
+   * - Yosys mapping, both kinds
      - 1
      - 1
      - 0
      - 1
+     - 0
+     - 2
    * - ``signoff run signoff/plain.toml`` with its four faults
-     - 944
      - 436
      - 844
      - 142
      - 253
+     - 99
+     - 171
+   * - ``signoff run signoff/extracted.toml`` with its two faults
+     -
+     -
+     -
+     -
+     - 74
+     - 96
+   * - ``make report-extracted``
+     -
+     -
+     -
+     -
+     - 5
+     - 5
    * - total
-     - 3,112
      - 2,645
      - 4,711
      - 1,552
      - 2,820
+     - 2,219
+     - 4,019
 
-dbf4e1a passed in 25 min 52 s of wall time and 47.0 min of CPU, against 44 min 5 s and 78.5 min on
-fba7357 and 51 min 52 s and 92.1 min on cddb727. Its decks summed to 1,234 s in the sample (12 decks, the longest ebufn_4 TE_B to Z at
-167 s), 269 s in the driver step (38 decks, none over 47 s) and 645 s in check-ceff (72 decks, none
-over 26 s). The rest of the driver step's CPU is the solves, and in ``signoff`` the four faults took
-122 s. Runs of the same kind on commits on the way gave 28 min 45 s and 51.3 min of CPU (fc83316,
-with other work on the other six cores), 27 min 18 s and 49.9 min (ba5e996), and 31 min 43 s and
-57.6 min (789da02, the slow run quoted above, before the last two changes below).
+5ec1b3b passed in 36 min 58 s of wall time and 67.0 min of CPU, 23 minutes inside the 60-minute
+limit. The extracted kind added 710 s of wall time and 1,259 s of CPU to the plain work, whose steps
+took about what they took on dbf4e1a. The tests took 86 s longer, of which the new tests of the
+extraction, the extracted inv_8 point and the extracted ebufn_4 decks account for about 25 s on an
+idle machine (five Magic runs of 3 to 4 s each and their decks); the rest is the run-to-run spread
+described above. ebufn_4 was measured again in the plain sample on its new load grid (Measurement
+method, "Three-state outputs"), at the cost it had before.
 
-These changes moved the steps, in the order they were made:
+dbf4e1a, the last plain-only commit, passed in 25 min 52 s and 47.0 min of CPU, against 44 min 5 s
+and 78.5 min on fba7357. These changes made the plain work cheaper, in the order they were made:
 
 - Every deck reads ``build/models/sky130hd.tt.spice``, the kit's tt section reduced to the devices
   of the hd cells, which ngspice reads in 0.4 s where the whole section took 13 s. That was most of
   a held-out pi-load deck's time and 12 s of every arc and driver deck. The results are the same
-  (``doc/method.rst``, "Corner and netlists").
+  (Measurement method, "Corner and netlists").
 - The a2111oi fault re-measures only A1 and A2 (404 of a2111oi_1's 2,210 points).
 - The driver solves and the Ceff predictions run one cell per worker process, where they ran one
   cell after another.
@@ -111,64 +164,154 @@ CI on 8 cores
 -------------
 
 ``.ci/run`` on a clean clone with an empty ``HOME`` and ``CI=true`` on all eight cores, nothing
-else running (2026-12-20). The column before it is the same kind of run on 8f35bd0, before this
-work.
+else running (2026-12-20). ea5532f differs from 5ec1b3b only in a tidied report module, docstrings
+and the committed report.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8f35bd0 wall
      - dbf4e1a wall
      - dbf4e1a CPU
+     - ea5532f wall
+     - ea5532f CPU
    * - venv and pip install
-     - 77
      - 57
      - 55
+     - 50
+     - 49
    * - ``make test``
-     - 180
      - 85
      - 110
-   * - sample characterisation (inv_8, a2111oi_1, ebufn_4, mux2i_2) and the Liberty
-     - 356
+     - 111
+     - 140
+   * - plain sample and the Liberty
      - 189
      - 1,238
-   * - ``make driver``: pi loads, driver decks and the solves
-     - 444
+     - 186
+     - 1,223
+   * - plain ``make driver``
      - 90
      - 422
-   * - ``make check-ceff``: pi-load runs, predictions and the gate
-     - 295
+     - 93
+     - 431
+   * - plain ``make check-ceff``
      - 110
      - 710
-   * - ``make playback``
-     - 30
+     - 124
+     - 791
+   * - plain ``make playback``
      - 21
      - 27
-   * - Yosys mapping
-     - 1
+     - 24
+     - 30
+   * - extracted sample and the Liberty
+     -
+     -
+     - 55
+     - 58
+   * - extracted ``make driver``
+     -
+     -
+     - 107
+     - 459
+   * - extracted ``make check-ceff``
+     -
+     -
+     - 130
+     - 839
+   * - extracted ``make playback``
+     -
+     -
+     - 20
+     - 26
+   * - Yosys mapping, both kinds
      - 1
      - 0
-   * - ``signoff run signoff/plain.toml`` with its four faults
-     - 244
+     - 1
+     - 2
+   * - ``signoff run signoff/plain.toml``
      - 72
      - 260
+     - 65
+     - 232
+   * - ``signoff run signoff/extracted.toml``
+     -
+     -
+     - 72
+     - 114
+   * - ``make report-extracted``
+     -
+     -
+     - 5
+     - 7
    * - total
-     - 1,627
      - 625
      - 2,822
+     - 1,043
+     - 4,401
 
-dbf4e1a passed in 10 min 25 s on eight cores, against 27 min 7 s on 8f35bd0, with about the CPU
-of the 2-core run (2,822 s against 2,820 s).
+ea5532f passed in 17 min 23 s on eight cores, with 73.4 min of CPU against 67.0 min on two cores.
 
-Budget for the extracted kind
------------------------------
+The extracted kind
+------------------
 
-CI must end within 60 minutes on 2 cores. The plain work took 25.9 minutes of wall time on
-dbf4e1a, so 34.1 minutes are left for the extracted kind. The plain steps kept both cores busy for
-most of that (47.0 minutes of CPU), and the ones the extracted kind repeats cost, on the same run,
-20.6 minutes of CPU for a four-cell sample, 6.6 for the driver models of eight cells, 12.1 for
-their pi-load runs and gate, and 4.2 for ``signoff`` with four faults.
+Magic's netlists cost little more to simulate than the kit's: all eight extracted cells took
+6,083 s of deck time in ``make lib KIND=extracted`` (820 s on eight cores, 2026-12-20), against
+5,867 s for the plain ones with the whole model section, and the extracted driver and pi-load
+steps took 386 and 697 s of CPU on two cores against 400 and 647 s for plain. Extracting the eight
+cells is one Magic run of about 5 s, most of it reading the kit's GDS. CI re-measures only inv_8 on
+extracted netlists, the cell whose no-capacitor fault needs a fresh build, and signs off the other
+seven from their committed files, as the plain sample does for its four.
+
+.. list-table:: Extracted cells in ``make lib KIND=extracted`` on eight cores (2026-12-20)
+   :header-rows: 1
+
+   * - Cell
+     - Decks
+     - Points
+     - Core time (s)
+     - Longest deck (s)
+   * - fa_1
+     - 6
+     - 3,612
+     - 3,002
+     - 705 (B to SUM)
+   * - xnor3_1
+     - 3
+     - 2,406
+     - 1,630
+     - 571 (A to X)
+   * - a2111oi_1
+     - 5
+     - 2,210
+     - 646
+     - 189 (B1 to Y)
+   * - mux2i_2
+     - 3
+     - 1,206
+     - 434
+     - 151 (S to Y)
+   * - ebufn_4
+     - 3
+     - 608
+     - 255
+     - 160 (TE_B to Z)
+   * - inv_8
+     - 1
+     - 202
+     - 54
+     - 54
+   * - nand2_1
+     - 2
+     - 404
+     - 42
+     - 22
+   * - buf_1
+     - 1
+     - 202
+     - 20
+     - 20
 
 Characterisation per cell
 -------------------------

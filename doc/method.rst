@@ -496,3 +496,22 @@ cells. Of the eleven worst re-timed errors that the planning run gives by arc an
 cells, ten come out within 0.1 of a point. The eleventh, a2111oi_1 A1 rising, is -2.4% against
 -0.6%, and its worst point (h9) gets its value only through the bracket rule, as the planning run's
 points of up to -2.5% did.
+
+The extracted library holds all eight cells, measured on Magic's netlists with the same decks
+(``make lib KIND=extracted``, 820 s on eight cores, every per-cell file equal byte for byte to a first
+run whose netlists held the capacitors in Magic's own order). In the clean-clone run of ``.ci/run``
+on 5ec1b3b on two cores (2026-12-20), ``signoff run signoff/extracted.toml`` ended SIGNOFF OPEN:
+lock, rebuilt, liberty (28 of 28), logic (9 of 9), reference and both extraction faults passed, and
+250 of 260 arcs items passed, the other ten being ebufn_4 points under the extracted ``tool:`` row
+of three-state outputs. ``kit_median_error_tt_extracted_pct`` is 6.80 against the 10% bound, where
+the plain library gives 18.89. On Magic's netlists the kit's tables come within 6% of our runs for
+inv_8, a2111oi_1 and xnor3_1 and within 10% for nand2_1 and fa_1 (median of |kit - ours| / |kit| per
+cell). buf_1 (10.3%), mux2i_2 (11.1%) and ebufn_4 (17.7%) stay further off: the kit reads slower
+than our runs on mux2i_2 (+12.4% median of (kit - ours) / |ours|) and ebufn_4 (+21.5%), and faster on
+nand2_1, buf_1 and fa_1 (-8.0% to -9.4%) (``reports/extracted.md``). In the same run ``make check-ceff
+KIND=extracted`` validated 29 of the 30 arcs at both ends and listed a2111oi_1 A1 for two
+rising-output held-out points without a value, for the same reason as on plain, and
+``make playback KIND=extracted`` lists the same two samples as on plain (fa_1 A to SUM near slew
+-13.3%, xnor3_1 A to X near slew -5.8%). The gate's worst held-out errors on extracted netlists are
+-3.0% in near delay (inv_8 fall), -4.1% in near slew (ebufn_4 A to Z fall), -2.7% in far delay and
+-3.1% in far slew (a2111oi_1 A2 fall).
