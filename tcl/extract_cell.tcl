@@ -13,8 +13,8 @@
 #
 # Magic orders a subcircuit's ports by label position (inv_8: VNB VPB VGND VPWR Y A); the header is
 # rewritten into the kit's order, which every deck and `signoff` instantiate by, and the capacitors
-# are sorted (sort_capacitors). Exit codes: 2 for a
-# cell that the GDS lacks, 3 for a cell whose ports differ from the kit's, 4 for a missing output.
+# are sorted (sort_capacitors). Exit codes: 2 for a cell that the GDS lacks, 3 for a cell whose ports
+# differ from the kit's, 4 for a missing output.
 
 proc fail {code message} {
     puts stderr "extract_cell: $message"
