@@ -15,8 +15,9 @@ PINS ?=
 LIBRARY = build/liberty/vane_load_$(KIND)_tt_025C_1v80.lib
 SETS ?= review held_out fanout
 YOSYS_TMP ?= /tmp
+TESTS ?=
 
-.PHONY: all built fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid driver-report report-extracted test signoff clean
+.PHONY: all built fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid vd-forms report-vd-forms driver-report report-extracted test signoff clean
 
 all: lib yosys
 	$(VANE) built --netlist $(KIND) --cells $(CELLS)
@@ -82,6 +83,13 @@ ceff-grid:
 	$(MAKE) direct driver ceff SETS="review held_out grid fanout"
 	$(VANE) report-ceff --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
+# the loaded gate-net rule's cheaper form against the mixed-Vd solve, on the grid (after `make ceff-grid`)
+vd-forms:
+	$(VANE) vd-forms --netlist $(KIND) --cells fa_1 ebufn_4
+
+report-vd-forms:
+	$(VANE) report-vd-forms
+
 driver-report: check-ceff
 	$(VANE) report-driver --netlist $(KIND) --cells $(LIBRARY_CELLS)
 
@@ -93,8 +101,9 @@ report-wire:
 report-extracted:
 	$(VANE) report-extracted --cells $(LIBRARY_CELLS)
 
+# TESTS names some test files; without, every test runs
 test:
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q $(TESTS)
 
 signoff:
 	signoff run signoff/$(KIND).toml

@@ -3,9 +3,10 @@ Design review findings
 
 The plan was reviewed before it was built and again as parts of it were built. The first review
 worked each finding through a concrete case and the plan was changed before any code existed. The
-second review read the plan and the specification only, the third read the revised driver model, and
-the fourth tried the project as a new user would. Each row says which test or run covers the finding
-now, or which row of ``signoff/pending`` holds it until its part exists.
+second review read the plan and the specification only, the third read the revised driver model, the
+fourth tried the project as a new user would, and the last read the loaded gate waveform. Each row
+says which test or run covers the finding now, or which row of ``signoff/pending`` holds it until its
+part exists.
 
 First review
 ------------
@@ -332,3 +333,52 @@ below are the ones built so far; the others arrive with the parts they cover.
      - ``tests/test_inputs.py``: lpflow_clkinvkapwr_1, conb_1 and decap_3 refused with their reasons,
        dfxtp_1 refused by every stage on both kinds with nothing written; ``tests/test_logic.py``
        for postfix negation.
+
+Review of the loaded gate waveform
+----------------------------------
+
+One reviewer read the plan's recording of an internal gate net into three lumped loads before it was
+built, with the planning run that led to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - #
+     - Case
+     - What we do
+     - Covered by
+   * - 27
+     - ebufn_4 A to Z on the extracted kind: the kit's second index less our Z capacitance is
+       6.58 - 8.74 = -2.16 fF, a negative capacitor in the recording and the log of a negative load
+       in the interpolation, and on plain it gives other loads than the planning run used.
+     - The recordings sit at the kit table's second, fourth and sixth index less the kit's own Z
+       capacitance (1.38, 10.48 and 79.7 fF on both kinds), a load at or below zero stops the stage
+       with the arc named, and the interpolation is in the log of the external load.
+     - ``tests/test_driver.py`` (ebufn_4's recording loads, fa_1's gate decks),
+       ``tests/test_recordings.py`` (the interpolation against a hand calculation, in both orders,
+       at each end and just outside), the extracted ebufn_4 driver stage in CI.
+   * - 28
+     - Loaded recordings with windows that follow the output, one window per deck, and a mixed-Vd
+       solve of a 41-circuit ladder per load would raise the driver stages several times over and
+       take CI past 55 minutes on 2 cores.
+     - One gate deck per related pin, slew and recording load, with a window of the ramp and 1 ns
+       that follows Vd, not the output, doubled at most twice where it cuts a gate net, and a step of
+       a fortieth of its own ramp up to 2.5 ps. The stage uses the cheaper form (a solve per
+       recording, effective capacitances interpolated); the mixed form is its reference in ``make
+       vd-forms``. The solver reads each step's column contiguously and gives a ladder load 200 tail
+       steps, and the solves run one arc per job.
+     - ``doc/budget.rst`` (the driver stage on fa_1 and the CI run on 2 cores),
+       ``reports/vd_forms.md``.
+   * - 29
+     - ebufn_4 TE_B to Z falling (Vd a_214_47#): with the holding source replaced by a capacitor and
+       no initial condition, Z sits where leakage puts it before TE_B falls, the recording has no
+       output edge, and a check on Vd alone passes it.
+     - A loaded output starts at its level through an initial condition, and a three-state output
+       also through the arc decks' 1e12 ohm pull. Every recording records the output too and fails
+       when the output does not start at its rail or does not pass the first slew threshold of its
+       edge.
+     - ``tests/test_loaded_recording.py`` (the recording against a second simulation of the kit's
+       ebufn_4 with Z starting at 1.8 V), ``tests/test_driver.py`` (an output that starts mid rail or
+       stops short of its threshold fails, one just past it passes).
+

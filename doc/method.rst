@@ -339,19 +339,54 @@ buf_1 (a_27_47#), fa_1 (a_76_199# for COUT, a_995_47# for SUM), xnor3_1 (a_78_19
 data arc (a_27_47#). Two gates can flip at once: when TE_B falls, the header's TE_B and the footer's
 a_214_47# both change, so ebufn_4's enable arc takes TE_B for a rising Z and a_214_47# for a
 falling Z. mux2i_2 S takes S for the negative arc and its inverse a_27_47# for the positive one.
-Disable arcs have no driver model. An internal
-Vd is brought out as the last port of a copy of the subcircuit, and its waveform is recorded once per
-input slew and edge in a transient of the cell with its output held at the starting rail. A recorded
-waveform must start and end within 2% of the supply of its two rails. Every waveform of a cell is
-recorded on one step, a fortieth of the fastest input ramp rounded to two digits, and one gate deck
-runs per related pin and slew, over 20 ps, two of its own ramps and 1 ns. Before, one deck per
-related pin ran every slew over the slowest slew's window. Run six at a time on the same six cores,
-the 30 gate decks per slew of the eight cells took 176 s of CPU and the 10 decks per related pin
-268 s, both on the reduced model section. The smaller decks also change
-ngspice's own step choice slightly: against the decks per related pin, no load changed its state,
-every figure of the driver stage moved by under 0.008% (at most 0.08 ps, fa_1 h6 rising slew at
-1.544 ns), and ``make check-ceff`` and ``make playback`` gave the same verdicts, with two printed
-errors 0.01 ps apart.
+Disable arcs have no driver model.
+
+An internal Vd is brought out as the last port of a copy of the subcircuit, and its waveform is
+recorded per input slew and edge with the output driving a lumped capacitor, once into each of the
+kit table's second, fourth and sixth load index for that arc (fa_1 SUM 1.30, 8.82 and 59.8 fF). A
+three-state output's index holds the pin's own capacitance, so its recordings sit at the index less
+the kit's Z capacitance of 5.20 fF (ebufn_4 1.38, 10.48 and 79.7 fF external). The kit's figure and
+not our own is taken off, so that both netlist kinds record into the same loads: our extracted Z of
+8.74 fF is more than the kit's second index less nothing but its own 5.20 fF. Every output starts
+at its level through an initial condition, and a three-state output also has the arc decks' 1e12 Ω
+pull to that level, so that ebufn_4's Z starts at 1.8 V before TE_B falls and not where leakage
+would put it. The first build recorded Vd with the output held at its starting rail by a source.
+That acts like an infinitely heavy load: the model's own near-end slew came out 5 to 20% fast on
+fa_1 SUM, xnor3_1 X and ebufn_4 Z, the playback of fa_1 A-SUM missed by -11.2% and behind 6.4 kΩ
+the gate missed the falling near-end slew of fa_1 SUM and ebufn_4 A to Z on 14 grid loads (worst
+-6.4%, ``make ceff-grid`` on 403c823).
+
+One gate deck runs per related pin, input slew and recording load. Its window is 20 ps, its ramp
+and 1 ns, and its step a fortieth of its ramp, rounded to two digits and at most 2.5 ps. The window
+follows Vd, not the output, because the model reads only Vd: into the sixth index fa_1's SUM takes
+1.4 ns longer to settle than into the second, where a_995_47# settles 110 ps later. Each recording
+is checked after its run. Vd must start within 2% of the supply of its first rail and stay within
+2% of the other over the last tenth of the window, and the output must start within 2% of its rail
+and pass the first slew threshold of its edge inside the window. The output need not go further:
+into 59.8 fF at the fastest held-out slew the extracted fa_1's rising SUM stood at 0.887 V when the
+window ended, after a_995_47# had settled. A gate net that the window cuts is recorded again, alone
+with the others its deck cut, with the time after the ramp 1.5 times as long, in at most four runs
+in all; a recording that still fails stops the stage with its deck named. On plain netlists no
+recording of the eight cells needs a second run. On extracted ones 25 of fa_1's 27 gate decks cut
+one to three of their twelve gate nets, whose Vd settles up to 1.15 ns after the ramp, and the second
+runs took 25 s of the 259 s of fa_1's gate decks. The step of 2.5 ps changed buf_1's recordings by
+under 10 mV and their mid-swing crossing by under 0.3 ps against the fastest ramp's step, which
+``tests/test_driver_ngspice.py`` holds.
+
+A load's model uses Vd interpolated in the log of the external load between the two recordings that
+bracket its own C_delay, and the nearest recording outside their range (``vane_load/recordings.py``).
+Because C_delay comes from the model, it is found as a fixed point, starting from the middle
+recording and iterating until C_delay moves by less than 1%, within 20 iterations; a load that does
+not settle gets no value with its last iterates, and so does one whose recordings needed by the mix
+failed. The driver stage uses the cheaper of two forms of this rule. It solves the ladder and every
+pi load once per recording, finds each recording's effective capacitances and near-end figures as
+before, and interpolates them, the shapes and the near-end waveform at the fixed point, so a load
+costs three solves. The mixed form interpolates the Vd waveform itself at C_delay and solves the
+ladder and the pi again with it until C_delay settles. ``make vd-forms`` runs the mixed form as
+the reference on the planning run's points, every grid load behind 6.4 kΩ at a falling output of
+fa_1's SUM arcs and ebufn_4 A to Z, in the state the stage chose, and sets the gate's prediction at
+each form's effective capacitances side by side (``reports/vd_forms.md``). The playback plays back
+the mixed waveform at the stage's own mix of that load and state.
 
 ``decks/driver.sp`` builds every table of a cell in one ngspice session. Each distinct output-stage
 table has two instances on shared sources. Models whose output, stage transistors, Vd and held gate

@@ -7,7 +7,8 @@ import pytest
 from vane_load import driver as driver_stage
 from vane_load import spec
 from vane_load.driver import driver
-from vane_load.driver_tables import DriverDeckWriter, DriverError, arc_states, gate_groups, plan_transient, read_tables
+from vane_load.driver_tables import (DriverDeckWriter, DriverError, arc_states, gate_groups, plan_transient,
+                                     read_tables, recording_loads)
 from vane_load.loads import write_loads
 from vane_load.runner import Deck, run_deck
 from vane_load.solver import DriverTable, graded_axis, solve
@@ -31,12 +32,15 @@ def built(tmp_path_factory):
 
 def test_buf_1_gate_net_swings_rail_to_rail(built):
     _, drives = read_tables(built / "driver" / "plain" / "sky130_fd_sc_hd__buf_1.npz")
-    recorded = {key: drive.values for key, drive in drives.items() if len(drive.times) > 3}
+    recorded = {key: recordings for key, recordings in drives.items() if recordings[0].load is not None}
     assert len(recorded) == 6
-    for (_, edge, _), values in recorded.items():
-        # a_27_47# is the inverse of A: it falls for a rising X and rises for a falling X
+    for (_, edge, _), recordings in recorded.items():
+        # a_27_47# is the inverse of A: it falls for a rising X and rises for a falling X, into each of
+        # the kit's second, fourth and sixth load index
+        assert [drive.load for drive in recordings] == pytest.approx([1.3e-15, 8.1e-15, 51.5e-15], rel=0.01)
         first, last = (1.8, 0.0) if edge == "rise" else (0.0, 1.8)
-        assert abs(values[0] - first) < 0.036 and abs(values[-1] - last) < 0.036
+        for drive in recordings:
+            assert abs(drive.values[0] - first) < 0.036 and abs(drive.values[-1] - last) < 0.036
 
 
 def test_arc_states_solved_together_give_what_each_alone_gives(built, monkeypatch):
@@ -100,38 +104,45 @@ def test_missing_and_garbled_tables_fail(tmp_path):
         read_tables(empty)
 
 
-def test_gate_decks_per_slew_record_what_one_deck_per_pin_did(tmp_path):
-    """buf_1's gate net recorded per slew over each slew's own window, against all slews in one deck
-    over the slowest slew's window as the stage did before."""
+def test_gate_decks_on_their_own_step_record_what_the_fastest_step_does(tmp_path):
+    """buf_1's gate net recorded per slew and load on each deck's own step (a fortieth of its ramp, up
+    to 2.5 ps), against the same recordings on the fastest ramp's step, which every deck took before."""
     stage = open_stage(["buf_1"], "plain")
     [cell] = stage.names
+    kit_cell = stage.kit_cells[cell]
     netlist, port_order = stage.netlist(cell, "plain", tmp_path)
     text = netlist.read_text()
     _, devices = read_subcircuit(text, cell)
-    states = arc_states(cell, stage.kit_cells[cell], devices)
-    slews = {arc.key: [0.01, 0.05, 0.2] for arc in stage.kit_cells[cell].driven_arcs}
-    transient = plan_transient(states, slews, stage.header, stage.writer.time_scale)
+    states = arc_states(cell, kit_cell, devices)
+    slews = {arc.key: [0.01, 0.05, 0.4] for arc in kit_cell.driven_arcs}
+    recordings = {arc.key: recording_loads(kit_cell, arc) for arc in kit_cell.driven_arcs}
+    transient = plan_transient(states, slews, recordings, stage.header, stage.writer.time_scale,
+                               stage.writer.cap_scale)
     writer = DriverDeckWriter(stage)
     library = stage.writer.models
 
     def record(name, waveforms):
-        deck_text, expected = writer.gate_deck(cell, text, str(netlist), str(library), port_order, transient,
-                                               waveforms)
+        deck_text, expected = writer.gate_deck(cell, text, str(netlist), str(library), port_order, waveforms)
         deck = Deck(name, deck_text, expected, includes=[netlist], models=(str(library), stage.corner.process))
         return run_deck(deck, tmp_path / "runs" / name, tmp_path / "cache")
 
-    per_slew = {}
-    for (pin, position), waveforms in gate_groups(transient.waveforms).items():
-        per_slew.update(record(f"per_slew.{position}", waveforms))
-    longest = max(waveform.steps for waveform in transient.waveforms)
-    assert min(waveform.steps for waveform in transient.waveforms) < 0.7 * longest
-    one_deck = record("per_pin", [replace(waveform, steps=longest) for waveform in transient.waveforms])
-
-    assert len(per_slew) == len(one_deck) == 6
-    for point, values in per_slew.items():
-        before = np.asarray(one_deck[point][:len(values)])
-        assert np.max(np.abs(np.asarray(values) - before)) < 2e-3
-        times = transient.step * np.arange(len(values))
-        half = [np.interp(0.9, *(np.array([samples, times])[:, np.argsort(samples)]))
-                for samples in (np.asarray(values), before)]
-        assert abs(half[0] - half[1]) < 0.05e-12
+    fastest = min(waveform.step for waveform in transient.waveforms)
+    assert max(waveform.step for waveform in transient.waveforms) == 2.5e-12 > 2 * fastest
+    compared = 0
+    for (pin, position, recording, _), waveforms in gate_groups(transient.waveforms).items():
+        own = record(f"own.{position}.{recording}", waveforms)
+        if waveforms[0].step == fastest:
+            continue
+        fine = [replace(waveform, step=fastest, steps=int(np.ceil(waveform.step * waveform.steps / fastest)))
+                for waveform in waveforms]
+        before = record(f"fine.{position}.{recording}", fine)
+        for waveform, fine_waveform in zip(waveforms, fine):
+            values = np.asarray(own[f"tran.{waveform.key}"])
+            reference = np.asarray(before[f"tran.{waveform.key}"])
+            on_own = np.interp(waveform.times(), fine_waveform.times(), reference)
+            assert np.max(np.abs(values - on_own)) < 10e-3
+            half = [np.interp(0.9, *(np.array([samples, times])[:, np.argsort(samples)]))
+                    for samples, times in ((values, waveform.times()), (reference, fine_waveform.times()))]
+            assert abs(half[0] - half[1]) < 0.3e-12
+            compared += 1
+    assert compared == 12

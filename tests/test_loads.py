@@ -52,7 +52,8 @@ def test_review_cases():
 def test_a_review_case_with_a_sense_serves_only_that_split_arc():
     positive = review_loads("sky130_fd_sc_hd__fa_1", "B", "SUM", "positive_unate", UNITS)
     assert [load.id for load in positive] == ["review:fresh_fa1_b_sum_pos"]
-    assert review_loads("sky130_fd_sc_hd__fa_1", "B", "SUM", "negative_unate", UNITS) == []
+    negative = review_loads("sky130_fd_sc_hd__fa_1", "B", "SUM", "negative_unate", UNITS)
+    assert [load.id for load in negative] == ["review:fresh_fa1_b_sum_neg_7"]
     assert [load.id for load in review_loads("sky130_fd_sc_hd__fa_1", "CIN", "COUT", "positive_unate", UNITS)] == [
         "review:fresh_fa1_cin_cout", "review:fresh_fa1_cin_cout_stop"]
 

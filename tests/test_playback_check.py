@@ -1,8 +1,7 @@
 import pytest
 
-from vane_load import spec
 from vane_load.logic import arc_edges
-from vane_load.playback_check import SAMPLE, PlaybackCheckError, check_cell, sample_of
+from vane_load.playback_check import SAMPLE, PlaybackCheckError, cell_playbacks, sample_of
 from vane_load.stage import open_stage
 
 
@@ -11,13 +10,13 @@ def test_a_cell_outside_the_library_plays_its_first_arc(tmp_path):
     assert sample_of(stage.names[0], stage.kit_cells[stage.names[0]]) == ("A->Y:negative_unate", 0)
     # past the sample, the driver model that `vane-load driver` writes is what is missing
     with pytest.raises(PlaybackCheckError, match="not found; `vane-load driver` writes it"):
-        check_cell(stage, stage.names[0], "plain", tmp_path, spec.limits())
+        cell_playbacks(stage, stage.names[0], "plain", tmp_path)
 
 
 def test_a_missing_driver_model_fails(tmp_path):
     stage = open_stage(["inv_8"], "plain")
     with pytest.raises(PlaybackCheckError, match="not found; `vane-load driver` writes it"):
-        check_cell(stage, stage.names[0], "plain", tmp_path, spec.limits())
+        cell_playbacks(stage, stage.names[0], "plain", tmp_path)
 
 
 def test_every_sample_names_a_driven_arc_and_a_state_of_both_edges():

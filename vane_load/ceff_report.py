@@ -109,7 +109,13 @@ def report_cells(cells, kind, build):
     return names, units
 
 
-def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports" / "ceff_first_cells.md"):
+def report_path(stem, kind, root=ROOT):
+    """A kind's committed report: reports/STEM.md for the plain netlists, reports/STEM_KIND.md for another."""
+    return Path(root) / "reports" / (f"{stem}.md" if kind == "plain" else f"{stem}_{kind}.md")
+
+
+def write_report(cells, kind="plain", build=ROOT / "build", out=None):
+    out = out or report_path("ceff_first_cells", kind)
     limits = spec.limits()
     build = Path(build)
     names, units = report_cells(cells, kind, build)
@@ -140,7 +146,7 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports"
              "",
              f"The gate uses `{GATE_METHOD}`, the table at the driver model's effective capacitances, with the far "
              "end of the model's near end re-timed through the table's three crossings "
-             "(reports/driver_model_first_cells.md).",
+             f"({report_path('driver_model_first_cells', kind).relative_to(ROOT)}).",
              "",
              "## check-ceff on the held-out loads and the named cases",
              "",

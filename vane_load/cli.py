@@ -219,12 +219,25 @@ def report_driver(arguments):
     print(f"wrote {write_report(arguments.cells, arguments.netlist, Path(arguments.build))}")
 
 
+def vd_forms(arguments):
+    from vane_load.vd_forms import summary_rows, vd_forms as run
+    path, results = run(arguments.cells, arguments.netlist, Path(arguments.build), arguments.set, arguments.every_arc)
+    for row in summary_rows(results):
+        print(" | ".join(row))
+    print(f"wrote {path}")
+
+
+def report_vd_forms(arguments):
+    from vane_load.vd_forms import write_report
+    print(f"wrote {write_report(arguments.kinds, Path(arguments.build))}")
+
+
 class CheckFailed(VaneError):
     pass
 
 
 # commands that take no cells
-NO_CELLS = ("commit-liberty", "fanout-net")
+NO_CELLS = ("commit-liberty", "fanout-net", "report-vd-forms")
 
 
 def report_wire(arguments):
@@ -258,10 +271,15 @@ def main(argv=None):
                                                             "OpenSTA's pi to our moments"),
                                  ("playback", playback, "play the driver models back in ngspice against transistor "
                                                         "runs"),
-                                 ("report-ceff", report_ceff, "write reports/ceff_first_cells.md"),
-                                 ("report-driver", report_driver, "write reports/driver_model_first_cells.md"),
+                                 ("report-ceff", report_ceff, "write reports/ceff_first_cells.md, or "
+                                                              "ceff_first_cells_KIND.md for another kind"),
+                                 ("report-driver", report_driver, "write reports/driver_model_first_cells.md, or "
+                                                                  "driver_model_first_cells_KIND.md for another kind"),
                                  ("report-extracted", report_extracted, "write reports/extracted.md"),
                                  ("report-wire", report_wire, "write reports/wire_and_sta.md"),
+                                 ("vd-forms", vd_forms, "solve loads with the gate net's waveform mixed at C_delay "
+                                                        "and compare with the driver stage's cheaper form"),
+                                 ("report-vd-forms", report_vd_forms, "write reports/vd_forms.md"),
                                  ("commit-liberty", commit_liberty, "copy the library's per-cell files just built "
                                                                     "over the committed ones"),
                                  ("built", built, "say what `make` built and that Yosys mapped with it")):
@@ -279,6 +297,12 @@ def main(argv=None):
         if name == "commit-liberty":
             command.add_argument("--liberty", default=str(ROOT / "liberty"),
                                  help="the committed per-cell files, one folder per netlist kind")
+        if name == "vd-forms":
+            command.add_argument("--set", default="grid", help="the load set whose loads are compared")
+            command.add_argument("--every-arc", action="store_true",
+                                 help="every arc and both edges of the cells, not the planning run's points")
+        if name == "report-vd-forms":
+            command.add_argument("--kinds", nargs="+", default=["plain", "extracted"])
         if name in ("direct", "driver", "ceff"):
             command.add_argument("--sets", nargs="+", default=["review", "held_out", "fanout"],
                                  help="load sets: review, held_out, grid, fanout")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from vane_load import ROOT, liberty, spec
 from vane_load.ceff import PREDICTIONS, TABLE_SOURCES
-from vane_load.ceff_report import _pairs, report_cells, run_name, table
+from vane_load.ceff_report import _pairs, report_cells, report_path, run_name, table
 from vane_load.check import FIGURES, GATE_METHOD, bounds_of, point_error
 from vane_load.stage import unit_scale
 
@@ -58,7 +58,8 @@ def cell_text(error):
     return f"{error.pct:+.1f}% ({error.ratio:.2f})"
 
 
-def write_report(cells, kind="plain", build=ROOT / "build", out=ROOT / "reports" / "driver_model_first_cells.md"):
+def write_report(cells, kind="plain", build=ROOT / "build", out=None):
+    out = out or report_path("driver_model_first_cells", kind)
     limits = spec.limits()
     build = Path(build)
     names, units = report_cells(cells, kind, build)

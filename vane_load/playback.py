@@ -116,13 +116,8 @@ def playback_deck(table, drive, loads, v_start, edge, levels, window):
     return text, expected, files
 
 
-def play_back(table, drive, loads, v_start, edge, levels, window, run_root, cache_dir, name="playback"):
-    """Near-end and far-end crossing times of every load at the first, delay and second levels.
-
-    `drive` is the gate net's (times, volts), `loads` a list of (c1, r, c2) with r = 0 for a lumped
-    c1 + c2, `levels` the three output voltages and `window` the solver's (t_near, t_end): the
-    transient runs to t_end in steps no longer than the solver's near-end step.
-    """
+def playback_run(table, drive, loads, v_start, edge, levels, window, run_root, name="playback"):
+    """The deck of one playback, its table files written into its run folder; see play_back."""
     text, expected, files = playback_deck(table, drive, loads, v_start, edge, levels, window)
     run_dir = Path(run_root) / name
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -131,9 +126,24 @@ def play_back(table, drive, loads, v_start, edge, levels, window, run_root, cach
         path = run_dir / file_name
         path.write_text(content)
         includes.append(path)
-    values = run_decks([Deck(name, text, expected, includes=includes)], run_root, cache_dir, 1)[name]
+    return Deck(name, text, expected, includes=includes)
+
+
+def crossings_of(values, count):
+    """Near-end and far-end crossing times of each of `count` loads from a playback deck's values."""
     result = []
-    for k in range(len(loads)):
+    for k in range(count):
         printed = values[f"load.{k}"]
         result.append({"near": dict(zip(LEVELS, printed[:3])), "far": dict(zip(LEVELS, printed[3:]))})
     return result
+
+
+def play_back(table, drive, loads, v_start, edge, levels, window, run_root, cache_dir, name="playback"):
+    """Near-end and far-end crossing times of every load at the first, delay and second levels.
+
+    `drive` is the gate net's (times, volts), `loads` a list of (c1, r, c2) with r = 0 for a lumped
+    c1 + c2, `levels` the three output voltages and `window` the solver's (t_near, t_end): the
+    transient runs to t_end in steps no longer than the solver's near-end step.
+    """
+    deck = playback_run(table, drive, loads, v_start, edge, levels, window, run_root, name)
+    return crossings_of(run_decks([deck], run_root, cache_dir, 1)[name], len(loads))

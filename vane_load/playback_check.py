@@ -7,10 +7,12 @@ from pathlib import Path
 from vane_load import ROOT, VaneError, liberty, spec
 from vane_load.check import FIGURES, arc_name, bounds_of, judge, point_error, read_listed, row_prefix, worst
 from vane_load.direct import read_direct
-from vane_load.driver import level_volts, window
+from vane_load.driver import level_volts, mixed_drive, window
 from vane_load.driver_tables import read_tables
 from vane_load.loads import cell_loads
-from vane_load.playback import LEVELS, play_back
+from vane_load.playback import LEVELS, crossings_of, playback_run
+from vane_load.recordings import Mix
+from vane_load.runner import run_decks
 from vane_load.stage import open_stage, unit_scale
 from vane_load.waveform import levels
 
@@ -42,11 +44,25 @@ def sample_of(cell, kit_cell):
     return kit_cell.driven_arcs[0].key, 0
 
 
-def check_cell(stage, cell, kind, build, limits):
-    """Playback errors of one cell's sample against the transistor runs, one per load, edge and figure."""
+def sample_drive(recorded, entry, state_index, vdd, where):
+    """The gate-net drive of one state at one load: its one drive, or its recordings mixed as the driver
+    stage mixed them for that load."""
+    if len(recorded) == 1:
+        return recorded[0]
+    mixes = entry.get("mix_by_state")
+    if mixes is None:
+        raise PlaybackCheckError(f"{where}: {entry.get('failure', 'no mix of the gate-net recordings')}")
+    if state_index >= len(mixes) or mixes[state_index] is None:
+        raise PlaybackCheckError(f"{where}: state {state_index} has no mix of the gate-net recordings")
+    mix = mixes[state_index]
+    return mixed_drive(recorded, Mix(mix["low"], mix["weight"], mix["load"]), vdd)
+
+
+def cell_playbacks(stage, cell, kind, build):
+    """The playback decks of one cell's sample, with its name and, for each deck, the load, the edge,
+    the input's crossing time and the transistor runs' figures of the same state."""
     key, state_index = sample_of(cell, stage.kit_cells[cell])
     header = stage.header
-    time_scale = stage.writer.time_scale
     cap_scale = stage.writer.cap_scale
     ohm = unit_scale(header.resistance_unit, "ohm")
     vdd = stage.corner.vdd
@@ -61,37 +77,49 @@ def check_cell(stage, cell, kind, build, limits):
         if len(matching) != 1:
             raise PlaybackCheckError(f"{path}: no arc {key} in state {state_index} at output {edge}")
         index[edge] = matching[0]["index"]
+    [entries] = [arc["loads"] for arc in model["arcs"]
+                  if liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]) == key]
     tables, drives = read_tables(build / "driver" / kind / f"{cell}.npz")
     loads = {load.id: load for load in cell_loads(build, cell, header)[1][key]}
     _, direct = read_direct(build / "direct" / kind / f"{cell}.held_out.json")
-    bounds = bounds_of(limits)
-    time_ps = time_scale / 1e-12
 
-    errors = []
+    decks = []
     for load_id in LOADS:
         load = loads[load_id]
         for edge in liberty.EDGES:
-            drive = drives[(index[edge], edge, load.slew)]
+            drive = sample_drive(drives[(index[edge], edge, load.slew)], entries[load_id][edge], state_index, vdd,
+                                 f"{path}: {key} {load_id} {edge}")
             pi = (load.c1 * cap_scale, load.r * ohm, load.c2 * cap_scale)
             t_near, t_end = window(tables[index[edge]], drive, *pi, vdd)
-            edge_levels = levels(header, edge)
             volts = [level_volts(header, edge, vdd)[name] for name in LEVELS]
-            [times] = play_back(tables[index[edge]], (drive.times, drive.values), [pi], 0.0 if edge == "rise" else vdd,
-                                edge, volts, (t_near, t_end), build / "runs" / kind / "playback", build / "cache",
+            deck = playback_run(tables[index[edge]], (drive.times, drive.values), [pi], 0.0 if edge == "rise" else vdd,
+                                edge, volts, (t_near, t_end), build / "runs" / kind / "playback",
                                 f"{cell}.{load_id}.{edge}")
-            played = {}
-            for end in ("near", "far"):
-                played[f"{end}_delay"] = (times[end]["delay"] - drive.t_input) / time_scale
-                played[f"{end}_slew"] = edge_levels.table_slew(times[end]["first"], times[end]["second"]) / time_scale
             try:
                 reference = direct[key][load_id][edge]["by_state"][state_index]
             except (KeyError, IndexError):
                 raise PlaybackCheckError(f"{cell}: the direct runs hold no figures of {load_id} {edge} in state "
                                          f"{state_index}; `vane-load direct` writes them") from None
-            for figure in FIGURES:
-                errors.append((figure, point_error(played[figure], reference[figure], time_ps, *bounds[figure],
-                                                   load_id, edge)))
-    return f"{cell}/{arc_name(key, direct)}/state{state_index}", errors
+            decks.append((deck, load_id, edge, drive.t_input, reference))
+    return f"{cell}/{arc_name(key, direct)}/state{state_index}", decks
+
+
+def sample_errors(decks, values, header, time_scale, limits):
+    """Playback errors of one cell's sample against the transistor runs, one per load, edge and figure."""
+    bounds = bounds_of(limits)
+    time_ps = time_scale / 1e-12
+    errors = []
+    for deck, load_id, edge, t_input, reference in decks:
+        [times] = crossings_of(values[deck.name], 1)
+        edge_levels = levels(header, edge)
+        played = {}
+        for end in ("near", "far"):
+            played[f"{end}_delay"] = (times[end]["delay"] - t_input) / time_scale
+            played[f"{end}_slew"] = edge_levels.table_slew(times[end]["first"], times[end]["second"]) / time_scale
+        for figure in FIGURES:
+            errors.append((figure, point_error(played[figure], reference[figure], time_ps, *bounds[figure],
+                                               load_id, edge)))
+    return errors
 
 
 def check_playback(cells, kind="plain", build=ROOT / "build", limits=None, pending=ROOT / "signoff" / "pending"):
@@ -104,8 +132,11 @@ def check_playback(cells, kind="plain", build=ROOT / "build", limits=None, pendi
              + ", ".join(LOADS)]
     counts = {"pass": 0, "listed": 0, "fail": 0}
     names = set()
-    for cell in stage.names:
-        name, errors = check_cell(stage, cell, kind, Path(build), limits)
+    samples = [cell_playbacks(stage, cell, kind, Path(build)) for cell in stage.names]
+    values = run_decks([deck for _, decks in samples for deck, *_ in decks], Path(build) / "runs" / kind / "playback",
+                       Path(build) / "cache")
+    for name, decks in samples:
+        errors = sample_errors(decks, values, stage.header, stage.writer.time_scale, limits)
         names.add(name)
         worst_errors = {figure: worst([error for kind_of, error in errors if kind_of == figure]) for figure in FIGURES}
         status, reason = judge(name, worst_errors, [], listed.get(name), limits, prefix)

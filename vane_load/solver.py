@@ -153,8 +153,9 @@ def solve(tables, which, times, vd, c1, r, c2, v_start):
     """
     stack = _Stack(list(tables))
     which = np.asarray(which, dtype=int)
-    times = np.asarray(times, dtype=float)
-    vd = np.asarray(vd, dtype=float)
+    # column-major, so that each step reads and writes one contiguous column of every circuit
+    times = np.asfortranarray(times, dtype=float)
+    vd = np.asfortranarray(vd, dtype=float)
     c1, r, c2 = (np.asarray(value, dtype=float) for value in (c1, r, c2))
     count, points = times.shape
     if vd.shape != times.shape or not (which.shape == c1.shape == r.shape == c2.shape == (count,)):
@@ -164,8 +165,8 @@ def solve(tables, which, times, vd, c1, r, c2, v_start):
     conductance = np.where(lumped, 0.0, 1.0 / np.where(lumped, 1.0, r))
     far_c = np.where(lumped, 1.0, c2)
 
-    vo = np.empty((count, points))
-    vf = np.empty((count, points))
+    vo = np.empty((count, points), order="F")
+    vf = np.empty((count, points), order="F")
     vo[:, 0] = v_start
     vf[:, 0] = v_start
     failures = {}

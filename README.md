@@ -53,7 +53,11 @@ in `spec/limits.toml`, on the held-out loads of each arc and on each named case 
 `tests/cases/ceff/review_loads.json` by name. Its last line is `check-ceff: PASS` or `check-ceff: FAIL`. `make playback`
 plays one driver model per cell back in ngspice against the transistor runs. `make driver-report`
 writes `reports/driver_model_first_cells.md`, and `make ceff-grid` adds the full grid (about 16,500
-pi-load transients for the eight cells, 26 minutes on six cores) and writes `reports/ceff_first_cells.md`.
+pi-load transients for the eight cells, 45 minutes on four cores for the plain kind) and writes
+`reports/ceff_first_cells.md`; on the extracted kind both reports end in `_extracted.md`. After the
+grid, `make vd-forms` solves the planning run's grid points again with the gate net's waveform itself
+interpolated, against the driver stage's cheaper form, and `make report-vd-forms` writes
+`reports/vd_forms.md` from both kinds.
 The same stages also run every arc into the fanout net (load set `fanout`). `make check-wire` adds
 OpenSTA's runs (`make sta`) and holds the driver-plus-wire path delay and slew at every receiver to
 the path bound, and OpenSTA's pi of our SPEF to our own moments. `make report-wire`, after it on both
@@ -82,7 +86,8 @@ such as `inv_8` or full ones), `--netlist plain|extracted` and `--build DIR` (de
 | `playback` | the driver models played back in ngspice; last line PASS or FAIL |
 | `commit-liberty` | copies the library's per-cell files over `liberty/KIND/` |
 | `built` | the line that ends `make` |
-| `report-ceff`, `report-driver`, `report-extracted`, `report-wire` | the reports under `reports/` |
+| `vd-forms` | the mixed-Vd solve of the grid's points beside the driver stage's, `build/vd_forms/` |
+| `report-ceff`, `report-driver`, `report-extracted`, `report-wire`, `report-vd-forms` | the reports under `reports/` |
 
 A cell the kit lacks, or one the tool does not measure (a sequential cell, a cell with no timing
 group, or one with a supply pin other than VPWR, VGND, VPB and VNB), stops every stage with one
