@@ -97,16 +97,20 @@ def held_deck(waveforms, gate_deck):
     return {f"{waveforms[0].deck('held')}": (deck_text, held)}
 
 
+def recorded_case(short, deck, key, state_of, slew, tmp_path_factory, extra=None):
+    """The hand deck's figures and one arc state's recordings of a plain cell, with what solves them."""
+    stage = open_stage([short], "plain")
+    [cell] = stage.names
+    hand = hand_run(stage, cell, CASES / deck, tmp_path_factory.mktemp("hand"))
+    state, transient, loads, values = recordings_of(stage, cell, key, state_of, slew, tmp_path_factory.mktemp(short),
+                                                    extra)
+    return stage, state, transient, loads, values, hand
+
+
 @pytest.fixture(scope="module")
 def fa_1(tmp_path_factory):
-    stage = open_stage(["fa_1"], "plain")
-    [cell] = stage.names
-    tmp_path = tmp_path_factory.mktemp("fa_1")
-    hand = hand_run(stage, cell, CASES / "fa_1_a_sum_point.sp", tmp_path_factory.mktemp("hand"))
-    state, transient, loads, values = recordings_of(
-        stage, cell, "A->SUM:positive_unate", lambda model: model.state == {"B": 0, "CIN": 0}, FA_SLEW_NS, tmp_path,
-        held_deck)
-    return stage, state, transient, loads, values, hand
+    return recorded_case("fa_1", "fa_1_a_sum_point.sp", "A->SUM:positive_unate",
+                         lambda model: model.state == {"B": 0, "CIN": 0}, FA_SLEW_NS, tmp_path_factory, held_deck)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -152,12 +156,9 @@ def solve(stage, state, tables, drive, edge):
 
 
 def test_ebufn_4_enable_recording_against_the_transistor_run(tmp_path_factory):
-    stage = open_stage(["ebufn_4"], "plain")
-    [cell] = stage.names
-    tmp_path = tmp_path_factory.mktemp("ebufn_4")
-    hand = hand_run(stage, cell, CASES / "ebufn_4_te_b_fall.sp", tmp_path_factory.mktemp("hand"))
-    state, transient, loads, values = recordings_of(
-        stage, cell, "TE_B->Z:negative_unate", lambda model: "fall" in model.edges, EBUFN_SLEW_NS, tmp_path)
+    stage, state, transient, _, values, hand = recorded_case(
+        "ebufn_4", "ebufn_4_te_b_fall.sp", "TE_B->Z:negative_unate", lambda model: "fall" in model.edges,
+        EBUFN_SLEW_NS, tmp_path_factory)
     assert state.moving == "a_214_47#"
     [waveform] = [w for w in transient.waveforms if w.recording == 1]
     # the kit's fourth index of 15.68 fF less its own Z capacitance, as in the hand deck

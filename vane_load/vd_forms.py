@@ -14,10 +14,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.ceff import (CeffError, TableModel, driver_entry, our_liberty, own_capacitance, predict, read_driver,
+from vane_load.ceff import (TableModel, driver_entry, our_liberty, own_capacitance, predict, read_driver,
                             settings_of)
 from vane_load.ceff_report import run_name, table
 from vane_load.check import FIGURES, bounds_of, point_error
@@ -75,7 +73,8 @@ class Point:
 
 
 def points_of(cell, model, loads, arc_keys, load_set, edges):
-    """The loads and edges of the arcs named whose state the driver stage chose has recorded gate nets."""
+    """The loads and edges of the arcs named whose state the driver stage chose has recorded gate nets,
+    and those that have no value in the driver stage or a gate net that is the related pin."""
     arc_states = {}
     for entry in model["arc_states"]:
         for edge, use in entry["edges"].items():
@@ -83,7 +82,7 @@ def points_of(cell, model, loads, arc_keys, load_set, edges):
                                                                             use["state_index"])
     arcs = {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc for arc in model["arcs"]}
     points = []
-    skipped = []
+    left = {"no value": [], "no recordings": []}
     for key in arc_keys:
         if key not in arcs:
             raise FormsError(f"{cell}: the driver stage holds no arc {key}")
@@ -94,13 +93,14 @@ def points_of(cell, model, loads, arc_keys, load_set, edges):
             for edge in edges:
                 entry = arc["loads"][load.id][edge]
                 if entry.get("state") is None:
-                    skipped.append(f"{key} {load.id} {edge}: {entry.get('failure', 'no state')}")
+                    left["no value"].append(f"{key} {load.id} {edge}: {entry.get('failure', 'no state')}")
                     continue
                 if "mix_by_state" not in entry:
+                    left["no recordings"].append(f"{key} {load.id} {edge}")
                     continue
                 points.append(Point(key, load, edge, arc_states[(key, edge, entry["state"])], arc["recording_loads"],
                                     arc["ladder"], Iteration(arc["recording_loads"])))
-    return points, skipped
+    return points, left
 
 
 def mixed_form(points, tables, drives, header, vdd, scales):
@@ -171,7 +171,7 @@ def compare_cell(cell, kind, build, arc_keys, load_set, edges, limits):
     model = json.loads(path.read_text())
     tables, drives = read_tables(build / "driver" / kind / f"{name}.npz")
     _, loads = cell_loads(build, name, header)
-    points, skipped = points_of(name, model, loads, arc_keys, load_set, edges)
+    points, left = points_of(name, model, loads, arc_keys, load_set, edges)
     started = time.process_time()
     mixed_form(points, tables, drives, header, stage.corner.vdd, scales)
     seconds = time.process_time() - started
@@ -220,8 +220,8 @@ def compare_cell(cell, kind, build, arc_keys, load_set, edges, limits):
             bound = max(bounds[figure][0] / 100.0 * abs(reference[figure]) * time_ps, bounds[figure][1])
             row[figure]["share"] = round(abs(difference.ps) / bound, 4)
         rows.append(row)
-    return {"cell": name, "kind": kind, "points": len(points), "skipped": skipped, "cpu_s": round(seconds, 1),
-            "rows": rows}
+    return {"cell": name, "kind": kind, "points": len(points), "no_value": left["no value"],
+            "no_recordings": len(left["no recordings"]), "cpu_s": round(seconds, 1), "rows": rows}
 
 
 def vd_forms(cells, kind="plain", build=ROOT / "build", load_set=POINT_SET, every_arc=False, limits=None):
@@ -299,7 +299,10 @@ def write_report(kinds, build=ROOT / "build", load_set=POINT_SET, out=REPORT):
         worst = max(shares, default=None)
         verdicts.append((kind, worst))
         cpu = ", ".join(f"{result['cell'].split('__', 1)[1]} {result['cpu_s']:g} s" for result in results)
-        lines += [f"## {kind}", "", f"CPU time of the mixed solves, one process: {cpu}.", ""]
+        no_value = [line for result in results for line in result["no_value"]]
+        lines += [f"## {kind}", "", f"CPU time of the mixed solves, one process: {cpu}. Points where the driver "
+                  f"stage gave no value, so neither form was compared: {len(no_value)}"
+                  + (f" (first: {no_value[0]})." if no_value else "."), ""]
         lines += table(header, rows)
         lines.append("")
     lines.append("## The choice")

@@ -53,7 +53,7 @@ in `spec/limits.toml`, on the held-out loads of each arc and on each named case 
 `tests/cases/ceff/review_loads.json` by name. Its last line is `check-ceff: PASS` or `check-ceff: FAIL`. `make playback`
 plays one driver model per cell back in ngspice against the transistor runs. `make driver-report`
 writes `reports/driver_model_first_cells.md`, and `make ceff-grid` adds the full grid (about 16,500
-pi-load transients for the eight cells, 45 minutes on four cores for the plain kind) and writes
+pi-load transients for the eight cells, 45 minutes on four cores for the plain kind on 403c823) and writes
 `reports/ceff_first_cells.md`; on the extracted kind both reports end in `_extracted.md`. After the
 grid, `make vd-forms` solves the planning run's grid points again with the gate net's waveform itself
 interpolated, against the driver stage's cheaper form, and `make report-vd-forms` writes
@@ -107,19 +107,21 @@ Playback plays such a cell's first arc in the kit's order in its first side stat
 
 On e29d0fd each kind's write and merge said which files they wrote
 (`build/liberty/KIND/sky130_fd_sc_hd__dlygate4sd3_1.lib`, the library again from its 8 cells, and
-`build/liberty/vane_load_KIND_tt_025C_1v80_named.lib` with the one named cell), and the gates
-printed:
+`build/liberty/vane_load_KIND_tt_025C_1v80_named.lib` with the one named cell). On afbb7a8
+`make check-ceff playback CELLS=dlygate4sd3_1` printed, for each kind:
 
 | kind | check-ceff, A-X, worst of the held-out loads | playback, A-X state 0 |
 |---|---|---|
-| plain | PASS: near delay -0.8%, near slew -1.4%, far delay -0.7%, far slew -1.5% | listed miss: near slew -13.3% (2.65 of the bound) at h2, falling |
-| extracted | PASS: near delay -0.7%, near slew -1.8%, far delay -0.6%, far slew -1.9% | listed miss: near slew -14.5% (2.90 of the bound) at h2, falling |
+| plain | PASS: near delay -0.2%, near slew -1.2%, far delay -0.3%, far slew -0.8% | PASS: near slew +2.0% (0.40 of the bound) at h1, falling |
+| extracted | PASS: near delay -0.2%, near slew -1.9%, far delay -0.2%, far slew -1.3% | PASS: near slew +1.7% (0.33 of the bound) at h1, falling |
 
-The playback miss is the one of fa_1 SUM: the cell's output stage is driven from an internal net
-(`a_391_47#`), which the driver model records with the output held, and it stands in
-`signoff/pending` under both kinds until the loaded recording is built. With an empty cache the
-characterisation took 49 s (plain) and 58 s (extracted) on one core, and the rest of each chain
-32 to 41 s.
+The cell's output stage is driven from an internal net (`a_391_47#`), which the driver model
+records with the output loaded. Recorded with the output held, as on e29d0fd, the playback missed by
+-13.3% (plain) and -14.5% (extracted) at h2. On the extracted netlist a_391_47# settles up to 1.06 ns
+after the fastest ramp, so four of its gate decks cut it and ran again with the time after the ramp
+half as long again.
+With an empty cache the characterisation took 49 s (plain) and 58 s (extracted) on one core on
+e29d0fd.
 
 ## Tools
 
