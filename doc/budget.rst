@@ -199,6 +199,49 @@ and 78.5 min on fba7357. These changes made the plain work cheaper, in the order
   every result equal to the last bit.
 - The tests run their committed hand decks on the reduced model section too.
 
+The loaded gate-net recordings on fa_1
+--------------------------------------
+
+The recordings into three loads were measured on fa_1 before the rest, with the driver stage of
+fa_1 alone on the plain kind and its CI load sets (review, held-out and fanout), on two cores
+(``taskset -c 0,1``, two workers) while ``make ceff-grid`` ran on four others. The code was
+403c823 for the held recording and the working tree between 403c823 and afbb7a8 for the others, so
+these rows say what each change did and are not the committed figures of a run. Deck times are the
+runner's own, summed; solve times are one process's CPU from cached decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece of fa_1's driver stage
+     - held (403c823)
+     - loaded, first build
+     - loaded, as committed
+   * - gate decks
+     - 9 decks, 135
+     - 27 decks, 490
+     - 27 decks, 290
+   * - table deck
+     - 31
+     - 34
+     - 34
+   * - cheaper form's solves, every state and load
+     - 46.5
+     - 162
+     - 86
+   * - whole stage, wall and CPU
+     - 119 and 197
+     - 391 and 622
+     -
+
+The first build recorded every slew on the fastest ramp's step and over the ramp twice and 1 ns; as
+committed a deck takes a fortieth of its own ramp up to 2.5 ps, over the ramp once and 1 ns. The
+solves fell with the ladder's 200 tail steps (121 s) and the solver's arrays laid out by time step
+(86 s). The mixed form, the reference the cheaper form is held to, took 100.6 s of one process's CPU
+on fa_1's 216 held-out points at both edges in the chosen state alone (``vane-load vd-forms --set
+held_out --every-arc`` on 86695fe), where the cheaper form solves every state of every load of the
+three sets in 86 s. Its largest difference from the cheaper form there was 0.073 of the bound
+(B-SUM~neg, near slew), so the CI runs the cheaper form only.
+
 CI on 8 cores
 -------------
 

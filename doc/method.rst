@@ -400,16 +400,24 @@ light load: our inv_8 model at 10 ps into 0.5 fF reaches 2.22 V and -0.34 V.
 
 ``vane_load/solver.py`` solves the equation for many loads at once, as a vector of independent
 circuits, by the trapezoidal rule in charge form, so the Miller term enters as Cm times the step's
-change in Vd. Every circuit has 3,000 steps: 1,500 uniform ones up to t_near = t_Vd + 8 Rd Ctot, and
-1,500 growing ones to t_near + 12 (Rd Ctot + R C2), where t_Vd is the time Vd settles, Ctot = C1 +
-C2 + Co and Rd = (Vdd/2) / I at the final Vd and Vo = Vdd/2. Each step takes at most 12 Newton
+change in Vd. Every circuit has 1,500 uniform steps up to t_near = t_Vd + 8 Rd Ctot, and then
+growing ones to t_near + 12 (Rd Ctot + R C2), where t_Vd is the time Vd settles, Ctot = C1 + C2 + Co
+and Rd = (Vdd/2) / I at the final Vd and Vo = Vdd/2. A pi load has 1,500 growing steps, for its far
+end. A ladder load has 200, because only its near-end crossings, which fall in the uniform steps,
+and its last step, for the settled check, are read. Each step takes at most 12 Newton
 iterations to 0.1 µV. A circuit that leaves the table, whose iteration does not settle, or whose
 ends have not settled within 2% of the rail at the end stops, and its load gets no value with the
 reason; the other circuits go on. Nothing is extrapolated. The circuits of several arc states go
 into one solve, up to 4,000 circuits, and each Newton iteration works only on the circuits that have
 not settled. Both leave every circuit's arithmetic as it was, and the eight cells' driver files came
 out equal to the last bit, while the solves took 127 s of CPU instead of 302 s (six cells at a time
-on the same six cores, from cached decks).
+on the same six cores, from cached decks). Two later changes also leave the results equal to the
+last bit: the ladder's shorter tail, and arrays laid out by time step so that each step reads one
+contiguous column of every circuit. On fa_1's CI loads with the loaded recordings they took one
+process's solves from 162 s to 121 s and then to 86 s of CPU, and fa_1's driver files came out the
+same. The solves now run one worker job per arc instead of per cell, which only batches the
+circuits differently; that batching leaves every figure as it was is what
+``tests/test_driver_ngspice.py`` holds for nand2_1.
 
 Each arc, state, edge and input slew has a ladder of 40 lumped loads: the cell with no external
 load, then 39 loads spaced geometrically from 0.1 fF, the 38th of which is the kit's largest load

@@ -77,21 +77,23 @@ def test_the_mixed_form_stops_at_its_own_fixed_point(points, header):
     assert c_delay_with(blended, header) == pytest.approx(found, rel=0.01)
 
 
-def row(arc, delay_share, slew_share, cheap_ratio, failure=None):
+def row(arc, delay_share, slew_share, cheap_ratio, failure=None, r=6.4):
     figures = {figure: {"cheap": 1.0, "mixed": 1.0, "share": share,
                         "ratio": {"cheap": cheap_ratio, "mixed": 0.1}}
                for figure, share in (("near_delay", delay_share), ("near_slew", slew_share))}
-    entry = {"arc": arc, "solves": 2, **figures}
+    entry = {"arc": arc, "solves": 2, "r": r, **figures}
     return dict(entry, failure=failure) if failure else entry
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_takes_the_largest_share_and_worst_error_in_either_order(order):
-    rows = [row("A->Y", 0.02, 0.05, 0.3), row("A->Y", 0.04, 0.01, 0.7), row("A->Y", 0.0, 0.0, 0.0, "no value")]
-    [line] = summary_rows([{"cell": "sky130_fd_sc_hd__inv_8", "rows": rows[::order]}])
-    assert line[:4] == ["inv_8 A->Y", "3", "0.040", "0.050"]
-    assert line[4] == "+1.0% (0.70)"
-    assert line[-2:] == ["2: 2", "1"]
+    rows = [row("A->Y", 0.02, 0.05, 0.3), row("A->Y", 0.04, 0.01, 0.7), row("A->Y", 0.0, 0.0, 0.0, "no value"),
+            row("A->Y", 0.09, 0.08, 0.9, r=1.6)]
+    below, at = summary_rows([{"cell": "sky130_fd_sc_hd__inv_8", "rows": rows[::order]}])
+    assert below[:5] == ["inv_8 A->Y", "R < 6.4", "1", "0.090", "0.080"]
+    assert at[:5] == ["inv_8 A->Y", "R = 6.4", "3", "0.040", "0.050"]
+    assert at[5] == "+1.0% (0.70)"
+    assert at[-2:] == ["2: 2", "1"]
 
 
 @pytest.mark.parametrize("worst, verdict", [(MATCH_SHARE, "stands"), (MATCH_SHARE + 1e-4, "does not stand")])
@@ -100,7 +102,8 @@ def test_the_cheaper_form_stands_up_to_the_share(tmp_path, worst, verdict):
     result = {"cell": "sky130_fd_sc_hd__fa_1", "cpu_s": 1.0, "no_value": [], "rows": [row("A->SUM", worst, 0.01, 0.2)]}
     (tmp_path / "vd_forms" / "plain.grid.json").write_text(json.dumps([result]))
     out = write_report(["plain"], tmp_path, out=tmp_path / "vd_forms.md")
-    assert f"so the cheaper form {verdict}." in out.read_text()
+    assert f"plain, R = 6.4 kohm: the largest difference is {worst:.3f} of the bound, so the cheaper form {verdict}." in (
+        out.read_text())
 
 
 def test_a_missing_kind_fails_with_its_file(tmp_path):
