@@ -228,12 +228,9 @@ runner's own, summed; solve times are one process's CPU from cached decks.
      - 46.5
      - 162
      - 86
-   * - whole stage, wall and CPU
-     - 119 and 197
-     - 391 and 622
-     -
 
-The first build recorded every slew on the fastest ramp's step and over the ramp twice and 1 ns; as
+The whole stage took 119 s of wall time and 197 s of CPU with the held recording and 391 s and 622 s
+in the first build. The first build recorded every slew on the fastest ramp's step and over the ramp twice and 1 ns; as
 committed a deck takes a fortieth of its own ramp up to 2.5 ps, over the ramp once and 1 ns. The
 solves fell with the ladder's 200 tail steps (121 s) and the solver's arrays laid out by time step
 (86 s). The mixed form, the reference the cheaper form is held to, took 100.6 s of one process's CPU

@@ -383,10 +383,21 @@ pi load once per recording, finds each recording's effective capacitances and ne
 before, and interpolates them, the shapes and the near-end waveform at the fixed point, so a load
 costs three solves. The mixed form interpolates the Vd waveform itself at C_delay and solves the
 ladder and the pi again with it until C_delay settles. ``make vd-forms`` runs the mixed form as
-the reference on the planning run's points, every grid load behind 6.4 kΩ at a falling output of
-fa_1's SUM arcs and ebufn_4 A to Z, in the state the stage chose, and sets the gate's prediction at
-each form's effective capacitances side by side (``reports/vd_forms.md``). The playback plays back
-the mixed waveform at the stage's own mix of that load and state.
+the reference on every grid load at a falling output of fa_1's SUM arcs and ebufn_4 A to Z, in the
+state the stage chose, and sets the gate's prediction at each form's effective capacitances side by
+side (``reports/vd_forms.md``). The loads behind 6.4 kΩ are the planning run's points. The playback
+plays back the mixed waveform at the stage's own mix of that load and state.
+
+The cheaper form is to stand where it matches the mixed form within 0.1 of the bound. On the plain
+grid (``make vd-forms`` on afbb7a8) it does so on every load below 6.4 kΩ, within 0.007 of the bound
+on fa_1 and 0.077 on ebufn_4, and not behind 6.4 kΩ, where the two differ by up to 0.145 of the
+bound on fa_1 SUM and 0.157 on ebufn_4 A to Z, always in the falling near-end slew. There the mixed
+form is the closer one: fa_1 CIN-SUM~neg's worst point is -3.4% with it and -4.0% with the cheaper
+form, and the planning run, which solved the mixed form, found -3.4%. We still use the cheaper form
+everywhere, because both hold every one of those points inside the bound and the mixed form does
+not fit the budget: on fa_1's held-out loads it took 100.6 s of one process's CPU for the chosen
+state alone, where the cheaper form solves every state of the three CI sets in 86 s, and the CI run
+is within a few minutes of its limit (``doc/budget.rst``).
 
 ``decks/driver.sp`` builds every table of a cell in one ngspice session. Each distinct output-stage
 table has two instances on shared sources. Models whose output, stage transistors, Vd and held gate
@@ -503,10 +514,21 @@ margin in both percent and picoseconds, or when more points lose their value. A 
 fails the gate too, so it cannot stay on the list unseen.
 
 On the grid and the named cases of the eight cells, ``driver_ceff`` holds both near-end figures on
-9,357 of 9,384 points (99.7%), against 81.8% for ``thevenin``, the best NLDM method. The 25 grid
-points it misses are all falling near-end slews behind 6.4 kΩ, by -5.0% to -9.5%, on the stacked
-a2111oi_1 A1, A2 and B1 and on the internal-Vd fa_1 SUM and ebufn_4 A to Z arcs, and stand in
-``signoff/pending`` under the two remedies that are not built (``make ceff-grid`` on 1b3d8c8).
+9,372 of 9,386 points (99.9%) on plain netlists and 9,378 of 9,386 on extracted ones, against 81.8%
+and 86.0% for ``thevenin``, the best NLDM method (``make ceff-grid`` on afbb7a8,
+``reports/ceff_first_cells.md`` and ``reports/ceff_first_cells_extracted.md``). The points it misses
+are falling near-end slews behind 6.4 kΩ on the stacked a2111oi_1 A1, A2 and B1 (12 plain points, by
+up to -9.5%, and 6 extracted ones, by up to -6.2%), which stand in ``signoff/pending`` under the
+two-port model, one rising near-end slew of ebufn_4's enable arc on the extracted grid (+5.01%, g62,
+a model whose Vd is TE_B itself), and the loads without a value. With the gate net recorded into a
+held output (``make ceff-grid`` on 403c823) it had held 9,356 and 9,370 points, and missed the
+falling near-end slew behind 6.4 kΩ on fa_1 SUM and ebufn_4 A to Z as well, on 14 plain and 6
+extracted points by up to -6.4%. On the planning run's 252 grid loads of those arcs (every load
+behind 6.4 kΩ at a falling output) the worst near-end slew went from -6.4% to -4.0% on plain
+netlists (fa_1 CIN-SUM~neg, g127, 0.81 of the bound) and from -6.3% to -2.1% on extracted ones, and
+the model's own waveform now holds both near-end figures on 91.6% and 91.7% of the grid and review
+points, where it held 78.4% and 74.7% with the held recording.
+
 Before the driver model the gate judged the NLDM method with the largest share of grid and review
 points inside the near-end bound: ``thevenin`` had 87.0% of 2,820 points, against 85.5% for
 ``per_threshold``, 75.5% for ``total_c`` and 69.9% for ``single_ceff`` (``make ceff-grid`` on
