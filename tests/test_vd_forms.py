@@ -102,8 +102,10 @@ def test_the_cheaper_form_stands_up_to_the_share(tmp_path, worst, verdict):
     result = {"cell": "sky130_fd_sc_hd__fa_1", "cpu_s": 1.0, "no_value": [], "rows": [row("A->SUM", worst, 0.01, 0.2)]}
     (tmp_path / "vd_forms" / "plain.grid.json").write_text(json.dumps([result]))
     out = write_report(["plain"], tmp_path, out=tmp_path / "vd_forms.md")
-    assert f"plain, R = 6.4 kohm: the largest difference is {worst:.3f} of the bound, so the cheaper form {verdict}." in (
-        out.read_text())
+    text = out.read_text()
+    assert f"plain, R = 6.4 kohm: the largest difference is {worst:.3f} of the bound, so the cheaper form {verdict}." in text
+    assert "\n| arc | R (kohm) | points | share near delay |" in text
+    assert "\n| fa_1 A->SUM | R = 6.4 | 1 |" in text
 
 
 def test_a_missing_kind_fails_with_its_file(tmp_path):

@@ -307,7 +307,7 @@ def write_report(kinds, build=ROOT / "build", load_set=POINT_SET, out=REPORT):
         lines += [f"## {kind}", "", f"CPU time of the mixed solves, one process: {cpu}. Points where the driver "
                   f"stage gave no value, so neither form was compared: {len(no_value)}"
                   + (f" (first: {no_value[0]})." if no_value else "."), ""]
-        lines += table(header, summary_rows(results))
+        lines.append(table(header, summary_rows(results)))
         lines.append("")
     lines += ["## Where the cheaper form stands", ""]
     for kind, band, worst in verdicts:
