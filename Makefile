@@ -101,9 +101,23 @@ report-wire:
 report-extracted:
 	$(VANE) report-extracted --cells $(LIBRARY_CELLS)
 
-# TESTS names some test files; without, every test runs
+# TESTS names some test files. Without it every test runs, in two pytest processes side by side:
+# TESTS_SECOND in one and the other files in the other, their two outputs printed one after the other
+TESTS_SECOND = tests/test_inv8_extracted_point.py tests/test_loaded_recording.py tests/test_vd_forms.py \
+	tests/test_extract.py
 test:
+ifeq ($(strip $(TESTS)),)
+	@mkdir -p build
+	@PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_SECOND) > build/test-second.log 2>&1 & \
+	second=$$!; \
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider \
+		$(filter-out $(TESTS_SECOND),$(sort $(wildcard tests/test_*.py))) > build/test-first.log 2>&1; \
+	first=$$?; wait $$second; second=$$?; \
+	cat build/test-first.log build/test-second.log; \
+	test $$first -eq 0 && test $$second -eq 0
+else
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q $(TESTS)
+endif
 
 signoff:
 	signoff run signoff/$(KIND).toml

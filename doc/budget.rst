@@ -227,13 +227,14 @@ runner's own, summed; solve times are one process's CPU from cached decks.
    * - cheaper form's solves, every state and load
      - 46.5
      - 162
-     - 86
+     - 62
 
 The whole stage took 119 s of wall time and 197 s of CPU with the held recording and 391 s and 622 s
 in the first build. The first build recorded every slew on the fastest ramp's step and over the ramp twice and 1 ns; as
 committed a deck takes a fortieth of its own ramp up to 2.5 ps, over the ramp once and 1 ns. The
-solves fell with the ladder's 200 tail steps (121 s) and the solver's arrays laid out by time step
-(86 s). The mixed form, the reference the cheaper form is held to, took 100.6 s of one process's CPU
+solves fell with the ladder's 200 tail steps (121 s), the solver's arrays laid out by time step
+(86 s) and the ladder and pi loads in separate calls (62 s, on the decks of a381563). One job per
+arc instead of per cell took fa_1's solves to 134 s of CPU, so they stay one job per cell. The mixed form, the reference the cheaper form is held to, took 100.6 s of one process's CPU
 on fa_1's 216 held-out points at both edges in the chosen state alone (``vane-load vd-forms --set
 held_out --every-arc`` on 86695fe), where the cheaper form solves every state of every load of the
 three sets in 86 s. Its largest difference from the cheaper form there was 0.073 of the bound

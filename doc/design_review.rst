@@ -363,11 +363,13 @@ built, with the planning run that led to it.
        solve of a 41-circuit ladder per load would raise the driver stages several times over and
        take CI past 55 minutes on 2 cores.
      - One gate deck per related pin, slew and recording load, with a window of the ramp and 1 ns
-       that follows Vd, not the output, doubled at most twice where it cuts a gate net, and a step of
-       a fortieth of its own ramp up to 2.5 ps. The stage uses the cheaper form (a solve per
+       that follows Vd, not the output, and a step of a fortieth of its own ramp up to 2.5 ps. A gate
+       net that its window cuts is recorded again with the time after the ramp half as long again,
+       in at most four runs. The stage uses the cheaper form (a solve per
        recording, effective capacitances interpolated); the mixed form is its reference in ``make
-       vd-forms``. The solver reads each step's column contiguously and gives a ladder load 200 tail
-       steps, and the solves run one arc per job.
+       vd-forms``. The solver reads each step's column contiguously, gives a ladder load 200 tail
+       steps and solves ladder loads and pi loads in separate calls of up to 4,000 circuits, and
+       ``make test`` shares the test files between two pytest processes.
      - ``doc/budget.rst`` (the driver stage on fa_1 and the CI run on 2 cores),
        ``reports/vd_forms.md``.
    * - 29

@@ -389,11 +389,13 @@ side (``reports/vd_forms.md``). The loads behind 6.4 kΩ are the planning run's 
 plays back the mixed waveform at the stage's own mix of that load and state.
 
 The cheaper form is to stand where it matches the mixed form within 0.1 of the bound. On the plain
-grid (``make vd-forms`` on afbb7a8) it does so on every load below 6.4 kΩ, within 0.007 of the bound
-on fa_1 and 0.077 on ebufn_4, and not behind 6.4 kΩ, where the two differ by up to 0.145 of the
-bound on fa_1 SUM and 0.157 on ebufn_4 A to Z, always in the falling near-end slew. There the mixed
-form is the closer one: fa_1 CIN-SUM~neg's worst point is -3.4% with it and -4.0% with the cheaper
-form, and the planning run, which solved the mixed form, found -3.4%. We still use the cheaper form
+grid (``make vd-forms`` on 47f16c1, ``reports/vd_forms.md``) it does so on every load below 6.4 kΩ,
+within 0.007 of the bound on fa_1 and 0.077 on ebufn_4, and not behind 6.4 kΩ, where the two
+differ by up to 0.145 of the bound on fa_1 SUM and 0.157 on ebufn_4 A to Z, always in the falling
+near-end slew. On the extracted grid the largest differences are 0.059 below 6.4 kΩ and 0.101
+behind it (fa_1 A-SUM~neg). Behind 6.4 kΩ the mixed form is the closer one: fa_1 CIN-SUM~neg's worst
+plain point is -3.3% with it and -4.0% with the cheaper form, and the planning run, which solved
+the mixed form, found -3.4%. We still use the cheaper form
 everywhere, because both hold every one of those points inside the bound and the mixed form does
 not fit the budget: on fa_1's held-out loads it took 100.6 s of one process's CPU for the chosen
 state alone, where the cheaper form solves every state of the three CI sets in 86 s, and the CI run
@@ -426,9 +428,11 @@ on the same six cores, from cached decks). Two later changes also leave the resu
 last bit: the ladder's shorter tail, and arrays laid out by time step so that each step reads one
 contiguous column of every circuit. On fa_1's CI loads with the loaded recordings they took one
 process's solves from 162 s to 121 s and then to 86 s of CPU, and fa_1's driver files came out the
-same. The solves now run one worker job per arc instead of per cell, which only batches the
-circuits differently; that batching leaves every figure as it was is what
-``tests/test_driver_ngspice.py`` holds for nand2_1.
+same. A cell's ladder loads and pi loads now go into separate calls of up to 4,000 circuits each,
+where each call held both before, which took the same solves to 62 s, because a call's cost is
+mostly per step and the pi loads need few calls. That batching leaves every figure as it was is
+what ``tests/test_driver_ngspice.py`` holds for nand2_1. One worker job per arc instead of per cell
+took 134 s for fa_1, so the jobs stay one per cell.
 
 Each arc, state, edge and input slew has a ladder of 40 lumped loads: the cell with no external
 load, then 39 loads spaced geometrically from 0.1 fF, the 38th of which is the kit's largest load

@@ -43,12 +43,13 @@ def test_buf_1_gate_net_swings_rail_to_rail(built):
             assert abs(drive.values[0] - first) < 0.036 and abs(drive.values[-1] - last) < 0.036
 
 
-def test_arc_states_solved_together_give_what_each_alone_gives(built, monkeypatch):
+def test_circuits_solved_in_smaller_calls_give_the_same_figures(built, monkeypatch):
     path = built / "driver" / "plain" / "sky130_fd_sc_hd__nand2_1.json"
     together = json.loads(path.read_text())
     assert len(together["arc_states"]) > 1
     path.unlink()
-    monkeypatch.setattr(driver_stage, "BATCH_CIRCUITS", 1)
+    # nand2_1's ladder loads in three calls of at most 400 circuits instead of one
+    monkeypatch.setattr(driver_stage, "BATCH_CIRCUITS", 400)
     driver(["nand2_1"], "plain", ("held_out",), built)
     assert json.loads(path.read_text()) == together
 

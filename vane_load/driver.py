@@ -217,13 +217,18 @@ def slowest_state(delays):
 
 def solve_figures(circuits, tables, drives, header, vdd, time_scale):
     """Each circuit's figures by (arc-state index, edge, slew, recording, tag): the near-end crossing
-    times, the near and far delay and slew, and for a pi load its near end; or its failure."""
+    times, the near and far delay and slew, and for a pi load its near end; or its failure.
+
+    Ladder loads and pi loads are solved apart, on their own tail steps, each in calls of at most
+    BATCH_CIRCUITS circuits, because a call's cost is mostly per step.
+    """
     figures = {}
     ladder = [circuit for circuit in circuits if circuit.tag[0] == "ladder"]
     others = [circuit for circuit in circuits if circuit.tag[0] != "ladder"]
     for group, tail_steps in ((ladder, LADDER_TAIL_STEPS), (others, TAIL_STEPS)):
-        if group:
-            figures.update(_group_figures(group, tables, drives, header, vdd, time_scale, tail_steps))
+        for start in range(0, len(group), BATCH_CIRCUITS):
+            figures.update(_group_figures(group[start:start + BATCH_CIRCUITS], tables, drives, header, vdd,
+                                          time_scale, tail_steps))
     return figures
 
 
@@ -274,20 +279,16 @@ def cell_drives(cell, states, transient, arc_loads, values, header, vdd, time_sc
     return drives
 
 
-def model_cell(cell, states, transient, arc_loads, kit_cell, values, header, scales, vdd, arc_keys=None, part=0):
-    """Tables, drives, and every load's figures and effective capacitances for the arcs in `arc_keys`
-    (every driven arc without) of one cell, with near-end waveforms named near.PART.N."""
+def model_cell(cell, states, transient, arc_loads, kit_cell, values, header, scales, vdd):
+    """Tables, drives and every load's figures and effective capacitances for one cell."""
     time_scale, cap_scale, ohm = scales
     tables = tables_of(values, states)
     drives = cell_drives(cell, states, transient, arc_loads, values, header, vdd, time_scale)
-    chosen = [arc for arc in kit_cell.driven_arcs if arc_keys is None or arc.key in arc_keys]
 
-    # the circuits of several arc states go into one solve, because the solver's cost is mostly per step
-    batches = []
-    for arc_state in (arc_state for arc_state in states if arc_state.arc in chosen):
+    circuits = []
+    for arc_state in states:
         arc = arc_state.arc
         ladder = ladder_of(arc, cap_scale)
-        circuits = []
         for edge in served(arc_state):
             for slew in sorted({load.slew for load in arc_loads[arc.key]}):
                 for r in range(len(drives[(arc_state.index, edge, slew)])):
@@ -296,17 +297,11 @@ def model_cell(cell, states, transient, arc_loads, kit_cell, values, header, sca
                     circuits += [Circuit(arc_state, edge, slew, load.c1 * cap_scale, load.r * ohm,
                                          load.c2 * cap_scale, ("load", load.id), r)
                                  for load in arc_loads[arc.key] if load.slew == slew]
-        if not batches or len(batches[-1]) + len(circuits) > BATCH_CIRCUITS:
-            batches.append([])
-        batches[-1] += circuits
-
-    figures = {}
-    for circuits in batches:
-        figures.update(solve_figures(circuits, tables, drives, header, vdd, time_scale))
+    figures = solve_figures(circuits, tables, drives, header, vdd, time_scale)
 
     arcs = []
     waveforms = {}
-    for arc in chosen:
+    for arc in kit_cell.driven_arcs:
         members = {edge: sorted((arc_state for arc_state in states if arc_state.arc is arc and edge in arc_state.edges),
                                 key=lambda arc_state: arc_state.edges[edge].state_index)
                    for edge in liberty.EDGES}
@@ -328,7 +323,7 @@ def model_cell(cell, states, transient, arc_loads, kit_cell, values, header, sca
                 if entry[edge]["state"] is not None:
                     chosen = by_state[state_indices.index(entry[edge]["state"])]
                     times, progress, extremes = near_waveform(*chosen.near(), edge, vdd, time_scale)
-                    name = f"near.{part}.{len(waveforms)}"
+                    name = f"near.{len(waveforms)}"
                     waveforms[name] = (times, progress)
                     entry[edge]["near_waveform"] = name
                     entry[edge]["near_min"], entry[edge]["near_max"] = extremes
@@ -486,13 +481,6 @@ def _stage_key(cell_decks, loads_path, sets):
     return digest.hexdigest()
 
 
-def solve_arcs(cell, states, transient, arc_loads, kit_cell, values, header, scales, vdd, arc_keys, part):
-    """The entries and near-end waveforms of some arcs of one cell; arcs go to worker processes."""
-    _, _, arcs, waveforms = model_cell(cell, states, transient, arc_loads, kit_cell, values, header, scales, vdd,
-                                       arc_keys, part)
-    return arcs, waveforms
-
-
 def window_cut(cell, waveform, values, header, vdd):
     """Whether the run of a waveform's gate deck cut its gate net before it settled."""
     try:
@@ -515,17 +503,10 @@ def circuit_count(states, arc_loads, recordings, arc):
     return count
 
 
-def write_model(out_dir, cell, kind, key, sets, states, transient, arc_loads, kit_cell, values, header, scales, vdd,
-                parts):
-    """CELL.npz and CELL.json of one cell from the solved `parts`, each (arc entries, near-end waveforms)."""
-    tables = tables_of(values, states)
-    drives = cell_drives(cell, states, transient, arc_loads, values, header, vdd, scales[0])
-    by_key = {}
-    waveforms = {}
-    for part_arcs, part_waveforms in parts:
-        by_key.update({liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]): arc for arc in part_arcs})
-        waveforms.update(part_waveforms)
-    arcs = [by_key[arc.key] for arc in kit_cell.driven_arcs]
+def write_model(out_dir, cell, kind, key, sets, states, transient, arc_loads, kit_cell, values, header, scales, vdd):
+    """Solve one cell's models into its loads and write CELL.npz and CELL.json; cells go to worker processes."""
+    tables, drives, arcs, waveforms = model_cell(cell, states, transient, arc_loads, kit_cell, values, header, scales,
+                                                 vdd)
     arrays = {"voltages": voltage_axis(GRID_POINTS), "cap_voltages": voltage_axis(CAP_GRID_POINTS)}
     for k, table in tables.items():
         arrays.update({f"current.{k}": table.current, f"miller.{k}": table.miller, f"output.{k}": table.output})
@@ -620,25 +601,18 @@ def driver(cells, kind="plain", sets=("review", "held_out"), build=ROOT / "build
             break
         results.update(run_decks(again, run_root, build / "cache", workers))
 
-    # one job per arc, the largest first, so that one cell's solves do not hold a worker alone at the end
+    # one job per cell, the largest first; a job per arc would pay the solver's cost per step on many
+    # more, smaller calls
     out_dir.mkdir(parents=True, exist_ok=True)
-    cell_values = {}
     jobs = []
     for cell, states, transient, arc_loads, cell_decks, key in plans:
-        values = cell_values[cell] = {}
+        values = {}
         for deck in cell_decks:
             values.update(results[deck.name])
         kit_cell = stage.kit_cells[cell]
-        for part, arc in enumerate(kit_cell.driven_arcs):
-            jobs.append((circuit_count(states, arc_loads, len(RECORDING_INDICES), arc), (cell, part),
-                         (cell, states, transient, arc_loads, kit_cell, values, header, scales, stage.corner.vdd,
-                          [arc.key], part)))
+        jobs.append((sum(circuit_count(states, arc_loads, len(RECORDING_INDICES), arc) for arc in kit_cell.driven_arcs),
+                     (out_dir, cell, kind, key, sets, states, transient, arc_loads, kit_cell, values, header, scales,
+                      stage.corner.vdd)))
     jobs.sort(key=lambda job: -job[0])
-    solved = dict(zip([job[1] for job in jobs], in_parallel(solve_arcs, [job[2] for job in jobs], workers)))
-    paths = []
-    for cell, states, transient, arc_loads, cell_decks, key in plans:
-        kit_cell = stage.kit_cells[cell]
-        parts = [solved[(cell, part)] for part in range(len(kit_cell.driven_arcs))]
-        paths.append(write_model(out_dir, cell, kind, key, sets, states, transient, arc_loads, kit_cell,
-                                 cell_values[cell], header, scales, stage.corner.vdd, parts))
+    paths = in_parallel(write_model, [job[1] for job in jobs], workers)
     return paths

@@ -8,6 +8,7 @@ those that the cells reach, so a deck reads it in well under a second and simula
 
 import functools
 import itertools
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -178,7 +179,10 @@ def reduced_for(kit, section, build):
     text = _kit_text(str(kit.models), section, str(kit.spice))
     out.parent.mkdir(parents=True, exist_ok=True)
     if not out.is_file() or out.read_text() != text:
-        out.write_text(text)
+        # written aside and renamed, so that another process never reads it half written
+        part = out.with_name(f"{out.name}.{os.getpid()}")
+        part.write_text(text)
+        os.replace(part, out)
     return out
 
 
