@@ -199,6 +199,129 @@ and 78.5 min on fba7357. These changes made the plain work cheaper, in the order
   every result equal to the last bit.
 - The tests run their committed hand decks on the reduced model section too.
 
+The loaded gate-net recordings on 2 cores
+----------------------------------------
+
+``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty ``HOME``, on a381563 (the loaded
+recordings as first committed, 2026-12-21) and 1175ccf (the driver solves batched by kind of load
+and one job per cell again, and the tests in two pytest processes, 2026-12-21), beside 1098aca.
+Both passed, exit 0. a381563 took 63 min 36 s, past the 60-minute limit, while for part of its run
+other work used cores 4 to 7. 1175ccf, with nothing else running, took 58 min 31 s, 1 min 29 s
+inside the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 1098aca wall
+     - 1098aca CPU
+     - a381563 wall
+     - a381563 CPU
+     - 1175ccf wall
+     - 1175ccf CPU
+   * - venv and pip install
+     - 56
+     - 54
+     - 64
+     - 62
+     - 64
+     - 61
+   * - ``make test``
+     - 240
+     - 353
+     - 380
+     - 538
+     - 480
+     - 891
+   * - plain sample and the Liberty
+     - 533
+     - 1,042
+     - 609
+     - 1,187
+     - 619
+     - 1,215
+   * - plain ``make driver``
+     - 233
+     - 450
+     - 417
+     - 808
+     - 329
+     - 644
+   * - plain ``make check-ceff check-wire``
+     - 616
+     - 1,167
+     - 672
+     - 1,267
+     - 558
+     - 1,033
+   * - plain ``make playback``
+     - 25
+     - 26
+     - 23
+     - 28
+     - 27
+     - 30
+   * - extracted sample and the Liberty
+     - 58
+     - 58
+     - 71
+     - 72
+     - 65
+     - 65
+   * - extracted ``make driver``
+     - 253
+     - 492
+     - 473
+     - 922
+     - 318
+     - 617
+   * - extracted ``make check-ceff check-wire``
+     - 758
+     - 1,421
+     - 786
+     - 1,484
+     - 712
+     - 1,356
+   * - extracted ``make playback``
+     - 38
+     - 38
+     - 30
+     - 33
+     - 26
+     - 29
+   * - ``signoff run signoff/plain.toml``
+     - 204
+     - 375
+     - 189
+     - 357
+     - 195
+     - 367
+   * - ``signoff run signoff/extracted.toml``
+     - 109
+     - 145
+     - 92
+     - 125
+     - 106
+     - 143
+   * - total of the steps
+     - 3,136
+     - 5,635
+     - 3,817
+     - 6,893
+     - 3,512
+     - 6,466
+
+The driver stages cost the most of the increase: on a381563 they took 417 s and 473 s against 233 s
+and 253 s, with three gate decks for every one and the solves of one job per arc. On 1175ccf they
+took 329 s and 318 s, with ladder loads and pi loads solved in separate calls and one job per cell.
+Its two pytest processes made the test step slower, not faster (480 s against 380 s on a381563,
+because each spawns ngspice on both cores), which is the first item of the next budget work. Inside
+the test step the hand decks of ``tests/test_inv8_extracted_point.py`` took 102 s in a serial run of
+every test on cores 4 and 5 while a CI run used two others, where that file alone took 12 s; its two
+ngspice processes run slow only after ``tests/test_inputs.py``, and the cause is not found yet. The plain sample took 609 s and 618 s on
+these runs against 533 s on 1098aca with its decks unchanged, inside the run-to-run spread
+described above.
+
 The loaded gate-net recordings on fa_1
 --------------------------------------
 

@@ -35,6 +35,10 @@ them. The tests run with
 
     python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && make test
 
+`make test` runs the test files in two pytest processes side by side and prints their two outputs one
+after the other (`build/test-first.log`, `build/test-second.log`); `make test
+TESTS=tests/test_recordings.py` runs only the files named, in one process.
+
 Every target takes `KIND=plain` (the default) or `KIND=extracted`. `make netlists KIND=extracted`
 writes Magic's extractions into `build/netlists/extracted/`, and every stage of that kind extracts
 again by itself when `tcl/extract_cell.tcl`, Magic or the kit's files change.
