@@ -17,7 +17,7 @@ SETS ?= review held_out fanout
 YOSYS_TMP ?= /tmp
 TESTS ?=
 
-.PHONY: all built fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid vd-forms report-vd-forms driver-report report-extracted test signoff clean
+.PHONY: all built fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid vd-forms report-vd-forms spread driver-report report-extracted test signoff clean
 
 all: lib yosys
 	$(VANE) built --netlist $(KIND) --cells $(CELLS)
@@ -97,27 +97,17 @@ driver-report: check-ceff
 report-wire:
 	$(VANE) report-wire --cells $(LIBRARY_CELLS)
 
+# the kit's tables over its shipped corners: Df per arc and table, Df_c per corner against tt
+spread:
+	$(VANE) spread --cells $(LIBRARY_CELLS)
+
 # plain and extracted tables against the kit's, after `make signoff` of both kinds
 report-extracted:
 	$(VANE) report-extracted --cells $(LIBRARY_CELLS)
 
-# TESTS names some test files. Without it every test runs, in two pytest processes side by side:
-# TESTS_SECOND in one and the other files in the other, their two outputs printed one after the other
-TESTS_SECOND = tests/test_inv8_extracted_point.py tests/test_loaded_recording.py tests/test_vd_forms.py \
-	tests/test_extract.py
+# TESTS names some test files; without, every test runs
 test:
-ifeq ($(strip $(TESTS)),)
-	@mkdir -p build
-	@PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_SECOND) > build/test-second.log 2>&1 & \
-	second=$$!; \
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider \
-		$(filter-out $(TESTS_SECOND),$(sort $(wildcard tests/test_*.py))) > build/test-first.log 2>&1; \
-	first=$$?; wait $$second; second=$$?; \
-	cat build/test-first.log build/test-second.log; \
-	test $$first -eq 0 && test $$second -eq 0
-else
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q $(TESTS)
-endif
 
 signoff:
 	signoff run signoff/$(KIND).toml

@@ -62,7 +62,10 @@ First review
        delays are negative or near zero.
      - A point enters Df only where every corner is at least the floor, and each corner gets its
        own Df_c against tt.
-     - Not built yet (``vane-load:stage:spread``).
+     - ``tests/test_spread.py``: a point with a negative value and one just under the 10 ps floor
+       are left out and counted, one at the floor enters; a corner whose Df_c is just past 372% is
+       named while one just inside and a third pass, with the corner past the limit first and last;
+       ``make spread`` writes ``reports/spread.md``.
    * - 7
      - A disable arc measured through a pull resistor is not what the kit's flat disable table
        means, and ``signoff`` does not simulate disable arcs.

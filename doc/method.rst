@@ -195,7 +195,10 @@ Runs and failures
 One deck is written per cell, related pin and output. It loads the models once and holds every
 state, both output edges and all grid points of that arc, plus the two capacitance points. Decks
 run in parallel, one ngspice process with one thread each, in a folder of their own under
-``build/runs``. The runner starts the decks with the most work first, counting a deck's work as the
+``build/runs``. ngspice built with OpenMP runs two threads unless a deck says ``set num_threads=1``
+in a ``.control`` section, whatever ``OMP_NUM_THREADS`` says; two such runs on two cores took 100 s
+where one thread each took 2.4 s (the extracted inv_8 hand deck of the tests, 2026-12-21), so the
+runner refuses a deck without that line before it runs, and every hand deck of the tests carries it. The runner starts the decks with the most work first, counting a deck's work as the
 least number of time steps its transients take (each stop time over its maximum step), because a
 point of the arc decks takes from about 1,200 such steps on average (inv_8) to 2,100 (fa_1 SUM).
 
@@ -587,6 +590,36 @@ Ceffs with the far end through each receiver's moments, to the path bound at eve
 OpenSTA's pi under dmp_ceff_two_pole to our own tree's first three admittance moments within the
 moment bound, with the pin capacitances OpenSTA adds (every receiver's and a three-state driver's
 own). A net with R = 0 is compared as one capacitance.
+
+Corner spread
+-------------
+
+``make spread`` (``vane_load/spread.py``) reads every Liberty file that the kit ships for
+sky130_fd_sc_hd, eighteen named in ``spread.KIT_CORNERS``; a file missing from the kit, or one the
+list does not hold, stops the step with the file named, and so does any error of the Liberty reader,
+which first checks each file whole and then parses only the library's eight cells. Each corner's
+process, voltage and temperature are those of the ``operating_conditions`` group that its header
+names as the default, and the file's name is only compared with them in the report. Two files that
+name the same corner (each ``_ccsnoise`` file and its plain twin) are compared table by table over
+the eight cells, indices, values and header conditions; equal ones count as one corner, and unequal
+ones as two, the second named by its file.
+
+For every arc and each of its four tables the points are those of the tt table's grid. At each
+point every corner's table is looked up bilinearly on its own indices, in its own header's time
+and capacitance units, and Df = (max - min) / min x 100% (the reference thesis, Energy Reduction
+Techniques to Increase Battery Life for Electronic Sensor Nodes, section 1.3.1.2) enters only where
+every corner's value is at least the floor of ``spec/limits.toml`` (10 ps) and the point lies inside
+every corner's index range. The arc's Df per table is the largest over the points that enter, with
+the point and the corners that gave the largest and smallest value; of equal values the corner read
+first is named, and of equal Dfs the first point in the grid. The points left out are kept with
+their reason in ``build/spread.json`` for the findings. Df_c of a corner is the same formula over
+the pair (tt, that corner), at the points where both have a value of at least the floor, the
+largest over the arc's four tables, and is judged against the limit of ``spec/limits.toml`` (372%);
+that is a property of the kit that the report states, not a gate on the project. A corner whose
+temperature lies outside -40 to 125 C is flagged as extrapolated. A table of the three-state
+disable arc with one value (its transitions) is one point with no indices.
+
+The step reads about 330 MB of Liberty text in one process per core and took 16 s on eight cores.
 
 Results
 -------

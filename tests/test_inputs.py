@@ -276,7 +276,8 @@ def killed_ngspice(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("stops", [None, {"a0.rise.s0.4.7": (1e-9, 1e-12)}], ids=["plain", "with-stops"])
 def test_ngspice_ended_by_a_signal(tmp_path, killed_ngspice, stops):
-    deck = runner.Deck("cell.A.Y", "* deck\n.end\n", {"a0.rise.s0.4.7": 2}, stops=stops)
+    deck = runner.Deck("cell.A.Y", "* deck\n.control\nset num_threads=1\n.endc\n.end\n", {"a0.rise.s0.4.7": 2},
+                       stops=stops)
     with pytest.raises(runner.RunError) as error:
         runner.run_deck(deck, tmp_path / "run", tmp_path / "cache")
     assert str(error.value) == (f"{tmp_path / 'run' / 'cell.A.Y.sp'}: ngspice was ended by signal 15 (SIGTERM) "

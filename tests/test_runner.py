@@ -15,6 +15,7 @@ v1 a 0 pwl(0 0 1n 1)
 r1 a y 1k
 r2 y 0 1k
 .control
+set num_threads=1
 tran 10p 2n
 meas tran tmid when v(y)=0.25 rise=1
 meas tran tout when v(y)=@LEVEL@ rise=1
@@ -129,6 +130,17 @@ def test_run_deck(tmp_path):
     assert values["p0"] == [pytest.approx(0.5e-9, rel=1e-6), pytest.approx(0.8e-9, rel=1e-6)]
     stored = list(cache.iterdir())
     assert [path.name for path in stored] == [f"{runner.cache_key(fixed)}.json"]
+
+
+def test_a_deck_on_two_threads_is_refused_before_it_runs(tmp_path):
+    two_threads = Deck("divider", DIVIDER.replace("set num_threads=1\n", "").replace("@LEVEL@", "0.4"), {"p0": 2})
+    with pytest.raises(RunError, match=re.escape(f"{tmp_path / 'run' / 'divider.sp'}: the deck does not set "
+                                                 "num_threads=1")):
+        runner.run_deck(two_threads, tmp_path / "run", tmp_path / "cache")
+    assert not (tmp_path / "run").exists()
+    two = Deck("divider", DIVIDER.replace("num_threads=1", "num_threads=2").replace("@LEVEL@", "0.4"), {"p0": 2})
+    with pytest.raises(RunError, match="num_threads=1"):
+        runner.run_deck(two, tmp_path / "run", tmp_path / "cache")
 
 
 def test_decks_with_one_name_fail(tmp_path):

@@ -240,6 +240,13 @@ class CheckFailed(VaneError):
 NO_CELLS = ("commit-liberty", "fanout-net", "report-vd-forms")
 
 
+def spread(arguments):
+    from vane_load.spread import run
+    json_path, report = run(arguments.cells, Path(arguments.build), arguments.workers)
+    print(f"wrote {json_path}")
+    print(f"wrote {report}")
+
+
 def report_wire(arguments):
     from vane_load.wire_report import write_report
     print(f"wrote {write_report(arguments.cells, Path(arguments.build))}")
@@ -280,6 +287,8 @@ def main(argv=None):
                                  ("vd-forms", vd_forms, "solve loads with the gate net's waveform mixed at C_delay "
                                                         "and compare with the driver stage's cheaper form"),
                                  ("report-vd-forms", report_vd_forms, "write reports/vd_forms.md"),
+                                 ("spread", spread, "Df and Df_c of the kit's tables over its shipped corners: "
+                                                    "build/spread.json and reports/spread.md"),
                                  ("commit-liberty", commit_liberty, "copy the library's per-cell files just built "
                                                                     "over the committed ones"),
                                  ("built", built, "say what `make` built and that Yosys mapped with it")):

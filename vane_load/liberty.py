@@ -42,6 +42,8 @@ class Table:
     index_1: np.ndarray
     index_2: np.ndarray
     values: np.ndarray
+    # the lu_table_template the table names, where it was read from a file
+    template: str | None = None
 
     def __post_init__(self):
         self.index_1 = np.asarray(self.index_1, dtype=float)
@@ -391,7 +393,8 @@ def read_cell(text, path):
                     raise LibertyError(
                         f"{nwhere}: {values.size} values for indices of {len(index_1)} by {len(index_2)}")
                 try:
-                    tables[table_name] = Table(index_1, index_2, values.reshape(len(index_1), len(index_2)))
+                    tables[table_name] = Table(index_1, index_2, values.reshape(len(index_1), len(index_2)),
+                                               _string(table_group.args[0]))
                 except LibertyError as error:
                     raise LibertyError(f"{nwhere}: {error}") from None
             arcs.append(Arc(name, pin_name, related, _string(timing.get("timing_type", "combinational")),

@@ -204,7 +204,15 @@ def last_line(log):
     return lines[-1] if lines else "no output"
 
 
+# ngspice built with OpenMP runs two threads by default whatever OMP_NUM_THREADS says; two such runs
+# on two cores spin against each other and took 40 times as long in the tests' hand decks
+ONE_THREAD = re.compile(r"^\s*set\s+num_threads\s*=\s*1\s*$", re.M | re.I)
+
+
 def run_deck(deck, run_dir, cache_dir):
+    if not ONE_THREAD.search(deck.text):
+        raise RunError(f"{Path(run_dir) / (deck.name + '.sp')}: the deck does not set num_threads=1 in a "
+                       ".control section, so ngspice would run it on two threads")
     key = cache_key(deck)
     cached = Path(cache_dir) / f"{key}.json"
     if cached.is_file():

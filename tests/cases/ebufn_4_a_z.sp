@@ -29,4 +29,8 @@ cwhole zwhole 0 {index}
 .meas tran whole_rise_delay trig v(a) val={0.5*vdd} rise=1 targ v(zwhole) val={0.5*vdd} rise=1
 .meas tran whole_fall_delay trig v(a) val={0.5*vdd} fall=1 targ v(zwhole) val={0.5*vdd} fall=1
 
+* one thread per ngspice run: ngspice's OpenMP default is two
+.control
+set num_threads=1
+.endc
 .end

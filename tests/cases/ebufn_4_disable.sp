@@ -46,4 +46,8 @@ bfall_moved fall_moved 0 v=v(fall_held)-v(zfall)
 .meas tran rise_delay trig v(te_b) val={0.5*vdd} rise=1 targ v(rise_moved) val={move} rise=1
 .meas tran fall_delay trig v(te_b) val={0.5*vdd} rise=1 targ v(fall_moved) val={move} rise=1
 
+* one thread per ngspice run: ngspice's OpenMP default is two
+.control
+set num_threads=1
+.endc
 .end

@@ -28,4 +28,8 @@ vpull zpull 0 {vdd}
 .meas tran z_delay trig v(te_b) val={0.5*vdd} fall=1 targ v(z) val={0.5*vdd} fall=1
 .meas tran z_slew trig v(z) val={0.8*vdd} fall=1 targ v(z) val={0.2*vdd} fall=1
 
+* one thread per ngspice run: ngspice's OpenMP default is two
+.control
+set num_threads=1
+.endc
 .end

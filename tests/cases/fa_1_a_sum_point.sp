@@ -26,4 +26,8 @@ cload sum 0 {cload}
 .meas tran fall_delay trig v(a) val={0.5*vdd} fall=1 targ v(sum) val={0.5*vdd} fall=1
 .meas tran fall_slew trig v(sum) val={0.8*vdd} fall=1 targ v(sum) val={0.2*vdd} fall=1
 
+* one thread per ngspice run: ngspice's OpenMP default is two
+.control
+set num_threads=1
+.endc
 .end

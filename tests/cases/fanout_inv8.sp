@@ -31,4 +31,8 @@ xb5 n5 vgnd vnb vpb vpwr o5 sky130_fd_sc_hd__buf_1
 .meas tran r3_slew trig v(n3) val={0.2*vdd} rise=1 targ v(n3) val={0.8*vdd} rise=1
 .meas tran r5_delay trig v(a) val={0.5*vdd} fall=1 targ v(n5) val={0.5*vdd} rise=1
 
+* one thread per ngspice run: ngspice's OpenMP default is two
+.control
+set num_threads=1
+.endc
 .end

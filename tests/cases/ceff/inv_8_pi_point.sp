@@ -29,4 +29,8 @@ cfar far 0 135f
 .meas tran rise_far_delay trig v(a) val={0.5*vdd} fall=1 targ v(far) val={0.5*vdd} rise=1
 .meas tran rise_far_slew trig v(far) val={0.2*vdd} rise=1 targ v(far) val={0.8*vdd} rise=1
 
+* one thread per ngspice run: ngspice's OpenMP default is two
+.control
+set num_threads=1
+.endc
 .end

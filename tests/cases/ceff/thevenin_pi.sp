@@ -11,4 +11,8 @@ c2 far 0 {c2}
 .meas tran near_slew trig v(near) val={0.8*vdd} fall=1 targ v(near) val={0.2*vdd} fall=1
 .meas tran far_delay when v(far)={0.5*vdd} fall=1
 .meas tran far_slew trig v(far) val={0.8*vdd} fall=1 targ v(far) val={0.2*vdd} fall=1
+* one thread per ngspice run: ngspice's OpenMP default is two
+.control
+set num_threads=1
+.endc
 .end

@@ -35,9 +35,7 @@ them. The tests run with
 
     python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && make test
 
-`make test` runs the test files in two pytest processes side by side and prints their two outputs one
-after the other (`build/test-first.log`, `build/test-second.log`); `make test
-TESTS=tests/test_recordings.py` runs only the files named, in one process.
+`make test TESTS=tests/test_recordings.py` runs only the test files named.
 
 Every target takes `KIND=plain` (the default) or `KIND=extracted`. `make netlists KIND=extracted`
 writes Magic's extractions into `build/netlists/extracted/`, and every stage of that kind extracts
@@ -66,6 +64,12 @@ The same stages also run every arc into the fanout net (load set `fanout`). `mak
 OpenSTA's runs (`make sta`) and holds the driver-plus-wire path delay and slew at every receiver to
 the path bound, and OpenSTA's pi of our SPEF to our own moments. `make report-wire`, after it on both
 kinds, writes `reports/wire_and_sta.md`. `make fanout-net` draws the net again with Magic.
+
+`make spread` reads the kit's eighteen sky130_fd_sc_hd Liberty files (sixteen corners; the two
+`_ccsnoise` files hold the same tables as their twins) and writes the spread of every arc's tables
+over the corners, Df = (max - min) / min at each point of the tt grid, and each corner's Df_c against
+tt and the limit of `spec/limits.toml`, to `build/spread.json` and `reports/spread.md`. CI runs it,
+and a corner file that is missing or cannot be parsed fails the step.
 
 ## The `vane-load` command
 
