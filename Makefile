@@ -17,7 +17,7 @@ SETS ?= review held_out fanout
 YOSYS_TMP ?= /tmp
 TESTS ?=
 
-.PHONY: all built fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid vd-forms report-vd-forms spread driver-report report-extracted test signoff clean
+.PHONY: all built fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid vd-forms report-vd-forms spread report driver-report report-extracted test signoff clean
 
 all: lib yosys
 	$(VANE) built --netlist $(KIND) --cells $(CELLS)
@@ -97,17 +97,44 @@ driver-report: check-ceff
 report-wire:
 	$(VANE) report-wire --cells $(LIBRARY_CELLS)
 
-# the kit's tables over its shipped corners: Df per arc and table, Df_c per corner against tt
+# the kit's tables over its shipped corners: Df per arc and table, Df_c per corner against tt;
+# reports/spread.md is written for the library's cells only
 spread:
-	$(VANE) spread --cells $(LIBRARY_CELLS)
+	$(VANE) spread --cells $(CELLS)
+
+# the findings of the cells on both kinds: what a kind lacks is built first, then the spread of the
+# cells and the report
+REPORT_KINDS ?= plain extracted
+report:
+	@for kind in $(REPORT_KINDS); do \
+		$(VANE) report-inputs --netlist $$kind --cells $(CELLS) --sets $(SETS) || \
+		$(MAKE) --no-print-directory lib direct ceff KIND=$$kind CELLS="$(CELLS)" SETS="$(SETS)" || exit 1; \
+	done
+	$(MAKE) --no-print-directory spread CELLS="$(CELLS)"
+	$(VANE) report --cells $(CELLS) --kinds $(REPORT_KINDS) --sets $(SETS)
 
 # plain and extracted tables against the kit's, after `make signoff` of both kinds
 report-extracted:
 	$(VANE) report-extracted --cells $(LIBRARY_CELLS)
 
-# TESTS names some test files; without, every test runs
+# TESTS names some test files. Without it every test runs, in two pytest processes side by side:
+# TESTS_SECOND in one and the other files in the other, their two outputs printed one after the other.
+# The split is by the files' serial times, about 130 s each on 2 cores.
+TESTS_SECOND = tests/test_loaded_recording.py tests/test_vd_forms.py tests/test_ebufn4.py tests/test_solver.py \
+	tests/test_extract.py tests/test_inv8_extracted_point.py tests/test_stage_nets.py
 test:
+ifeq ($(strip $(TESTS)),)
+	@mkdir -p build
+	@PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_SECOND) > build/test-second.log 2>&1 & \
+	second=$$!; \
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider \
+		$(filter-out $(TESTS_SECOND),$(sort $(wildcard tests/test_*.py))) > build/test-first.log 2>&1; \
+	first=$$?; wait $$second; second=$$?; \
+	cat build/test-first.log build/test-second.log; \
+	test $$first -eq 0 && test $$second -eq 0
+else
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q $(TESTS)
+endif
 
 signoff:
 	signoff run signoff/$(KIND).toml

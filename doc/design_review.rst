@@ -87,8 +87,9 @@ First review
    * - 10
      - "Ceff beats total C" started above the smallest non-zero R, but the grid's smallest R is 0.
      - The comparison covers every R above 0.
-     - ``reports/ceff_first_cells.md`` gives it for each grid R above 0; the findings stage that
-       will rank it is not built yet (``vane-load:stage:findings``).
+     - ``reports/ceff_first_cells.md`` gives it for each grid R above 0, and ``reports/findings.md``
+       per kind and arc class for each R bin above 0, the first bin starting just above 0
+       (``tests/test_findings.py``, the single Ceff against total C by R bin).
    * - 11
      - ebufn_4's enable arc has every transistor on Z gated by the inverse of A, which does not move,
        and mux2i_2 S leaves A0 and A1 still, so "the gate net of the output transistors" would give

@@ -619,7 +619,71 @@ that is a property of the kit that the report states, not a gate on the project.
 temperature lies outside -40 to 125 C is flagged as extrapolated. A table of the three-state
 disable arc with one value (its transitions) is one point with no indices.
 
-The step reads about 330 MB of Liberty text in one process per core and took 16 s on eight cores.
+The step reads about 330 MB of Liberty text in one process per core. It took 16 s on eight cores,
+and 26 s (47 s of CPU) on two in the CI run of 4204060.
+
+On 42c80a5 (``reports/spread.md``) both ``_ccsnoise`` files hold exactly the tables of their twins
+(ff_n40C_1v95 and ss_n40C_1v60), so there are sixteen corners, none of them outside -40 to 125 C.
+Every header gives process 1.0, so only the corner's name tells ss from ff. The largest Df of every
+cell lies at a point where the fastest corner's delay is just above the 10 ps floor, mostly at the
+1.5 ns input slew, and comes to 1,412% (inv_8) to 13,042% (ebufn_4 TE_B to Z enable); the median Df
+over the points that enter runs from 343% (inv_8) to 834% (a2111oi_1), against 372% in the
+reference thesis for a whole multiplier over three process corners. Against tt, ss_n40C_1v28
+passes the 372% limit on all 31 arcs, ss_n40C_1v35 on 30 and ss_n40C_1v40 on 27, every other corner
+but tt_100C_1v80 on 2 to 17, and tt_100C_1v80 on none (its largest Df_c is 161%).
+
+Findings
+--------
+
+``make report`` (``vane_load/findings.py``, ``vane_load/findings_report.py``) reads the direct runs and
+the predictions of every cell, netlist kind and load set (``SETS``, by default review, held_out and
+fanout; the committed report adds grid) and turns each arc, output edge and load into a point. A
+point's figures are the kit's table at the driver-model Ceffs, at the single Ceff and at total C
+against the direct run, at the near end and the far end (on the fanout net, at the receiver whose
+error is the largest share of the bound). Its error is taken as the gate takes it, a share of the
+bound (5% or 2 ps at the near end, 10% at the far end), and the points are ranked by the
+driver-model error of their worst figure. Ties go by kind, cell, arc, edge, load set and load id.
+
+Each arc and output edge of each kind gets one action, in this order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - action
+     - when
+   * - re-characterise
+     - the signed median of (kit - ours) / ours over the arc's delay and slew entries of that edge
+       in our written table lies past the kit median bound of the kind (25% plain, 10% extracted)
+   * - none
+     - no point of the arc and edge misses the bound
+   * - derate
+     - every figure that misses keeps one sign over the arc's loads and stays within twice the
+       bound; the factor f on the kit's value is the one that makes the worst error least, with
+       r = direct / kit over the loads, f = 2 / (1 / r_min + 1 / r_max)
+   * - avoid for high-R nets
+     - the smallest R at which the arc misses is above 0, loads below it exist (they all hold), and
+       the median share of the bound above it exceeds the median below; the finding names that R
+   * - re-characterise
+     - no rule above fits; the reason says which condition failed
+
+A point takes the action of its arc on the extracted kind where that kind was measured, because
+the plain kind's distance from the kit is mostly layout capacitance that plain netlists lack. Loads
+where the single Ceff did not converge are listed with their last iterates, and our own listed
+misses in ``signoff/pending`` are named. ``vane_load/audit.py`` adds the table findings of the
+kit's tt tables and ours: entries that fall as load grows, transition entries that fall as input
+slew grows, rise and fall tables whose trends along an axis disagree in sign, negative delays and
+delays under the spread step's 10 ps floor, and the points that the spread step left out. The report
+also gives histograms of the near-end delay error of the kit's table per kind and arc class
+(negative unate, positive unate, split non-unate, three-state enable) at the three Ceffs, drawn into
+``build/reports/`` with their counts in the text, and for every R bin above 0 whether the median
+error at the single Ceff is below the median at total C. That comparison is reported and is not a
+pass mark.
+
+``make report CELLS=...`` takes any combinational cell of the kit. For each kind it first asks
+``vane-load report-inputs`` which direct-run, prediction and Liberty files are missing, builds them
+with ``make lib direct ceff`` when any are, and runs ``make spread`` for the same cells, which writes
+``reports/spread.md`` only for the library's own cells.
 
 Results
 -------

@@ -244,7 +244,25 @@ def spread(arguments):
     from vane_load.spread import run
     json_path, report = run(arguments.cells, Path(arguments.build), arguments.workers)
     print(f"wrote {json_path}")
-    print(f"wrote {report}")
+    print(f"wrote {report}" if report else "reports/spread.md holds the library's cells only, so it was not written")
+
+
+def report_inputs(arguments):
+    """Exit 1, naming them, when a stage file that `vane-load report` reads is missing for a cell."""
+    from vane_load.findings import missing_inputs
+    _, names = _cells(arguments)
+    missing = missing_inputs(names, arguments.netlist, arguments.sets, Path(arguments.build))
+    for path in missing:
+        print(f"not built yet: {path}")
+    if missing:
+        raise CheckFailed()
+
+
+def report(arguments):
+    from vane_load.findings_report import write_report
+    report_path, json_path = write_report(arguments.cells, arguments.kinds, arguments.sets, Path(arguments.build))
+    print(f"wrote {json_path}")
+    print(f"wrote {report_path}")
 
 
 def report_wire(arguments):
@@ -287,6 +305,10 @@ def main(argv=None):
                                  ("vd-forms", vd_forms, "solve loads with the gate net's waveform mixed at C_delay "
                                                         "and compare with the driver stage's cheaper form"),
                                  ("report-vd-forms", report_vd_forms, "write reports/vd_forms.md"),
+                                 ("report-inputs", report_inputs, "say which stage files `vane-load report` "
+                                                                  "lacks for one kind, and fail if any"),
+                                 ("report", report, "rank the findings of the kit's tables and write "
+                                                    "reports/findings.md and build/reports/findings.json"),
                                  ("spread", spread, "Df and Df_c of the kit's tables over its shipped corners: "
                                                     "build/spread.json and reports/spread.md"),
                                  ("commit-liberty", commit_liberty, "copy the library's per-cell files just built "
@@ -312,7 +334,10 @@ def main(argv=None):
                                  help="every arc and both edges of the cells, not the planning run's points")
         if name == "report-vd-forms":
             command.add_argument("--kinds", nargs="+", default=["plain", "extracted"])
-        if name in ("direct", "driver", "ceff"):
+        if name == "report":
+            command.add_argument("--kinds", nargs="+", default=["plain", "extracted"],
+                                 choices=["plain", "extracted"])
+        if name in ("direct", "driver", "ceff", "report", "report-inputs"):
             command.add_argument("--sets", nargs="+", default=["review", "held_out", "fanout"],
                                  help="load sets: review, held_out, grid, fanout")
         command.set_defaults(function=function)

@@ -136,18 +136,26 @@ def cell_arcs(corner, cell):
     return arcs
 
 
+def axes_problem(templates, table):
+    """Why a two-axis table's template does not give it the axes AXES, or None when it does."""
+    variables = templates.get(table.template)
+    if variables is None:
+        return f"template {table.template} is not in the header"
+    axes = (variables.get("variable_1"), variables.get("variable_2"))
+    if axes != AXES:
+        return f"template {table.template} has axes {axes}, not {AXES}"
+    return None
+
+
 def table_scales(corner, table, where):
     """Picoseconds per unit of the values, and of each index, for one table of one corner."""
     if isinstance(table, ScalarTable):
         return corner.time_ps, ()
     if not isinstance(table, Table):
         raise SpreadError(f"{corner.path}: {where}: a table of {type(table).__name__}, which Df does not take")
-    variables = corner.templates.get(table.template)
-    if variables is None:
-        raise SpreadError(f"{corner.path}: {where}: template {table.template} is not in the header")
-    axes = (variables.get("variable_1"), variables.get("variable_2"))
-    if axes != AXES:
-        raise SpreadError(f"{corner.path}: {where}: template {table.template} has axes {axes}, not {AXES}")
+    problem = axes_problem(corner.templates, table)
+    if problem:
+        raise SpreadError(f"{corner.path}: {where}: {problem}")
     return corner.time_ps, (corner.time_ps, corner.capacitance_ff)
 
 
@@ -388,11 +396,15 @@ def read_json(path):
 
 
 def run(cells, build, workers=None, root=ROOT):
-    """`vane-load spread`: read the corners, write build/spread.json and reports/spread.md."""
+    """`vane-load spread`: read the corners and write build/spread.json, and reports/spread.md when the cells
+    are the library's (a report of other cells would replace the committed one)."""
     from vane_load.kit import open_kit
     from vane_load.spread_report import write_report
+    from vane_load.writer import LIBRARY_CELLS
     kit = open_kit("sky130hd")
     names = [kit.cell(cell) for cell in cells]
     result = spread(kit, names, spec.limits(Path(root) / "spec" / "limits.toml"), workers)
     path = write_json(result, build)
+    if sorted(names) != sorted(kit.cell(cell) for cell in LIBRARY_CELLS):
+        return path, None
     return path, write_report(read_json(path), root)

@@ -35,7 +35,9 @@ them. The tests run with
 
     python3.11 -m venv .venv && .venv/bin/pip install -e '.[test]' && make test
 
-`make test TESTS=tests/test_recordings.py` runs only the test files named.
+`make test` runs the test files in two pytest processes side by side and prints their two outputs one
+after the other (`build/test-first.log`, `build/test-second.log`); `make test
+TESTS=tests/test_recordings.py` runs only the files named, in one process.
 
 Every target takes `KIND=plain` (the default) or `KIND=extracted`. `make netlists KIND=extracted`
 writes Magic's extractions into `build/netlists/extracted/`, and every stage of that kind extracts
@@ -68,8 +70,17 @@ kinds, writes `reports/wire_and_sta.md`. `make fanout-net` draws the net again w
 `make spread` reads the kit's eighteen sky130_fd_sc_hd Liberty files (sixteen corners; the two
 `_ccsnoise` files hold the same tables as their twins) and writes the spread of every arc's tables
 over the corners, Df = (max - min) / min at each point of the tt grid, and each corner's Df_c against
-tt and the limit of `spec/limits.toml`, to `build/spread.json` and `reports/spread.md`. CI runs it,
-and a corner file that is missing or cannot be parsed fails the step.
+tt and the limit of `spec/limits.toml`, to `build/spread.json` and `reports/spread.md`. A corner file
+that is missing or cannot be parsed fails it.
+
+`make report` is the report to read first. It ranks every arc, edge and load of both netlist kinds by
+the error of the kit's table at the driver-model Ceffs against the direct runs, gives each arc one
+action (derate, re-characterise, avoid the cell for high-R nets, or none), audits the kit's tables and
+ours, and writes `reports/findings.md` and `build/reports/findings.json` with error histograms in
+`build/reports/`. It runs `make spread` first, and CI runs it on the load sets it builds. `make report
+CELLS=dlygate4sd3_1` works for any combinational cell of the kit, building what it lacks, and the
+committed report comes from `make report SETS="review held_out grid fanout"` after `make ceff-grid` of
+both kinds.
 
 ## The `vane-load` command
 
