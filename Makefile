@@ -105,13 +105,15 @@ spread:
 # the findings of the cells on both kinds: what a kind lacks is built first, then the spread of the
 # cells and the report
 REPORT_KINDS ?= plain extracted
+# the run that made the stage files, named in the report when they come from another run than this one
+STAGE_RUN ?=
 report:
 	@for kind in $(REPORT_KINDS); do \
 		$(VANE) report-inputs --netlist $$kind --cells $(CELLS) --sets $(SETS) || \
 		$(MAKE) --no-print-directory lib direct ceff KIND=$$kind CELLS="$(CELLS)" SETS="$(SETS)" || exit 1; \
 	done
 	$(MAKE) --no-print-directory spread CELLS="$(CELLS)"
-	$(VANE) report --cells $(CELLS) --kinds $(REPORT_KINDS) --sets $(SETS)
+	$(VANE) report --cells $(CELLS) --kinds $(REPORT_KINDS) --sets $(SETS) $(if $(STAGE_RUN),--stage-run "$(STAGE_RUN)")
 
 # plain and extracted tables against the kit's, after `make signoff` of both kinds
 report-extracted:

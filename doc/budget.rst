@@ -322,6 +322,109 @@ ngspice processes run slow only after ``tests/test_inputs.py``, and the cause is
 these runs against 533 s on 1098aca with its decks unchanged, inside the run-to-run spread
 described above.
 
+The corner spread, the findings and the test step on 2 cores
+------------------------------------------------------------
+
+``.ci/run`` on a clean clone under ``taskset -c 0,1`` with an empty ``HOME`` and nothing else running,
+on 4204060 (the corner spread as a step of its own, the tests in one pytest process, 2026-12-21) and
+7e614f0 (the spread and the findings in one step after both kinds, the tests in two processes again,
+2026-12-21). Both passed, exit 0. 4204060 took 59 min 27 s and 7e614f0 53 min 49 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 4204060 wall
+     - 4204060 CPU
+     - 7e614f0 wall
+     - 7e614f0 CPU
+   * - venv and pip install
+     - 67
+     - 66
+     - 60
+     - 58
+   * - ``make test``
+     - 260
+     - 283
+     - 156
+     - 304
+   * - ``make spread``
+     - 26
+     - 47
+     - (in ``make report``)
+     -
+   * - plain sample and the Liberty
+     - 652
+     - 1,270
+     - 658
+     - 1,270
+   * - plain ``make driver``
+     - 331
+     - 649
+     - 310
+     - 611
+   * - plain ``make check-ceff check-wire``
+     - 691
+     - 1,298
+     - 707
+     - 1,327
+   * - plain ``make playback``
+     - 30
+     - 34
+     - 27
+     - 31
+   * - extracted sample and the Liberty
+     - 74
+     - 75
+     - 64
+     - 65
+   * - extracted ``make driver``
+     - 430
+     - 832
+     - 261
+     - 500
+   * - extracted ``make check-ceff check-wire``
+     - 702
+     - 1,336
+     - 613
+     - 1,153
+   * - extracted ``make playback``
+     - 30
+     - 34
+     - 28
+     - 32
+   * - ``make report`` (spread and findings)
+     - 
+     - 
+     - 47
+     - 66
+   * - ``signoff run signoff/plain.toml``
+     - 177
+     - 327
+     - 196
+     - 371
+   * - ``signoff run signoff/extracted.toml``
+     - 85
+     - 114
+     - 92
+     - 126
+   * - total of every step, the yosys and report steps with them
+     - 3,567
+     - 6,376
+     - 3,229
+     - 5,923
+
+The test step fell from 480 s on 1175ccf to 260 s in one process and 156 s in two. The hand decks of
+the tests ran on ngspice's default of two OpenMP threads, which ``OMP_NUM_THREADS=1`` does not
+change, and two such decks on two cores took about 100 s where they take 2.4 s on one thread each
+(the extracted inv_8 deck). Every hand deck now says ``set num_threads=1`` and the runner refuses a
+deck that does not, and with that the two pytest processes that had slowed the step down now halve
+it: the two halves took 158 s and 150 s side by side on cores 0 and 1, against 259 s for every file in
+one process, split by the files' serial times. The extracted driver stage took 430 s on 4204060 and
+261 s on 7e614f0 with the same code and decks, and the plain check-ceff step 558 s on 1175ccf and 691
+s and 707 s since, which is the run-to-run spread of this machine. ``make report`` on the CI's load sets
+reads 1,612 points of the eight cells and two kinds, and with the spread it took 47 s.
+
 The loaded gate-net recordings on fa_1
 --------------------------------------
 

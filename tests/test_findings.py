@@ -263,3 +263,20 @@ def test_lumped_distance_by_hand(tmp_path, header_text):
     found = findings.lumped_distances("plain", ["small_inv"], {"small_inv": kit}, tmp_path)
     assert found == pytest.approx({("small_inv", "A->Y:negative_unate", "rise"): 20.0,
                                    ("small_inv", "A->Y:negative_unate", "fall"): -10.0})
+
+
+def test_run_name_ignores_the_reports_only(tmp_path):
+    import subprocess
+
+    from vane_load.ceff_report import run_name
+    environment = {"GIT_AUTHOR_NAME": "ci", "GIT_AUTHOR_EMAIL": "ci@localhost", "GIT_COMMITTER_NAME": "ci",
+                   "GIT_COMMITTER_EMAIL": "ci@localhost", "HOME": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "spread.md").write_text("first\n")
+    (tmp_path / "code.py").write_text("x = 1\n")
+    for command in (["git", "init", "-q"], ["git", "add", "."], ["git", "commit", "-qm", "first"]):
+        subprocess.run(command, cwd=tmp_path, check=True, env=environment)
+    (tmp_path / "reports" / "spread.md").write_text("second\n")
+    assert "uncommitted" not in run_name(tmp_path)
+    (tmp_path / "code.py").write_text("x = 2\n")
+    assert "with uncommitted changes" in run_name(tmp_path)

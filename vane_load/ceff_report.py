@@ -88,8 +88,11 @@ def run_name(root=ROOT):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
                                 check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                               capture_output=True, text=True, check=True).stdout.strip()
+        # the committed reports are the stages' output, so a report written before this one (make report
+        # writes reports/spread.md first) does not make the tree differ from the commit
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":(exclude)reports"], cwd=root, capture_output=True, text=True,
+                               check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"cannot name the run: {error}") from None
     return f"commit {commit}{' with uncommitted changes' if dirty else ''}, {date.today().isoformat()}"

@@ -260,7 +260,8 @@ def report_inputs(arguments):
 
 def report(arguments):
     from vane_load.findings_report import write_report
-    report_path, json_path = write_report(arguments.cells, arguments.kinds, arguments.sets, Path(arguments.build))
+    report_path, json_path = write_report(arguments.cells, arguments.kinds, arguments.sets, Path(arguments.build),
+                                          stage_run=arguments.stage_run)
     print(f"wrote {json_path}")
     print(f"wrote {report_path}")
 
@@ -337,6 +338,8 @@ def main(argv=None):
         if name == "report":
             command.add_argument("--kinds", nargs="+", default=["plain", "extracted"],
                                  choices=["plain", "extracted"])
+            command.add_argument("--stage-run", default=None,
+                                 help="the run that made the direct runs and predictions, named in the report")
         if name in ("direct", "driver", "ceff", "report", "report-inputs"):
             command.add_argument("--sets", nargs="+", default=["review", "held_out", "fanout"],
                                  help="load sets: review, held_out, grid, fanout")

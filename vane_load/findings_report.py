@@ -78,7 +78,7 @@ def point_record(point, verdicts, time_ps, ohm, capacitance_ff):
     }
 
 
-def write_report(cells, kinds, sets, build=ROOT / "build", root=ROOT, out=None, audit_result=None):
+def write_report(cells, kinds, sets, build=ROOT / "build", root=ROOT, out=None, audit_result=None, stage_run=None):
     from vane_load.audit import audit
     from vane_load.spread import read_json
     build = Path(build)
@@ -98,7 +98,7 @@ def write_report(cells, kinds, sets, build=ROOT / "build", root=ROOT, out=None, 
     unconverged = [record for record in records if "single_ceff" in record["failures"]]
     run = run_name(root)
 
-    report = {"run": run, "cells": names, "kinds": list(kinds), "sets": list(sets), "points": records,
+    report = {"run": run, "stage_run": stage_run, "cells": names, "kinds": list(kinds), "sets": list(sets), "points": records,
               "verdicts": [{"kind": kind, "cell": cell, "key": key, "edge": edge, **asdict(verdict)}
                            for (kind, cell, key, edge), verdict in verdicts.items()],
               "not_converged": unconverged, "listed_misses": listed, "audit": audited,
@@ -116,7 +116,8 @@ def write_report(cells, kinds, sets, build=ROOT / "build", root=ROOT, out=None, 
              f"point's error is that of the kit's table at the driver-model Ceffs against the direct run, at "
              f"both ends, as a share of the gate's bound ({limits['ceff']['near_pct']:g}% or "
              f"{limits['ceff']['near_floor_ps']:g} ps at the near end, {limits['ceff']['far_path_pct']:g}% at the "
-             f"far end); points are ranked worst first. build/reports/findings.json holds every point.", ""]
+             f"far end); points are ranked worst first. build/reports/findings.json holds every point. The "
+             f"direct runs and predictions were made by {stage_run or 'the stages of this build'}.", ""]
 
     lines += ["## Actions", "",
               "One action per arc and output edge, decided on the extracted kind where that kind was measured "
