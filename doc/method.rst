@@ -680,6 +680,19 @@ also gives histograms of the near-end delay error of the kit's table per kind an
 error at the single Ceff is below the median at total C. That comparison is reported and is not a
 pass mark.
 
+The committed ``reports/findings.md`` comes from ``make report SETS="review held_out grid fanout"`` on
+b05b840, reading the stage files that ``make driver-report`` with the grid wrote for both kinds on
+a381563. The stage code changed after that only in the driver solves' batching (1175ccf), whose files
+came out bit-equal. Of its 20,332 points the kit's table misses the bound worst on the plain netlists
+at mux2i_2 S to Y (negative sense) rising, near slew +88.7% at 35 ps and R = 0, and on the extracted
+ones at ebufn_4 TE_B to Z rising, near slew +27.4% behind 6.4 kohm. On the extracted kind 54 of the
+60 arc edges get re-characterise (15 of them because the kit's table is past the 10% kit median bound
+at lumped loads), 2 derate (a2111oi_1 A1 rising and nand2_1 B falling) and 4 none (the other rising
+a2111oi_1 arcs). On the extracted kind the kit's near delay at the single Ceff beats its value at total C behind
+6.4 kohm for every class but positive unate. Below that only the three-state enable arc gains in
+every bin (split non-unate at 100 ohm by under 0.1 point), because at low R the kit's own distance
+from our runs outweighs what the effective capacitance changes.
+
 ``make report CELLS=...`` takes any combinational cell of the kit. For each kind it first asks
 ``vane-load report-inputs`` which direct-run, prediction and Liberty files are missing, builds them
 with ``make lib direct ceff`` when any are, and runs ``make spread`` for the same cells, which writes
