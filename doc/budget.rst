@@ -425,6 +425,11 @@ one process, split by the files' serial times. The extracted driver stage took 4
 s and 707 s since, which is the run-to-run spread of this machine. ``make report`` on the CI's load sets
 reads 1,612 points of the eight cells and two kinds, and with the spread it took 47 s.
 
+On 1c661d3 (the committed findings report and the clean run name, 2026-12-21) ``.ci/run`` passed in
+50 min 56 s under the same conditions, exit 0. Its steps took 139 s for the tests, 652 s and 50 s for
+the two samples, 293 s and 266 s for the driver stages, 502 s and 719 s for the two check-ceff and
+check-wire steps, 50 s for the spread and the findings, and 171 s and 94 s for the two signoff runs.
+
 The loaded gate-net recordings on fa_1
 --------------------------------------
 

@@ -695,8 +695,9 @@ from our runs outweighs what the effective capacitance changes.
 
 ``make report CELLS=...`` takes any combinational cell of the kit. For each kind it first asks
 ``vane-load report-inputs`` which direct-run, prediction and Liberty files are missing, builds them
-with ``make lib direct ceff`` when any are, and runs ``make spread`` for the same cells, which writes
-``reports/spread.md`` only for the library's own cells.
+with ``make lib direct ceff`` when any are, and runs ``make spread`` for the same cells. Both reports
+go to ``reports/`` only for the library's own cells; the findings of other cells go to
+``build/reports/findings.md`` and their spread to ``build/spread.json`` alone.
 
 Results
 -------

@@ -280,3 +280,14 @@ def test_run_name_ignores_the_reports_only(tmp_path):
     assert "uncommitted" not in run_name(tmp_path)
     (tmp_path / "code.py").write_text("x = 2\n")
     assert "with uncommitted changes" in run_name(tmp_path)
+
+
+def test_a_report_of_other_cells_stays_in_build(tmp_path):
+    from vane_load.findings_report import report_path
+    from vane_load.kit import open_kit
+    from vane_load.writer import LIBRARY_CELLS
+    kit = open_kit("sky130hd")
+    library = [kit.cell(cell) for cell in reversed(LIBRARY_CELLS)]
+    assert report_path(library, tmp_path, tmp_path / "root") == tmp_path / "root" / "reports" / "findings.md"
+    assert report_path([kit.cell("dlygate4sd3_1")], tmp_path, tmp_path / "root") == tmp_path / "reports" / "findings.md"
+    assert report_path(library[1:], tmp_path, tmp_path / "root") == tmp_path / "reports" / "findings.md"

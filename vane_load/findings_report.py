@@ -78,15 +78,26 @@ def point_record(point, verdicts, time_ps, ohm, capacitance_ff):
     }
 
 
+def report_path(names, build, root=ROOT):
+    """reports/findings.md for the library's cells, build/reports/findings.md for any other set of cells,
+    so that a report of named cells never replaces the committed one."""
+    from vane_load.kit import open_kit
+    from vane_load.writer import LIBRARY_CELLS
+    kit = open_kit("sky130hd")
+    if sorted(names) == sorted(kit.cell(cell) for cell in LIBRARY_CELLS):
+        return Path(root) / "reports" / "findings.md"
+    return Path(build) / "reports" / "findings.md"
+
+
 def write_report(cells, kinds, sets, build=ROOT / "build", root=ROOT, out=None, audit_result=None, stage_run=None):
     from vane_load.audit import audit
     from vane_load.spread import read_json
     build = Path(build)
-    out = Path(out or Path(root) / "reports" / "findings.md")
     limits = spec.limits()
     points, verdicts, units = collect(cells, kinds, sets, build, limits)
     time_ps, ohm, capacitance_ff = units["time_ps"], units["ohm"], units["capacitance_ff"]
     names = list(dict.fromkeys(point.cell for point in points))
+    out = Path(out or report_path(names, build, root))
     spread_path = build / "spread.json"
     read_json(spread_path)
     audited = audit_result if audit_result is not None else audit(cells, list(kinds), build, spread_path)

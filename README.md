@@ -78,8 +78,9 @@ the error of the kit's table at the driver-model Ceffs against the direct runs, 
 action (derate, re-characterise, avoid the cell for high-R nets, or none), audits the kit's tables and
 ours, and writes `reports/findings.md` and `build/reports/findings.json` with error histograms in
 `build/reports/`. It runs `make spread` first, and CI runs it on the load sets it builds. `make report
-CELLS=dlygate4sd3_1` works for any combinational cell of the kit, building what it lacks, and the
-committed report comes from `make report SETS="review held_out grid fanout"` after `make ceff-grid` of
+CELLS=dlygate4sd3_1` takes any combinational cell of the kit, building what it lacks, and writes
+`build/reports/findings.md` for any set of cells other than the library's. The committed report comes
+from `make report SETS="review held_out grid fanout"` after `make ceff-grid` of
 both kinds.
 
 ## The `vane-load` command
