@@ -673,7 +673,9 @@ where the single Ceff did not converge are listed with their last iterates, and 
 misses in ``signoff/pending`` are named. ``vane_load/audit.py`` adds the table findings of the
 kit's tt tables and ours: entries that fall as load grows, transition entries that fall as input
 slew grows, rise and fall tables whose trends along an axis disagree in sign, negative delays and
-delays under the spread step's 10 ps floor, and the points that the spread step left out. The report
+delays under the spread step's 10 ps floor, and the points that the spread step left out. The audit
+skips the two one-value transition tables of ebufn_4's disable arc, which have no axis to step
+along, and the report counts them as ``tables_skipped``. The report
 also gives histograms of the near-end delay error of the kit's table per kind and arc class
 (negative unate, positive unate, split non-unate, three-state enable) at the three Ceffs, drawn into
 ``build/reports/`` with their counts in the text, and for every R bin above 0 whether the median
