@@ -430,6 +430,14 @@ On 1c661d3 (the committed findings report and the clean run name, 2026-12-21) ``
 the two samples, 293 s and 266 s for the driver stages, 502 s and 719 s for the two check-ceff and
 check-wire steps, 50 s for the spread and the findings, and 171 s and 94 s for the two signoff runs.
 
+On 1b8220b (the findings of other cells kept out of ``reports/``, which changes no step's work), the
+same run took 61 min 29 s, exit 0, past the 60-minute limit. Every step was slower than on 1c661d3
+with the same decks: the tests 177 s, the samples 693 s and 83 s, the driver stages 301 s and 437 s,
+the check-ceff and check-wire steps 697 s and 744 s, and the signoff runs 228 s and 119 s. Three runs
+of one code in a row thus spread over 50 min 56 s to 61 min 29 s on this machine, so the budget has
+no margin against its own run-to-run spread, and the next budget work must take about ten minutes
+out of the run.
+
 The loaded gate-net recordings on fa_1
 --------------------------------------
 
