@@ -434,7 +434,8 @@ On 1b8220b (the findings of other cells kept out of ``reports/``, which changes 
 same run took 61 min 29 s, exit 0, past the 60-minute limit. Every step was slower than on 1c661d3
 with the same decks: the tests 177 s, the samples 693 s and 83 s, the driver stages 301 s and 437 s,
 the check-ceff and check-wire steps 697 s and 744 s, and the signoff runs 228 s and 119 s. Three runs
-of one code in a row thus spread over 50 min 56 s to 61 min 29 s on this machine, so the budget has
+whose steps do the same work (7e614f0, 1c661d3 and 1b8220b) thus spread over 50 min 56 s
+to 61 min 29 s on this machine, so the budget has
 no margin against its own run-to-run spread, and the next budget work must take about ten minutes
 out of the run.
 
