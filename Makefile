@@ -17,7 +17,7 @@ SETS ?= review held_out fanout
 YOSYS_TMP ?= /tmp
 TESTS ?=
 
-.PHONY: all built fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid vd-forms report-vd-forms spread report driver-report report-extracted test signoff clean
+.PHONY: all built check-grid fanout-net sta check-wire report-wire netlists measure cells lib sample commit-liberty yosys loads direct driver ceff check-ceff playback ceff-grid vd-forms report-vd-forms spread report driver-report report-extracted test signoff clean
 
 all: lib yosys
 	$(VANE) built --netlist $(KIND) --cells $(CELLS)
@@ -39,6 +39,11 @@ lib: cells
 
 sample:
 	$(MAKE) lib CELLS="$(SAMPLE_CELLS_$(KIND))"
+	$(MAKE) check-grid CELLS="$(SAMPLE_CELLS_$(KIND))"
+
+# the tables between their grid points, from the measurement files of the cells measured in this build
+check-grid:
+	$(VANE) check-grid --netlist $(KIND) --cells $(CELLS)
 
 # copy the library's per-cell files just built over the committed ones; a named cell is never committed
 commit-liberty:

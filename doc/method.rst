@@ -166,8 +166,21 @@ Grid and simulation control
 
 Each arc has a 10 by 10 grid: ten input slews and ten loads, spaced geometrically between the ends
 of the kit's own index for that arc and rounded to six significant digits. The kit's seven-point
-grids are too coarse to hold the 5% bound between points on every arc, and ten points per axis
-have held it on every arc measured so far.
+grids are too coarse to hold the 5% bound between points on every arc, and ten points per axis are
+too coarse as well. They fail the bound between the two largest input slews on inv_8 A-Y
+cell_fall: at 1.136 ns and 22.75 fF the plain table gives 40.8 ps where ngspice gives 45.5 ps
+(-10.3%, 2.06 times the bound), and on five other arcs of the two kinds the falling delay misses
+the same way (``make measure check-grid`` of both kinds on the eight cells, on the 10 by 10 grid of ec1a877
+with the check of the commit that adds it, 2026-12-21).
+
+The characteriser simulates the middle of every grid cell of every arc (the geometric midpoint of
+a slew interval and a load interval) in the side states that are slowest at the cell's four
+corners, and the named points of ``tests/cases/grid/named_points.json`` in every state of their
+edge, and records each table's error there against the bilinear value (``vane_load/between.py``).
+``make check-grid`` holds every one of those errors to the arc bound of the signoff limits (the
+specification's table bound for disable arcs), and an arc or named point that misses stands in
+``signoff/pending`` under ``vane-load:grid:KIND:CELL/ARC`` or ``CELL/ARC@NAME`` with its worst
+errors, judged as in ``check-ceff``.
 
 Each point has its own stop time and maximum step. From the kit's delay d and output slew s at the
 point, with s turned into a full-swing time S and the input ramp time T:

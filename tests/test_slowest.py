@@ -3,6 +3,7 @@ from types import SimpleNamespace
 import pytest
 
 from vane_load import characterise
+from vane_load import VaneError
 from vane_load.characterise import CharacteriseError, slowest
 
 # the slower state has the smaller slew, so a mixed-up tuple shows
@@ -19,16 +20,15 @@ def test_largest_delay_wins(candidates):
 
 
 def test_no_candidate():
-    with pytest.raises(CharacteriseError):
+    with pytest.raises(VaneError, match="no side state"):
         slowest([])
 
 
 def test_state_spread_takes_the_widest_point_in_either_order():
-    plan = characterise.ArcPlan(arc=None, edges={}, slews=[0.01, 0.1], loads=[0.001, 0.01])
     narrow = [(0.100, 0.05, 0), (0.104, 0.04, 1)]
     wide = [(0.300, 0.09, 0), (0.250, 0.08, 1)]
-    for points in ({(0, 1): narrow, (1, 0): wide}, {(1, 0): wide, (0, 1): narrow}):
-        spread = characterise.state_spread(points, plan)
+    for points in ({(0.01, 0.01): narrow, (0.1, 0.001): wide}, {(0.1, 0.001): wide, (0.01, 0.01): narrow}):
+        spread = characterise.state_spread(points)
         assert spread["spread"] == pytest.approx(0.05, rel=1e-9)
         assert (spread["index_1"], spread["index_2"]) == (0.1, 0.001)
         assert spread["delay_by_state"] == [0.3, 0.25]
@@ -44,13 +44,13 @@ def disable_plan():
 
 def assemble_disable(rise_points):
     plan = disable_plan()
-    meaning = {("d", f"rise.s{s}"): (plan, "rise", s, 0, 0) for s in range(2)}
-    meaning[("d", "fall.s0")] = (plan, "fall", 0, 0, 0)
+    meaning = {("d", f"rise.s{s}"): (plan, "rise", s, 0.1, 0.01) for s in range(2)}
+    meaning[("d", "fall.s0")] = (plan, "fall", 0, 0.1, 0.01)
     results = {"d": {"rise.s0": rise_points[0], "rise.s1": rise_points[1], "fall.s0": [1e-10, 1.6e-10, 1.75]}}
     writer = SimpleNamespace(time_scale=1e-9, cap_scale=1e-12, corner=SimpleNamespace(vdd=1.8, __dict__={}))
     header = SimpleNamespace(path="kit.lib", table_slew=lambda low, high: abs(high - low))
-    return characterise.assemble("cell", "plain", header, SimpleNamespace(area=1.0), [plan], [], meaning, results,
-                                 writer)
+    characterise.record("cell", meaning, results, writer.time_scale, header.table_slew, writer.corner.vdd)
+    return characterise.assemble("cell", "plain", header, SimpleNamespace(area=1.0), [plan], [], results, writer)
 
 
 # a disable point is (t_in, t_out, output level before the edge); state 1 is the slower one

@@ -3,17 +3,19 @@
 One deck per cell, related pin and output loads the models once and walks every side state, both
 output edges and the 10 by 10 grid of input slew and load with `alterparam` and `reset`. Each
 point has its own stop time and maximum step, estimated from the kit's table at that point. The
-table entry is the slowest side state at each point, and its slew goes with it.
+table entry is the slowest side state at each point, and its slew goes with it. Further rounds of
+decks simulate the points between grid points and the slews the grid gains (vane_load/between.py).
 """
 
 import itertools
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from vane_load import ROOT, VaneError, liberty
+from vane_load import ROOT, VaneError, between, liberty
+from vane_load.between import slowest
 from vane_load.decks import START, DeckWriter, report_lines, transient
 from vane_load.logic import FunctionError, arc_edges, compile_function
 from vane_load.runner import run_decks
@@ -28,27 +30,25 @@ class CharacteriseError(VaneError):
 
 
 def log_grid(low, high, count=GRID_POINTS):
-    values = np.geomspace(low, high, count)
-    return [float(f"{value:.6g}") for value in values]
+    return [between.rounded(value) for value in np.geomspace(low, high, count)]
 
 
-def slowest(candidates):
-    """The (delay, slew, state) with the largest delay; the first wins a tie."""
-    if not candidates:
-        raise CharacteriseError("no side state to choose from")
-    best = candidates[0]
-    for candidate in candidates[1:]:
-        if candidate[0] > best[0]:
-            best = candidate
-    return best
+def _by_edge():
+    return {edge: {} for edge in liberty.EDGES}
 
 
-@dataclass
+@dataclass(eq=False)
 class ArcPlan:
+    """One arc's grid and what has been simulated of it: `grid` holds every state's (delay, slew, state)
+    at each (input slew, load) of the grid, `between` each state's at points between grid points."""
     arc: liberty.Arc
     edges: dict
     slews: list
     loads: list
+    grid: dict = field(default_factory=_by_edge)
+    between: dict = field(default_factory=_by_edge)
+    named: list = field(default_factory=list)
+    added: list = field(default_factory=list)
 
 
 def plan_arcs(cell, kit_cell):
@@ -104,7 +104,7 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root, off
                                                                            load, inputs, **options)
                             body += lines
                             expected[identifier] = width
-                            meaning[(name, identifier)] = (plan, edge, s, i, j)
+                            meaning[(name, identifier)] = (plan, edge, s, slew, load)
 
         # each input edge in the first arc and output edge of the group that has it
         for in_edge in liberty.EDGES:
@@ -121,6 +121,56 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root, off
         decks.append(writer.make_deck(name, cell, netlist, run_root, port_order, inputs, output, body, expected,
                                       [output] if options["floating"] else [], stops))
     return decks, meaning
+
+
+def point_decks(cell, kit_cell, points, writer, netlist, port_order, run_root, offsets, suffix):
+    """Decks of single points off the first grid, one per related pin and output: `points` holds
+    (plan, edge, state, input slew, load) of each, and every deck's name ends in `suffix`."""
+    inputs = [pin.name for pin in kit_cell.inputs]
+    floating = [pin.name for pin in floating_outputs(kit_cell)]
+    groups = {}
+    for point in points:
+        groups.setdefault((point[0].arc.related_pin, point[0].arc.pin), []).append(point)
+    decks = []
+    meaning = {}
+    for (pin, output), group in groups.items():
+        name = f"{cell}.{pin}.{output}.{suffix}"
+        options = {"offset": offsets.get(output, 0.0), "floating": output in floating}
+        body = []
+        expected = {}
+        stops = {}
+        for n, (plan, edge, s, slew, load) in enumerate(group):
+            identifier = f"p{n}.{edge}.s{s}"
+            lines, expected[identifier], stops[identifier] = writer.point(
+                identifier, plan, edge, plan.edges[edge].states[s], slew, load, inputs, **options)
+            body += lines
+            meaning[(name, identifier)] = (plan, edge, s, slew, load)
+        decks.append(writer.make_deck(name, cell, netlist, run_root, port_order, inputs, output, body, expected,
+                                      [output] if options["floating"] else [], stops))
+    return decks, meaning
+
+
+def record(cell, meaning, results, time_scale, table_slew, vdd, where="grid"):
+    """Each simulated point's (delay, slew, state) into its plan, on the grid or between grid points."""
+    for (name, identifier), (plan, edge, s, slew_in, load) in meaning.items():
+        values = results[name][identifier]
+        setup = plan.edges[edge]
+        if setup.pull is None:
+            t_in, t_out, t_lo, t_hi = values
+            slew = table_slew(t_lo, t_hi) / time_scale
+        else:
+            t_in, t_out, z_start = values
+            # the cell must hold the output nearer its own rail than the resistor's
+            if abs(z_start - vdd * setup.start) >= vdd / 2:
+                raise CharacteriseError(f"{cell}: arc {plan.arc.key} {edge} point {identifier}: the output "
+                                        f"starts at {z_start:.4g} V, nearer the pull rail than "
+                                        f"{vdd * setup.start:g} V")
+            slew = None
+        candidate = ((t_out - t_in) / time_scale, slew, s)
+        if where == "grid":
+            plan.grid[edge].setdefault((slew_in, load), []).append(candidate)
+        else:
+            plan.between[edge].setdefault((slew_in, load), {})[s] = candidate
 
 
 class OutputCapacitanceWriter(DeckWriter):
@@ -213,59 +263,40 @@ def output_capacitances(kit_cell, decks, results, vdd, cap_scale):
     return pins
 
 
-def state_spread(points, plan):
+def state_spread(points):
     """Where the side states of one edge differ most in delay, and each state's delay there."""
     widest = max(points, key=lambda point: max(c[0] for c in points[point]) - min(c[0] for c in points[point]))
     candidates = points[widest]
     delays = [c[0] for c in candidates]
-    i, j = widest
-    return {"spread": round(max(delays) - min(delays), 7), "index_1": plan.slews[i], "index_2": plan.loads[j],
+    return {"spread": round(max(delays) - min(delays), 7), "index_1": widest[0], "index_2": widest[1],
             "delay_by_state": [round(delay, 7) for delay in delays]}
 
 
-def assemble(cell, kind, header, kit_cell, plans, decks, meaning, results, writer, outputs=None):
-    """The measurement file of one cell; `outputs` holds each three-state output's capacitance."""
-    time_scale = writer.time_scale
+def assemble(cell, kind, header, kit_cell, plans, decks, results, writer, outputs=None, checked=None):
+    """The measurement file of one cell from its plans' simulated points; `outputs` holds each three-state
+    output's capacitance and `checked` each plan's errors between grid points and at its named points."""
     cap_scale = writer.cap_scale
     vdd = writer.corner.vdd
+    checked = checked or {}
     arcs = []
     for plan in plans:
         entry = {"pin": plan.arc.pin, "related_pin": plan.arc.related_pin,
                  "timing_type": plan.arc.timing_type, "timing_sense": plan.arc.timing_sense,
                  "index_1": plan.slews, "index_2": plan.loads,
                  "states": {edge: setup.states for edge, setup in plan.edges.items()}}
-        collected = {edge: {} for edge in liberty.EDGES}
-        for (name, identifier), (owner, edge, s, i, j) in meaning.items():
-            if owner is not plan:
-                continue
-            values = results[name][identifier]
-            setup = plan.edges[edge]
-            if setup.pull is None:
-                t_in, t_out, t_lo, t_hi = values
-                slew = header.table_slew(t_lo, t_hi) / time_scale
-            else:
-                t_in, t_out, z_start = values
-                # the cell must hold the output nearer its own rail than the resistor's
-                if abs(z_start - vdd * setup.start) >= vdd / 2:
-                    raise CharacteriseError(f"{cell}: arc {plan.arc.key} {edge} point {identifier}: the output "
-                                            f"starts at {z_start:.4g} V, nearer the pull rail than "
-                                            f"{vdd * setup.start:g} V")
-                slew = None
-            collected[edge].setdefault((i, j), []).append(((t_out - t_in) / time_scale, slew, s))
         for edge in liberty.EDGES:
-            shape = (len(plan.slews), len(plan.loads))
-            delay = np.zeros(shape)
-            slew = np.zeros(shape)
-            chosen = np.zeros(shape, dtype=int)
-            for (i, j), candidates in collected[edge].items():
-                delay[i, j], slew[i, j], chosen[i, j] = slowest(candidates)
-            if len(collected[edge]) != shape[0] * shape[1]:
+            points = plan.grid[edge]
+            if any((x, y) not in points for x in plan.slews for y in plan.loads):
                 raise CharacteriseError(f"{cell}: arc {plan.arc.key} {edge}: points are missing")
-            entry[f"cell_{edge}"] = delay.round(7).tolist()
+            picked = [[slowest(points[(x, y)]) for y in plan.loads] for x in plan.slews]
+            entry[f"cell_{edge}"] = np.array([[c[0] for c in row] for row in picked]).round(7).tolist()
             if plan.edges[edge].pull is None:
-                entry[f"{edge}_transition"] = slew.round(7).tolist()
-            entry[f"{edge}_state"] = chosen.tolist()
-            entry[f"{edge}_state_spread"] = state_spread(collected[edge], plan)
+                entry[f"{edge}_transition"] = np.array([[c[1] for c in row] for row in picked]).round(7).tolist()
+            entry[f"{edge}_state"] = [[c[2] for c in row] for row in picked]
+            entry[f"{edge}_state_spread"] = state_spread(points)
+        if plan in checked:
+            entry["between"] = checked[plan]
+            entry["added_points"] = plan.added
         arcs.append(entry)
     pins = {}
     for deck in decks:
@@ -350,24 +381,81 @@ def characterise(cells, kind="plain", build=ROOT / "build", workers=None, root=R
 
     all_decks = []
     per_cell = {}
+    offsets = {}
     for name, (netlist, port_order, plans) in planned.items():
-        offsets = {output: pin["capacitance"] for output, pin in outputs[name].items()}
+        offsets[name] = {output: pin["capacitance"] for output, pin in outputs[name].items()}
         for plan in plans:
-            if plan.arc.pin in offsets:
-                plan.loads = floored_loads(name, stage.kit_cells[name], plan, offsets[plan.arc.pin])
+            if plan.arc.pin in offsets[name]:
+                plan.loads = floored_loads(name, stage.kit_cells[name], plan, offsets[name][plan.arc.pin])
         decks, meaning = cell_decks(name, stage.kit_cells[name], plans, stage.writer, netlist, port_order,
-                                    run_root, offsets)
+                                    run_root, offsets[name])
         per_cell[name] = (plans, decks, meaning)
         all_decks += decks
     results = run_decks(all_decks, run_root, cache, workers)
+    for name, (plans, decks, meaning) in per_cell.items():
+        record(name, meaning, results, stage.writer.time_scale, stage.header.table_slew, stage.corner.vdd)
+    checked = between_rounds(stage, kind, planned, offsets, run_root, cache, workers, pins)
+
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name, (plans, decks, meaning) in per_cell.items():
-        data = assemble(name, kind, stage.header, stage.kit_cells[name], plans, decks, meaning, results,
-                        stage.writer, outputs[name])
+        data = assemble(name, kind, stage.header, stage.kit_cells[name], plans, decks, results, stage.writer,
+                        outputs[name], checked)
         if name in before:
             data = merged(before[name], data, pins)
         path = out_dir / f"{name}.json"
         path.write_text(json.dumps(data, indent=1))
         written.append(path)
     return written
+
+
+def new_points(plan, slews, loads):
+    """The grid points that new slews and loads add to a plan's grid."""
+    return ([(x, y) for x in slews for y in sorted(plan.loads + loads)]
+            + [(x, y) for x in plan.slews for y in loads])
+
+
+def between_rounds(stage, kind, planned, offsets, run_root, cache, workers, pins=None):
+    """Simulate the points between grid points, split every grid cell that misses in both axes and measure
+    the new points, until no cell misses or after SPLITS splits; each plan's errors at the end."""
+    bound_of = between.bounds(kind)
+    time_ps = stage.writer.time_scale / 1e-12
+    named = between.read_named()
+    for name, (_, _, plans) in planned.items():
+        between.attach_named(plans, name, kind, named, pins)
+
+    def simulate(points_of, suffix, where):
+        decks = []
+        meanings = {}
+        for name, points in points_of.items():
+            if points:
+                netlist, port_order, _ = planned[name]
+                cell_decks_of, meanings[name] = point_decks(name, stage.kit_cells[name], points, stage.writer,
+                                                            netlist, port_order, run_root, offsets[name], suffix)
+                decks += cell_decks_of
+        results = run_decks(decks, run_root, cache, workers)
+        for name, meaning in meanings.items():
+            record(name, meaning, results, stage.writer.time_scale, stage.header.table_slew, stage.corner.vdd, where)
+
+    every_plan = [plan for _, _, plans in planned.values() for plan in plans]
+    for split in range(between.SPLITS + 1):
+        simulate({name: [(plan, *point) for plan in plans for point in between.wanted(plan)]
+                  for name, (_, _, plans) in planned.items()}, f"between{split}", "between")
+        found = {plan: between.errors(plan, time_ps, bound_of(plan.arc.timing_type)) for plan in every_plan}
+        named_found = {plan: between.named_errors(plan, time_ps, bound_of(plan.arc.timing_type))
+                       for plan in every_plan}
+        if split == between.SPLITS:
+            break
+        added = {plan: between.splits(plan, found[plan] + named_found[plan]) for plan in every_plan}
+        if not any(added.values()):
+            break
+        grown = {plan: ([entry["value"] for entry in added[plan] if entry["axis"] == "slew"],
+                        [entry["value"] for entry in added[plan] if entry["axis"] == "load"]) for plan in every_plan}
+        simulate({name: [(plan, edge, s, x, y) for plan in plans for x, y in new_points(plan, *grown[plan])
+                         for edge in liberty.EDGES for s in range(len(plan.edges[edge].states))]
+                  for name, (_, _, plans) in planned.items()}, f"grown{split}", "grid")
+        for plan in every_plan:
+            plan.slews = sorted(plan.slews + grown[plan][0])
+            plan.loads = sorted(plan.loads + grown[plan][1])
+            plan.added += added[plan]
+    return {plan: between.summary(found[plan], named_found[plan]) for plan in every_plan}

@@ -151,11 +151,14 @@ def grew(error, recorded_pct, recorded_ps, margin_pct, margin_ps):
     return (abs(error.pct) - abs(recorded_pct) > margin_pct) and (abs(error.ps) - abs(recorded_ps) > margin_ps)
 
 
-def judge(name, worst_errors, missing, recorded, limits, prefix, miss_ohm=None, points=None, figures=FIGURES):
-    """Verdict of one arc: pass, listed (a recorded miss), or fail with the reason."""
+def judge(name, worst_errors, missing, recorded, limits, prefix, miss_ohm=None, points=None, figures=FIGURES,
+          optional=()):
+    """Verdict of one arc: pass, listed (a recorded miss), or fail with the reason. A figure in `optional`
+    may have no value, as a disable arc has no transition."""
     margin_pct = spec.value(limits, "ceff", "listed_margin_pct")
     margin_ps = spec.value(limits, "ceff", "listed_margin_ps")
-    misses = missing or any(worst_errors[figure] is None or worst_errors[figure].ratio > 1.0 for figure in figures)
+    misses = missing or any(worst_errors[figure].ratio > 1.0 if worst_errors[figure] else figure not in optional
+                            for figure in figures)
     if recorded is None:
         if not misses:
             return "pass", ""

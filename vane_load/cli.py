@@ -187,6 +187,14 @@ def check_ceff(arguments):
         raise CheckFailed()
 
 
+def check_grid(arguments):
+    from vane_load.check_grid import check_grid as run, summary
+    text, passed = summary(run(arguments.cells, arguments.netlist, Path(arguments.build)))
+    print(text)
+    if not passed:
+        raise CheckFailed()
+
+
 def sta(arguments):
     from vane_load.sta_loads import time_cells
     for path in time_cells(arguments.cells, arguments.netlist, Path(arguments.build)):
@@ -283,6 +291,8 @@ def main(argv=None):
                                  ("characterise", characterise, "measure cells on lumped loads"),
                                  ("write", write, "write one Liberty file per measured cell"),
                                  ("merge", merge, "merge per-cell Liberty files into one library"),
+                                 ("check-grid", check_grid, "hold the measured tables between their grid points "
+                                                            "and at the named points to the bound"),
                                  ("loads", loads, "write the pi loads of every arc"),
                                  ("fanout-net", fanout_net, "draw and extract the fanout net with Magic into "
                                                             "tests/cases/fanout_net"),
