@@ -5,6 +5,7 @@ import pytest
 from vane_load import liberty
 from vane_load.check_grid import CheckGridError, check_grid, grid_name, summary, worst_of
 from vane_load.kit import open_kit
+from vane_load.writer import WriterError, write_cell
 
 CELL = "sky130_fd_sc_hd__nand2_1"
 LIMITS = {"ceff": {"listed_margin_pct": 1.0, "listed_margin_ps": 0.5}}
@@ -115,3 +116,15 @@ def test_three_state_and_split_arcs_are_named_apart():
     positive = {"related_pin": "S", "pin": "Y", "timing_sense": "positive_unate", "timing_type": "combinational"}
     negative = {**positive, "timing_sense": "negative_unate"}
     assert [grid_name(arc, [positive, negative]) for arc in (positive, negative)] == ["S-Y~pos", "S-Y~neg"]
+
+
+def test_the_writer_leaves_out_an_arc_that_misses(tmp_path):
+    path = measurement(tmp_path, [arc("A"), arc("B", ratio=1.2)])
+    text = write_cell(path, tmp_path / "liberty", "sky130hd").read_text()
+    assert "/* Left out, past the bound between grid points: B-Y combinational negative_unate */" in text
+    assert 'related_pin : "A";' in text and 'related_pin : "B";' not in text
+
+    named = {"name": "fall_1136ps_1.32fF", **middle("cell_fall", 1.01)}
+    path = measurement(tmp_path, [arc("A", named=[named]), arc("B", ratio=1.2)])
+    with pytest.raises(WriterError, match="every arc of output Y misses between grid points"):
+        write_cell(path, tmp_path / "liberty", "sky130hd")

@@ -16,7 +16,7 @@ import numpy as np
 
 from vane_load import ROOT, VaneError, liberty, spec
 
-SPLITS = 0
+SPLITS = 2
 NAMED_POINTS = ROOT / "tests" / "cases" / "grid" / "named_points.json"
 DISABLE = "three_state_disable"
 

@@ -124,22 +124,23 @@ def cell_decks(cell, kit_cell, plans, writer, netlist, port_order, run_root, off
 
 
 def point_decks(cell, kit_cell, points, writer, netlist, port_order, run_root, offsets, suffix):
-    """Decks of single points off the first grid, one per related pin and output: `points` holds
-    (plan, edge, state, input slew, load) of each, and every deck's name ends in `suffix`."""
+    """Decks of single points off the first grid, one per related pin, output and output edge, so that a
+    round of them keeps two cores busy even on a cell of one pin: `points` holds (plan, edge, state,
+    input slew, load) of each, and every deck's name ends in `suffix`."""
     inputs = [pin.name for pin in kit_cell.inputs]
     floating = [pin.name for pin in floating_outputs(kit_cell)]
     groups = {}
     for point in points:
-        groups.setdefault((point[0].arc.related_pin, point[0].arc.pin), []).append(point)
+        groups.setdefault((point[0].arc.related_pin, point[0].arc.pin, point[1]), []).append(point)
     decks = []
     meaning = {}
-    for (pin, output), group in groups.items():
-        name = f"{cell}.{pin}.{output}.{suffix}"
+    for (pin, output, edge), group in groups.items():
+        name = f"{cell}.{pin}.{output}.{edge}.{suffix}"
         options = {"offset": offsets.get(output, 0.0), "floating": output in floating}
         body = []
         expected = {}
         stops = {}
-        for n, (plan, edge, s, slew, load) in enumerate(group):
+        for n, (plan, _, s, slew, load) in enumerate(group):
             identifier = f"p{n}.{edge}.s{s}"
             lines, expected[identifier], stops[identifier] = writer.point(
                 identifier, plan, edge, plan.edges[edge].states[s], slew, load, inputs, **options)
