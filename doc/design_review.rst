@@ -388,3 +388,19 @@ built, with the planning run that led to it.
        ebufn_4 with Z starting at 1.8 V), ``tests/test_driver.py`` (an output that starts mid rail or
        stops short of its threshold fails, one just past it passes).
 
+
+Found between grid points
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - Case
+     - What we do
+     - Covered by
+   * - G1
+     - The 10 by 10 grid missed between its largest slews: inv_8 A-Y cell_fall -10.3% at 1.136 ns, 22.75 fF.
+     - Every grid cell's middle is simulated; a cell that misses is split in both axes.
+     - ``make check-grid``, ``tests/cases/grid/named_points.json``

@@ -164,23 +164,115 @@ whole index, and ``signoff``'s extracted arcs miss the same ebufn_4 items for th
 Grid and simulation control
 ---------------------------
 
-Each arc has a 10 by 10 grid: ten input slews and ten loads, spaced geometrically between the ends
-of the kit's own index for that arc and rounded to six significant digits. The kit's seven-point
-grids are too coarse to hold the 5% bound between points on every arc, and ten points per axis are
-too coarse as well. They fail the bound between the two largest input slews on inv_8 A-Y
-cell_fall: at 1.136 ns and 22.75 fF the plain table gives 40.8 ps where ngspice gives 45.5 ps
-(-10.3%, 2.06 times the bound), and on five other arcs of the two kinds the falling delay misses
-the same way (``make measure check-grid`` of both kinds on the eight cells, on the 10 by 10 grid of ec1a877
-with the check of the commit that adds it, 2026-12-21).
+Each arc starts from a 10 by 10 grid: ten input slews and ten loads, spaced geometrically between
+the ends of the kit's own index for that arc and rounded to six significant digits. The grid then
+gains points where the 5% or 2 ps bound between points needs them, and the template's axes
+(``input_net_transition`` by ``total_output_net_capacitance``) and the kit's index ends stay as they
+are.
 
-The characteriser simulates the middle of every grid cell of every arc (the geometric midpoint of
-a slew interval and a load interval) in the side states that are slowest at the cell's four
-corners, and the named points of ``tests/cases/grid/named_points.json`` in every state of their
-edge, and records each table's error there against the bilinear value (``vane_load/between.py``).
-``make check-grid`` holds every one of those errors to the arc bound of the signoff limits (the
-specification's table bound for disable arcs), and an arc or named point that misses stands in
-``signoff/pending`` under ``vane-load:grid:KIND:CELL/ARC`` or ``CELL/ARC@NAME`` with its worst
-errors, judged as in ``check-ceff``.
+The characteriser simulates the middle of every cell of the grid, the geometric midpoint of a slew
+interval and a load interval, in the side states that are slowest at the cell's four corners. The
+slowest of them is compared with the bilinear value of each table there, as OpenSTA looks it up. A
+grid cell whose middle misses the bound is split in both axes at its middle, because one point
+cannot tell which axis bends, and the new slew and the new load are measured across the whole grid
+in every state. The new cells' middles are checked the same way, and a cell is split at most twice
+over (``vane_load/between.py``). The named points of ``tests/cases/grid/named_points.json`` are
+simulated in every state of their edge whenever their arc is measured, and a named point that
+misses splits its cell like a middle. They are the points at which the first 10 by 10 grid was
+found to miss, and they stay in the check so that a later grid cannot drop them unseen. A state that
+is slowest at a middle but at none of its four corners would escape the middles; the named points
+run every state.
+
+The measurement file records every point the grid gained with the miss that asked for it, and each
+table's worst error between points after the last split. ``make check-grid`` holds those errors to
+the arc bound of the signoff limits, or for a disable arc, which ``signoff`` does not simulate, to
+the table bound of ``spec/limits.toml`` (both 5% or 2 ps). An arc or named point that still misses
+is left out of the written library and must stand in ``signoff/pending`` under
+``vane-load:grid:KIND:CELL/ARC`` or ``CELL/ARC@NAME`` with its worst errors, judged as in
+``check-ceff``. ``make sample`` runs the check on the cells that CI measures again.
+
+On the first grid five arcs missed on plain netlists and two on extracted ones, every one in a
+falling delay that the table gave too early and between the two largest input slews (``make measure check-grid`` of both kinds on
+the 10 by 10 grid of ec1a877 with the check of 5aa28fb, 2026-12-21). The worst middle was plain
+inv_8 A-Y cell_fall at 1.136 ns and 22.75 fF, 40.8 ps in the table against 45.5 ps from ngspice
+(-10.3%, 2.06 times the bound), and the worst named point lies in the same cell, at 1.25 ns (-11.6%,
+2.31 times). There the falling delay bends in load as well as in slew: in a trial that split slew
+intervals alone (the working tree before 37519af), the table at the new slew of 1.136 ns still
+missed by -2.9 ps between the loads of 14.9 and 34.8 fF. One split of each cell that missed brought every arc and named point of both kinds inside
+the bound (``make lib`` of both kinds on 37519af). The figures are each arc's delay tables as shares
+of the bound; its transition tables held on the first grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - Arc
+     - Worst middle, first grid
+     - Worst named point, first grid
+     - Slews added (ns)
+     - Loads added (fF)
+     - Grid
+     - Worst after
+   * - plain
+     - inv_8 A-Y
+     - -10.3% (-4.68 ps), 2.06
+     - -11.6% (-4.68 ps), 2.31
+     - 0.651, 1.136
+     - 9.74, 22.75, 53.15
+     - 12 by 13
+     - 0.77
+   * - plain
+     - nand2_1 A-Y
+     - -7.2% (-2.29 ps), 1.15
+     - the same point
+     - 1.136
+     - 1.32
+     - 11 by 11
+     - 0.65
+   * - plain
+     - nand2_1 B-Y
+     - -5.2% (-2.35 ps), 1.04
+     - the same point
+     - 1.136
+     - 1.32
+     - 11 by 11
+     - 0.66
+   * - plain
+     - a2111oi_1 D1-Y
+     - -7.3% (-2.27 ps), 1.13
+     - the same point
+     - 1.136
+     - 1.58
+     - 11 by 11
+     - 0.71
+   * - plain
+     - ebufn_4 TE_B-Z disable
+     - -9.7% (-2.00 ps), 1.00
+     - -7.3% (-2.12 ps), 1.06
+     - 0.651
+     - 123.2
+     - 11 by 11
+     - 0.89
+   * - extracted
+     - inv_8 A-Y
+     - -7.4% (-4.29 ps), 1.48
+     - -18.2% (-2.44 ps), 1.22
+     - 1.136
+     - 9.74, 22.75, 53.15
+     - 11 by 13
+     - 0.80
+   * - extracted
+     - ebufn_4 TE_B-Z disable
+     - -4.8% (-4.02 ps), 0.96
+     - -5.0% (-3.98 ps), 1.002
+     - 1.136
+     - 188.4
+     - 11 by 11
+     - 0.94
+
+The middle of a cell is not always its worst point. On the extracted ebufn_4 disable arc the middle
+of the last cell (1.136 ns, 188.4 fF) stood at 0.96 of the bound, while the named point at 191.4 fF
+in the same cell missed by 1.002 and split it.
 
 Each point has its own stop time and maximum step. From the kit's delay d and output slew s at the
 point, with s turned into a full-swing time S and the input ramp time T:
@@ -206,7 +298,9 @@ Runs and failures
 -----------------
 
 One deck is written per cell, related pin and output. It loads the models once and holds every
-state, both output edges and all grid points of that arc, plus the two capacitance points. Decks
+state, both output edges and all points of the first grid of that arc, plus the two capacitance
+points. The middles, the named points and the points the grid gains run in later rounds, one deck
+per cell, related pin, output and output edge, so that a cell of one pin keeps two cores busy. Decks
 run in parallel, one ngspice process with one thread each, in a folder of their own under
 ``build/runs``. ngspice built with OpenMP runs two threads unless a deck says ``set num_threads=1``
 in a ``.control`` section, whatever ``OMP_NUM_THREADS`` says; two such runs on two cores took 100 s
@@ -251,7 +345,7 @@ Written library
 units, thresholds, derate, operating conditions and voltage map. Each cell has the kit's pins,
 functions and power pins, its area from the kit LEF's ``SIZE``, our measured pin capacitances, and
 one timing group per kit arc with our four tables on our own indices (template
-``vane_load_10x10``). Input ``max_transition`` is the largest grid slew and output
+``vane_load_10x10``, or ``vane_load_12x13`` and the like where the grid gained points). Input ``max_transition`` is the largest grid slew and output
 ``max_capacitance`` the largest grid load. We write no power or leakage groups.
 
 Pi loads

@@ -49,7 +49,14 @@ pins of a cell measured before, which is what the a2111oi fault's build does. De
 model section reduced to the devices of its cells (`build/models/`), which ngspice reads in 0.4 s
 instead of 13 s. CI is `.ci/run`, which builds and checks both kinds. Its `make sample` re-measures inv_8, a2111oi_1,
 ebufn_4 and mux2i_2 on plain netlists and inv_8 on extracted ones (the cells that the planted faults
-need) and takes the other cells from their committed files.
+need), holds them between their grid points with `make check-grid`, and takes the other cells from
+their committed files.
+
+Every measurement also simulates the middle of each cell of an arc's grid and the named points of
+`tests/cases/grid/named_points.json`, and the grid gains a slew and a load wherever one of them
+misses the 5% or 2 ps bound (Measurement method, "Grid and simulation control"). `make check-grid`
+holds the tables there to the bound, from the measurement files of the cells named; its last line is
+`check-grid: PASS` or `check-grid: FAIL`.
 
 `make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, builds the
 driver models (`make driver`), predicts the loads from the tables and holds both ends to the bounds
@@ -95,6 +102,7 @@ such as `inv_8` or full ones), `--netlist plain|extracted` and `--build DIR` (de
 | `characterise` | lumped-load measurements, `build/measure/KIND/CELL.json` |
 | `write` | one Liberty file per measured cell, `build/liberty/KIND/CELL.lib` |
 | `merge` | the library from its eight cells, and cells named outside it into a library of their own |
+| `check-grid` | the measured tables between their grid points and at the named points; last line PASS or FAIL |
 | `fanout-net` | Magic's drawing and extraction of the fanout net, `tests/cases/fanout_net/` |
 | `loads` | the pi loads of every arc and the fanout net's pi, `build/loads/CELL.json` |
 | `direct` | transistor runs into the pi loads and the fanout net, `build/direct/KIND/` |
