@@ -191,16 +191,13 @@ is left out of the written library and must stand in ``signoff/pending`` under
 ``vane-load:grid:KIND:CELL/ARC`` or ``CELL/ARC@NAME`` with its worst errors, judged as in
 ``check-ceff``. ``make sample`` runs the check on the cells that CI measures again.
 
-On the first grid five arcs missed on plain netlists and two on extracted ones, every one in a
-falling delay that the table gave too early and between the two largest input slews (``make measure check-grid`` of both kinds on
-the 10 by 10 grid of ec1a877 with the check of 5aa28fb, 2026-12-21). The worst middle was plain
-inv_8 A-Y cell_fall at 1.136 ns and 22.75 fF, 40.8 ps in the table against 45.5 ps from ngspice
-(-10.3%, 2.06 times the bound), and the worst named point lies in the same cell, at 1.25 ns (-11.6%,
-2.31 times). There the falling delay bends in load as well as in slew: in a trial that split slew
-intervals alone (the working tree before 37519af), the table at the new slew of 1.136 ns still
-missed by -2.9 ps between the loads of 14.9 and 34.8 fF. One split of each cell that missed brought every arc and named point of both kinds inside
-the bound (``make lib`` of both kinds on 37519af). The figures are each arc's delay tables as shares
-of the bound; its transition tables held on the first grid.
+Seven arcs of the two kinds have gained points, each for a falling delay that the first grid gave
+too early between its two largest input slews (``make lib`` of both kinds on 37519af). Every grid
+cell that missed gained one slew and one load, and one split brought every arc and named point
+inside the bound. The table gives, for each such arc, the worst middle and named point of the first
+grid as ``make check-grid`` gave them on 5aa28fb (error and share of the bound, in the arc's delay
+tables), the points gained, and the arc's worst share of the bound between points now. At the worst
+middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngspice gives 45.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +267,9 @@ of the bound; its transition tables held on the first grid.
      - 11 by 11
      - 0.94
 
-The middle of a cell is not always its worst point. On the extracted ebufn_4 disable arc the middle
-of the last cell (1.136 ns, 188.4 fF) stood at 0.96 of the bound, while the named point at 191.4 fF
-in the same cell missed by 1.002 and split it.
+The middle of a cell is not always its worst point: on the extracted ebufn_4 disable arc the middle
+of the last cell stood at 0.96 of the bound, while the named point at 191.4 fF in the same cell
+missed and split it.
 
 Each point has its own stop time and maximum step. From the kit's delay d and output slew s at the
 point, with s turned into a full-swing time S and the input ramp time T:
