@@ -694,8 +694,7 @@ the cost: their split arcs put two arcs of two side states each into every SUM a
 their slow outputs need long windows. With eight decks at once every deck runs slower than alone
 (a2111oi_1 B1 took 90 s in the first run of 25b3f51, which had nine short decks, and 183 s here).
 The decks of fa_1's SUM set the floor of the step at about 11 minutes, which is why CI re-measures
-only inv_8, a2111oi_1, ebufn_4 and mux2i_2 and takes the other four cells from their committed
-files. Every per-cell file of this run equals the committed one byte for byte.
+only the cells of its sample and takes the other cells from their committed files. Every per-cell file of this run equals the committed one byte for byte.
 
 The a2111oi fault builds with ``make lib KIND=plain CELLS=a2111oi_1 PINS='A1 A2'``, which
 re-measures the 404 points of A1 and A2 of a2111oi_1 and keeps its other arcs from the copied
