@@ -88,9 +88,11 @@ def tables_of(plan):
     return tables, chosen
 
 
-def middles(plan):
-    """(edge, i, j, slew, load, states) of the middle of every grid cell, with the states chosen at its corners."""
-    _, chosen = tables_of(plan)
+def middles(plan, chosen=None):
+    """(edge, i, j, slew, load, states) of the middle of every grid cell, with the states chosen at its
+    corners; `chosen` is the second value of tables_of where the caller has it."""
+    if chosen is None:
+        _, chosen = tables_of(plan)
     cells = []
     for edge in liberty.EDGES:
         states = chosen[edge]
@@ -131,9 +133,9 @@ def _judged(plan, table_name, table, edge, x, y, states, time_ps, bound):
 
 def errors(plan, time_ps, bound):
     """The error of every table at the middle of every grid cell, with the cell's slew interval."""
-    tables, _ = tables_of(plan)
+    tables, chosen = tables_of(plan)
     found = []
-    for edge, i, j, x, y, states in middles(plan):
+    for edge, i, j, x, y, states in middles(plan, chosen):
         for table_name in (f"cell_{edge}", f"{edge}_transition"):
             if table_name in tables:
                 found.append({"interval": i, "load_interval": j, **_judged(plan, table_name, tables[table_name], edge, x, y, states,

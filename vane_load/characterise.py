@@ -1,10 +1,10 @@
 """Lumped-load characterisation of combinational arcs in ngspice.
 
 One deck per cell, related pin and output loads the models once and walks every side state, both
-output edges and the 10 by 10 grid of input slew and load with `alterparam` and `reset`. Each
+output edges and the first 10 by 10 grid of input slew and load with `alterparam` and `reset`. Each
 point has its own stop time and maximum step, estimated from the kit's table at that point. The
-table entry is the slowest side state at each point, and its slew goes with it. Further rounds of
-decks simulate the points between grid points and the slews the grid gains (vane_load/between.py).
+table entry is the slowest side state at each point, and its slew goes with it. Later rounds of
+decks simulate the points between grid points and the points the grid gains (vane_load/between.py).
 """
 
 import itertools
@@ -431,9 +431,9 @@ def between_rounds(stage, kind, planned, offsets, run_root, cache, workers, pins
         for name, points in points_of.items():
             if points:
                 netlist, port_order, _ = planned[name]
-                cell_decks_of, meanings[name] = point_decks(name, stage.kit_cells[name], points, stage.writer,
+                decks_of_cell, meanings[name] = point_decks(name, stage.kit_cells[name], points, stage.writer,
                                                             netlist, port_order, run_root, offsets[name], suffix)
-                decks += cell_decks_of
+                decks += decks_of_cell
         results = run_decks(decks, run_root, cache, workers)
         for name, meaning in meanings.items():
             record(name, meaning, results, stage.writer.time_scale, stage.header.table_slew, stage.corner.vdd, where)
