@@ -818,7 +818,9 @@ The eight-cell library adds mux2i_2, fa_1, xnor3_1 and ebufn_4. In the clean-clo
 ``.ci/run`` on 97c8b37 (2026-12-20) ``signoff run signoff/plain.toml`` ended SIGNOFF OPEN: lock,
 rebuilt, liberty (28 of 28), logic (9 of 9), reference and the four faults passed, and 252 of 260
 arcs items passed, the other eight being ebufn_4 points that stand under the ``tool:`` row of
-three-state outputs above. ``kit_median_error_tt_plain_pct`` rose to 18.89 against the 25% bound.
+three-state outputs above. ``kit_median_error_tt_plain_pct`` rose to 18.89 against the 25% bound,
+and is 18.53 with the points the grid has gained since (the clean-clone run of ``.ci/run`` on
+3d31f45, 2026-12-21).
 In the same run ``make check-ceff`` validated 21 arcs and listed 9: the four
 stacked a2111oi_1 arcs below, and five of fa_1's six SUM arcs, whose near ends hold but whose far
 slews miss by 10.7% to 14.3% against the 10% bound. Every mux2i_2, xnor3_1 and ebufn_4 arc passes
@@ -851,8 +853,9 @@ run whose netlists held the capacitors in Magic's own order). In the clean-clone
 on 5ec1b3b on two cores (2026-12-20), ``signoff run signoff/extracted.toml`` ended SIGNOFF OPEN:
 lock, rebuilt, liberty (28 of 28), logic (9 of 9), reference and both extraction faults passed, and
 250 of 260 arcs items passed, the other ten being ebufn_4 points under the extracted ``tool:`` row
-of three-state outputs. ``kit_median_error_tt_extracted_pct`` is 6.80 against the 10% bound, where
-the plain library gives 18.89. On Magic's netlists the kit's tables come within 6% of our runs for
+of three-state outputs. ``kit_median_error_tt_extracted_pct`` was 6.80 against the 10% bound, where
+the plain library gave 18.89, and with the points the grid has gained since they are 6.77 and 18.53
+(``.ci/run`` on 3d31f45). On Magic's netlists the kit's tables come within 6% of our runs for
 inv_8, a2111oi_1 and xnor3_1 and within 10% for nand2_1 and fa_1 (median of |kit - ours| / |kit| per
 cell). buf_1 (10.3%), mux2i_2 (11.1%) and ebufn_4 (17.7%) stay further off: the kit reads slower
 than our runs on mux2i_2 (+12.4% median of (kit - ours) / |ours|) and ebufn_4 (+21.5%), and faster on
