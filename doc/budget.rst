@@ -439,6 +439,106 @@ to 61 min 29 s on this machine, so the budget has
 no margin against its own run-to-run spread, and the next budget work must take about ten minutes
 out of the run.
 
+The checks between grid points on 2 cores
+-----------------------------------------
+
+The characteriser now simulates the middle of every grid cell and the named points after the grid,
+and measures the points the grid gains in later rounds of decks (Measurement method, "Grid and
+simulation control"). On the plain sample of 1c661d3 (inv_8, a2111oi_1, ebufn_4 and mux2i_2) these
+rounds cost about half as much again as the grid: ``make sample KIND=plain`` alone took 16 min 54 s
+on 2 cores (``taskset -c 0,1``, nothing else running) on the working tree between 5aa28fb and
+37519af, against 652 s for the sample step on 1c661d3, with 1,313 s of grid decks and 617 s of decks
+between grid points. By cell the grid and the later rounds took 534 s and 175 s (a2111oi_1), 424 s
+and 171 s (mux2i_2), 302 s and 195 s (ebufn_4) and 53 s and 76 s (inv_8). The extracted sample, inv_8
+alone, took 2 min 48 s against 50 s, because its later rounds ran one deck at a time. They now run
+one deck per pin and output edge.
+
+``.ci/run`` on 3d31f45 (the sample of four plain cells, the later rounds one deck per pin) passed, exit
+0, in 66 min 45 s, while ``make ceff-grid`` of both kinds ran on cores 2 to 7. mux2i_2 was in the
+sample only for the sense fault, so that fault moved to inv_8's A arc and mux2i_2 left the sample.
+On 6ea0713 (three plain cells, the later rounds one deck per pin and edge, 2026-12-21) ``.ci/run`` on a
+clean clone under ``taskset -c 0,1`` with an empty ``HOME``, ``CI=true`` and nothing else running
+passed, exit 0, in 53 min 24 s, with 94 min 46 s of user CPU. The run-to-run spread of the same work
+measured before (50 min 56 s to 61 min 29 s) is larger than the 6 min 36 s left inside the limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 3d31f45 wall
+     - 3d31f45 CPU
+     - 6ea0713 wall
+     - 6ea0713 CPU
+   * - venv and pip install
+     - 61
+     - 59
+     - 46
+     - 44
+   * - ``make test``
+     - 163
+     - 302
+     - 129
+     - 249
+   * - plain sample, ``make check-grid`` and the Liberty
+     - 1,067
+     - 2,079
+     - 665
+     - 1,286
+   * - plain ``make driver``
+     - 328
+     - 631
+     - 326
+     - 641
+   * - plain ``make check-ceff check-wire``
+     - 683
+     - 1,274
+     - 581
+     - 1,076
+   * - plain ``make playback``
+     - 28
+     - 31
+     - 25
+     - 30
+   * - extracted sample, ``make check-grid`` and the Liberty
+     - 121
+     - 161
+     - 131
+     - 171
+   * - extracted ``make driver``
+     - 340
+     - 657
+     - 318
+     - 615
+   * - extracted ``make check-ceff check-wire``
+     - 723
+     - 1,363
+     - 580
+     - 1,101
+   * - extracted ``make playback``
+     - 34
+     - 36
+     - 17
+     - 21
+   * - ``make report`` (spread and findings)
+     - 48
+     - 69
+     - 33
+     - 47
+   * - ``signoff run signoff/plain.toml``
+     - 243
+     - 440
+     - 181
+     - 325
+   * - ``signoff run signoff/extracted.toml``
+     - 153
+     - 226
+     - 158
+     - 248
+
+Against 1c661d3 the plain sample costs about the same with one cell fewer, the extracted sample 81 s
+more, and the two signoff runs 10 s and 64 s more. Their faults item, whose a2111oi and
+no-capacitor builds now run the later rounds too, took 165 s and 134 s by signoff's own count.
+
 The loaded gate-net recordings on fa_1
 --------------------------------------
 

@@ -867,17 +867,17 @@ rising-output held-out points without a value, for the same reason as on plain, 
 -3.0% in near delay (inv_8 fall), -4.1% in near slew (ebufn_4 A to Z fall), -2.7% in far delay and
 -3.1% in far slew (a2111oi_1 A2 fall).
 
-On the fanout net, in the clean-clone run of ``.ci/run`` on b3b6224 on two cores (2026-12-21),
+On the fanout net, in the clean-clone run of ``.ci/run`` on 6ea0713 on two cores (2026-12-21),
 ``make check-wire`` held 25 of the 30 arcs on each kind within the path bound at every receiver and
 listed the five arcs of a2111oi_1: the net with its receivers' pins (75.9 fF) lies past that cell's
 largest load index (31.1 fF), where the driver model's ladder stops, so the gate has no value there.
 The gate's worst path-delay error is +5.2% on plain netlists and +2.4% on extracted ones (both
-nand2_1), and its worst receiver slew +4.2% and -3.7% (both inv_8). OpenSTA's pi
+nand2_1), and its worst receiver slew +4.1% and -3.7% (both inv_8). OpenSTA's pi
 of every net (13 to 117 a cell) gave back our own tree's three admittance moments within 0.152%, where
 the bound is 1%, and the planted fault ``spef_wire_r_1000`` was caught by that comparison. With our tables,
-dmp_ceff_elmore's worst receiver error is +10.5% (inv_8's slew) and within 4.7% on the other cells,
-dmp_ceff_two_pole's -14.0% (inv_8's slew, which it takes from the driver pin), and arnoldi's +24.0%
+dmp_ceff_elmore's worst receiver error is +10.4% (inv_8's slew) and within 4.7% on the other cells,
+dmp_ceff_two_pole's -14.2% (inv_8's slew, which it takes from the driver pin), and arnoldi's +23.9%
 (``reports/wire_and_sta.md``). With the kit's tables the gate's prediction misses on every cell
 with a value on plain netlists and on all but inv_8 on extracted ones, by -19.3% (nand2_1, extracted)
-to +44.4% (xnor3_1, plain), with the signs the kit's tables show at lumped loads
+to +44.5% (xnor3_1, plain), with the signs the kit's tables show at lumped loads
 (``reports/extracted.md``); the driver model's own waveform, which reads no table, holds every cell.
