@@ -453,12 +453,12 @@ and 171 s (mux2i_2), 302 s and 195 s (ebufn_4) and 53 s and 76 s (inv_8). The ex
 alone, took 2 min 48 s against 50 s, because its later rounds ran one deck at a time. They now run
 one deck per pin and output edge.
 
-``.ci/run`` on 3d31f45 (the sample of four plain cells, the later rounds one deck per pin) passed, exit
-0, in 66 min 45 s, while ``make ceff-grid`` of both kinds ran on cores 2 to 7. mux2i_2 was in the
-sample only for the sense fault, so that fault moved to inv_8's A arc and mux2i_2 left the sample.
-On 6ea0713 (three plain cells, the later rounds one deck per pin and edge, 2026-12-21) ``.ci/run`` on a
-clean clone under ``taskset -c 0,1`` with an empty ``HOME``, ``CI=true`` and nothing else running
-passed, exit 0, in 53 min 24 s, with 94 min 46 s of user CPU. The run-to-run spread of the same work
+``.ci/run`` on 3d31f45 (the sample of four plain cells, the later rounds one deck per pin and output
+edge) passed, exit 0, in 66 min 45 s, while ``make ceff-grid`` of both kinds ran on cores 2 to 7.
+mux2i_2 was in the sample only for the sense fault, so that fault moved to inv_8's A arc and mux2i_2
+left the sample. On 6ea0713 (three plain cells, 2026-12-21) ``.ci/run`` on a clean clone under
+``taskset -c 0,1`` with an empty ``HOME``, ``CI=true`` and nothing else running passed, exit 0, in
+53 min 24 s, with 94 min 46 s of user CPU. The run-to-run spread of the same work
 measured before (50 min 56 s to 61 min 29 s) is larger than the 6 min 36 s left inside the limit.
 
 .. list-table::
