@@ -3,8 +3,8 @@
 The characteriser simulates the middle of every cell of an arc's grid, the geometric midpoint of a
 slew interval and a load interval, in the side states that are slowest at the cell's four corners,
 and holds the slowest of them against the tables' bilinear value there. A grid cell with a miss
-is split at its middle in both axes and the new slew and load are measured across the grid, at most SPLITS
-times over, so the grid gains points only where the bound between points needs them.
+is split at its middle in both axes and the new slew and load are measured across the grid, at most
+SPLITS times over, so the grid gains points only where the bound between points needs them.
 """
 
 import json
@@ -138,8 +138,8 @@ def errors(plan, time_ps, bound):
     for edge, i, j, x, y, states in middles(plan, chosen):
         for table_name in (f"cell_{edge}", f"{edge}_transition"):
             if table_name in tables:
-                found.append({"interval": i, "load_interval": j, **_judged(plan, table_name, tables[table_name], edge, x, y, states,
-                                                        time_ps, bound)})
+                judged = _judged(plan, table_name, tables[table_name], edge, x, y, states, time_ps, bound)
+                found.append({"interval": i, "load_interval": j, **judged})
     return found
 
 

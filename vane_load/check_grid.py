@@ -10,15 +10,14 @@ recorded worst errors, and a named point under vane-load:grid:KIND:CELL/ARC@NAME
 import json
 from pathlib import Path
 
-from vane_load import ROOT, VaneError, spec
-from vane_load.check import Error, arc_name, judge, read_listed, row_prefix
+from vane_load import ROOT, VaneError, liberty, spec
+from vane_load.check import CASE_MARK, Error, arc_name, judge, read_listed, row_prefix
 from vane_load.kit import open_kit
 from vane_load.stage import corner_of
 from vane_load.writer import read_measured
 
 ROW_PREFIX = "vane-load:grid:"
 FIGURES = ("delay", "transition")
-CASE_MARK = "@"
 
 
 class CheckGridError(VaneError):
@@ -47,12 +46,11 @@ def worst_of(entries):
 
 def grid_name(arc, arcs):
     """The arc as check-ceff names it, with ~enable or ~disable for a three-state arc."""
-    key = f"{arc['related_pin']}->{arc['pin']}:{arc['timing_sense']}"
     if arc["timing_type"].startswith("three_state_"):
         return f"{arc['related_pin']}-{arc['pin']}~{arc['timing_type'].rsplit('_', 1)[1]}"
-    keys = [f"{other['related_pin']}->{other['pin']}:{other['timing_sense']}" for other in arcs
+    keys = [liberty.arc_key(other["related_pin"], other["pin"], other["timing_sense"]) for other in arcs
             if not other["timing_type"].startswith("three_state_")]
-    return arc_name(key, keys)
+    return arc_name(liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]), keys)
 
 
 def read_between(path):
