@@ -166,7 +166,10 @@ Grid and simulation control
 
 Each arc starts from a 10 by 10 grid: ten input slews and ten loads, spaced geometrically between
 the ends of the kit's own index for that arc and rounded to six significant digits. The grid then
-gains points where the 5% or 2 ps bound between points needs them, and the template's axes
+gains points where the 5% or 2 ps bound between points needs them, but plain ebufn_4's disable arc
+still misses inside its last grid cell: at 1.02 ns and 194 fF its committed cell_fall gives -44.19 ps
+where ngspice gives -40.93 ps, -3.27 ps or 1.60 of the bound (``make lib check-grid KIND=plain
+CELLS=ebufn_4`` with that named point added, on 9714969). The template's axes
 (``input_net_transition`` by ``total_output_net_capacitance``) and the kit's index ends stay as they
 are.
 
@@ -193,10 +196,11 @@ is left out of the written library and must stand in ``signoff/pending`` under
 
 Seven arcs of the two kinds have gained points, each for a falling delay that the first grid gave
 too early between its two largest input slews (``make lib`` of both kinds on 37519af). Every grid
-cell that missed gained one slew and one load, and one split brought every arc and named point
-inside the bound. The table gives, for each such arc, the worst middle and named point of the first
-grid as ``make check-grid`` gave them on 5aa28fb (error and share of the bound, in the arc's delay
-tables), the points gained, and the arc's worst share of the bound between points now. At the worst
+cell that missed gained one slew and one load, and one split brought every middle and every named
+point of that run inside the bound. The table gives, for each such arc, the worst middle and named
+point of the first grid as ``make check-grid`` gave them on 5aa28fb (error and share of the bound,
+in the arc's delay tables), the points gained, and the arc's worst share of the bound now among the
+points checked, the middles and the named points. At the worst
 middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngspice gives 45.5 ps.
 
 .. list-table::
@@ -249,7 +253,7 @@ middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngsp
      - 0.651
      - 123.2
      - 11 by 11
-     - 0.89
+     - 1.60, at 1.02 ns and 194 fF
    * - extracted
      - inv_8 A-Y
      - -7.4% (-4.29 ps), 1.48
