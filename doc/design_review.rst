@@ -405,3 +405,7 @@ Found between grid points
      - The 10 by 10 grid missed between its largest slews: inv_8 A-Y cell_fall -10.3% at 1.136 ns, 22.75 fF.
      - Every grid cell's middle is simulated; a cell that misses is split in both axes.
      - ``make check-grid``, ``tests/cases/grid/named_points.json``
+   * - G2
+     - Plain ebufn_4's disable cell_fall missed at 1.02 ns, 194 fF (-3.27 ps, 1.60 of the bound) in a cell whose middle held.
+     - A cell whose middle is past half the bound is also checked at its quarter points.
+     - ``make check-grid``, named point ``fall_1020ps_194fF``, ``tests/test_between.py``

@@ -166,25 +166,42 @@ Grid and simulation control
 
 Each arc starts from a 10 by 10 grid: ten input slews and ten loads, spaced geometrically between
 the ends of the kit's own index for that arc and rounded to six significant digits. The grid then
-gains points where the 5% or 2 ps bound between points needs them, but plain ebufn_4's disable arc
-still misses inside its last grid cell: at 1.02 ns and 194 fF its committed cell_fall gives -44.19 ps
-where ngspice gives -40.93 ps, -3.27 ps or 1.60 of the bound (``make lib check-grid KIND=plain
-CELLS=ebufn_4`` with that named point added, on 9714969). The template's axes
+gains points where the 5% or 2 ps bound between points needs them, and the template's axes
 (``input_net_transition`` by ``total_output_net_capacitance``) and the kit's index ends stay as they
 are.
 
 The characteriser simulates the middle of every cell of the grid, the geometric midpoint of a slew
 interval and a load interval, in the side states that are slowest at the cell's four corners. The
-slowest of them is compared with the bilinear value of each table there, as OpenSTA looks it up. A
-grid cell whose middle misses the bound is split in both axes at its middle, because one point
-cannot tell which axis bends, and the new slew and the new load are measured across the whole grid
-in every state. The new cells' middles are checked the same way, and a cell is split at most twice
-over (``vane_load/between.py``). The named points of ``tests/cases/grid/named_points.json`` are
-simulated in every state of their edge whenever their arc is measured, and a named point that
-misses splits its cell like a middle. They are the points at which the first 10 by 10 grid was
-found to miss, and they stay in the check so that a later grid cannot drop them unseen. A state that
-is slowest at a middle but at none of its four corners would escape the middles; the named points
-run every state.
+slowest of them is compared with the bilinear value of each table there, as OpenSTA looks it up.
+Where a table's error at the middle is past half the bound, the cell's quarter points are simulated
+and compared the same way, in the same states: the points a quarter and three quarters of the way
+across the slew interval and the load interval, with the middles of both, eight points besides the
+middle. A grid cell with a miss at its middle or at a quarter point is split in both axes at its
+middle, because a few points cannot tell which axis bends, and the new slew and the new load are
+measured across the whole grid in every state. The new cells are checked the same way, and a cell
+is split at most twice over (``vane_load/between.py``). The named points of
+``tests/cases/grid/named_points.json`` are simulated in every state of their edge whenever their arc
+is measured, and a named point that misses splits its cell like a middle. They are points at which
+a grid was found to miss, and they stay in the check so that a later grid cannot drop them unseen. A
+state that is slowest inside a cell but at none of its four corners would escape the middles and
+the quarter points; the named points run every state.
+
+The middle is not always a cell's worst point. Half the bound, the share past which the quarter
+points run, comes from a run with quarter points in every cell of every arc of both kinds (the
+characteriser with that share set to 0, on the working tree between 4001266 and the commit that
+brought the quarter points in):
+
+* plain: on the first grid 10 of its 5,022 cells missed at a quarter point, each in a cell whose
+  middle stood at 0.89 of the bound or more, and over every round no cell whose middle was at most
+  half the bound had a quarter point past 0.84 (fa_1 B-SUM~neg fall_transition at 1.340 ns and
+  20.3 fF, middle 0.30);
+* extracted: on the first grid 7 cells missed at a quarter point. Three of them lie in fa_1
+  A-SUM~neg, whose rise_transition jumps (below), with middles from 0.56; the other four stood at
+  0.96 or more. Outside that arc no cell whose middle was at most half the bound had a quarter point
+  past 0.60 (fa_1 CIN-COUT rise_transition at 36.1 ps and 3.0 fF, middle 0.36).
+
+Past half the bound, 201 of the 10,360 plain cells and 201 of the 15,630 extracted cells of that
+run's rounds had their quarter points simulated.
 
 The measurement file records every point the grid gained with the miss that asked for it, and each
 table's worst error between points after the last split. ``make check-grid`` holds those errors to
@@ -194,14 +211,15 @@ is left out of the written library and must stand in ``signoff/pending`` under
 ``vane-load:grid:KIND:CELL/ARC`` or ``CELL/ARC@NAME`` with its worst errors, judged as in
 ``check-ceff``. ``make sample`` runs the check on the cells that CI measures again.
 
-Seven arcs of the two kinds have gained points, each for a falling delay that the first grid gave
-too early between its two largest input slews (``make lib`` of both kinds on 37519af). Every grid
-cell that missed gained one slew and one load, and one split brought every middle and every named
-point of that run inside the bound. The table gives, for each such arc, the worst middle and named
-point of the first grid as ``make check-grid`` gave them on 5aa28fb (error and share of the bound,
-in the arc's delay tables), the points gained, and the arc's worst share of the bound now among the
-points checked, the middles and the named points. At the worst
-middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngspice gives 45.5 ps.
+Eight arcs of the two kinds have gained points, each for a falling delay that the first grid gave
+too early between its two largest input slews, or for a rising slew of fa_1 (``make lib check-grid``
+of both kinds with the quarter points, on 4001266 and the change that brings them in). The table
+gives, for each such arc, the worst middle and named point of the first grid as ``make check-grid``
+gave them on 5aa28fb, the worst quarter point of the first grid in the run with quarter points in
+every cell (error and share of the bound, in the arc's delay tables unless a slew table is named),
+the points gained, and the arc's worst share of the bound now among every point checked, the
+middles, the quarter points and the named points. At the worst middle, inv_8 A-Y's plain table gave
+40.8 ps at 1.136 ns and 22.75 fF where ngspice gives 45.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -210,14 +228,16 @@ middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngsp
      - Arc
      - Worst middle, first grid
      - Worst named point, first grid
+     - Worst quarter point, first grid
      - Slews added (ns)
      - Loads added (fF)
      - Grid
-     - Worst after
+     - Worst now
    * - plain
      - inv_8 A-Y
      - -10.3% (-4.68 ps), 2.06
      - -11.6% (-4.68 ps), 2.31
+     - -12.1% (-4.42 ps), 2.21
      - 0.651, 1.136
      - 9.74, 22.75, 53.15
      - 12 by 13
@@ -226,6 +246,7 @@ middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngsp
      - nand2_1 A-Y
      - -7.2% (-2.29 ps), 1.15
      - the same point
+     - -7.9% (-2.07 ps), 1.03
      - 1.136
      - 1.32
      - 11 by 11
@@ -234,6 +255,7 @@ middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngsp
      - nand2_1 B-Y
      - -5.2% (-2.35 ps), 1.04
      - the same point
+     - -5.3% (-2.14 ps), 1.07
      - 1.136
      - 1.32
      - 11 by 11
@@ -242,22 +264,25 @@ middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngsp
      - a2111oi_1 D1-Y
      - -7.3% (-2.27 ps), 1.13
      - the same point
+     - -5.8% (-2.18 ps), 1.09
      - 1.136
-     - 1.58
-     - 11 by 11
+     - 1.58, 2.49
+     - 11 by 12
      - 0.71
    * - plain
      - ebufn_4 TE_B-Z disable
      - -9.7% (-2.00 ps), 1.00
-     - -7.3% (-2.12 ps), 1.06
-     - 0.651
-     - 123.2
-     - 11 by 11
-     - 1.60, at 1.02 ns and 194 fF
+     - -8.0% (-3.27 ps), 1.60, at 1.02 ns and 194 fF
+     - -11.6% (-2.74 ps), 1.37
+     - 0.651, 1.136
+     - 123.2, 184.1
+     - 12 by 12
+     - 0.64
    * - extracted
      - inv_8 A-Y
      - -7.4% (-4.29 ps), 1.48
      - -18.2% (-2.44 ps), 1.22
+     - -8.4% (-3.41 ps), 1.69
      - 1.136
      - 9.74, 22.75, 53.15
      - 11 by 13
@@ -266,14 +291,30 @@ middle, inv_8 A-Y's plain table gave 40.8 ps at 1.136 ns and 22.75 fF where ngsp
      - ebufn_4 TE_B-Z disable
      - -4.8% (-4.02 ps), 0.96
      - -5.0% (-3.98 ps), 1.002
+     - -7.2% (-3.27 ps), 1.44
      - 1.136
      - 188.4
      - 11 by 11
      - 0.94
+   * - extracted
+     - fa_1 A-SUM~neg
+     - rise_transition +5.3% (+1.94 ps), 0.97
+     - none
+     - rise_transition +9.0% (+3.43 ps), 1.72
+     - 0.373, 0.429, 0.566, 0.651, 0.748, 0.988, 1.136
+     - 0.586, 0.688, 0.807, 1.302
+     - 17 by 14
+     - 1.83, left out
 
-The middle of a cell is not always its worst point: on the extracted ebufn_4 disable arc the middle
-of the last cell stood at 0.96 of the bound, while the named point at 191.4 fF in the same cell
-missed and split it.
+fa_1 A-SUM~neg on Magic's netlist is the one arc that no grid holds. Its two side states (B CIN = 01
+and 10) have nearly the same delay at input slews between 0.41 and 1.10 ns and loads under 1.2 fF,
+and which one is the slower swaps there, while their rising slews differ by about 5 ps. The table
+takes the slew of the slower state, so rise_transition jumps along that line, and after two splits
+30 points (4 middles and 26 quarter points) still miss, worst +3.65 ps (+10.1%, 1.83 of the bound)
+at 1.099 ns and 0.52 fF. ``make lib KIND=extracted`` writes fa_1 without the arc and names it in the
+file's opening comment. The committed extracted fa_1 still holds the arc as measured on 37519af,
+because the Ceff, OpenSTA and findings stages stop on an arc that our Liberty lacks, and the arc
+stands in ``signoff/pending`` with its figures.
 
 Each point has its own stop time and maximum step. From the kit's delay d and output slew s at the
 point, with s turned into a full-swing time S and the input ramp time T:
@@ -300,8 +341,8 @@ Runs and failures
 
 One deck is written per cell, related pin and output. It loads the models once and holds every
 state, both output edges and all points of the first grid of that arc, plus the two capacitance
-points. The middles, the named points and the points the grid gains run in later rounds, one deck
-per cell, related pin, output and output edge, so that a cell of one pin keeps two cores busy. Decks
+points. The middles, the quarter points, the named points and the points the grid gains run in later
+rounds, one deck per cell, related pin, output and output edge, so that a cell of one pin keeps two cores busy. Decks
 run in parallel, one ngspice process with one thread each, in a folder of their own under
 ``build/runs``. ngspice built with OpenMP runs two threads unless a deck says ``set num_threads=1``
 in a ``.control`` section, whatever ``OMP_NUM_THREADS`` says; two such runs on two cores took 100 s

@@ -34,6 +34,14 @@ def filled(plan, corners=CORNERS, chosen=None):
     return plan
 
 
+def exact(plan, edge, points, states):
+    """Simulations at `points` that agree with the tables' bilinear values, so that they never miss."""
+    tables, _ = between.tables_of(plan)
+    for x, y in points:
+        delay, _ = tables[f"cell_{edge}"].lookup(x, y)
+        plan.between[edge][(x, y)] = {s: (delay, 0.02 + delay, s) for s in states}
+
+
 def test_midpoint_is_geometric_to_six_digits():
     assert between.midpoint(0.859614, 1.5) == 1.13553
     assert between.midpoint(0.0148875, 0.0347765) == 0.0227538
@@ -56,7 +64,7 @@ def test_middle_takes_the_states_of_its_four_corners():
     [(edge, i, j, x, y, states), _] = between.middles(plan)
     assert (edge, i, j, x, y) == ("rise", 0, 0, 0.2, 0.02)
     assert states == [0, 2]
-    wanted = between.wanted(plan)
+    wanted = between.wanted(plan, PS, BOUND)
     assert ("fall", 2, 0.2, 0.02) in wanted and ("fall", 1, 0.2, 0.02) not in wanted
 
 
@@ -67,7 +75,8 @@ def test_error_at_a_middle_by_hand(order):
     simulated = {0: (0.025, 0.06, 0), 1: (0.024, 0.07, 1)}
     for edge in ("rise", "fall"):
         plan.between[edge][(0.2, 0.02)] = {s: simulated[s] for s in order}
-    found = {entry["table"]: entry for entry in between.errors(plan, PS, BOUND)}
+        exact(plan, edge, between.quarter_points(plan, 0, 0), [0, 1])
+    found = {entry["table"]: entry for entry in between.errors(plan, PS, BOUND) if entry["point"] == "middle"}
 
     # u = v = 1/3: 4/9 10 + 2/9 (30 + 20) + 1/9 50 ps
     assert found["cell_fall"]["table_value"] == pytest.approx(0.0211111, abs=1e-7)
@@ -93,8 +102,8 @@ def test_a_missing_grid_point_fails():
 
 
 def entry(i, j, ratio, table="cell_fall"):
-    return {"interval": i, "load_interval": j, "table": table, "index_1": 0.2, "index_2": 0.02, "measured": 0.025,
-            "table_value": 0.021, "ps": -4.0, "pct": -16.0, "ratio": ratio}
+    return {"interval": i, "load_interval": j, "point": "middle", "table": table, "index_1": 0.2, "index_2": 0.02,
+            "measured": 0.025, "table_value": 0.021, "ps": -4.0, "pct": -16.0, "ratio": ratio}
 
 
 @pytest.mark.parametrize("found", [[entry(0, 0, 1.2), entry(0, 0, 1.9)], [entry(0, 0, 1.9), entry(0, 0, 1.2)]])
@@ -172,7 +181,8 @@ def test_named_point_goes_to_its_arc_and_a_stray_one_fails():
 def test_named_point_takes_every_state_of_its_edge():
     plan = filled(plan_of(states=2))
     plan.named.append({**NAMED, "edge": "fall"})
-    assert {(edge, s) for edge, s, x, y in between.wanted(plan) if (x, y) == (0.2, 0.02) and edge == "fall"} == \
+    assert {(edge, s) for edge, s, x, y in between.wanted(plan, PS, BOUND) if (x, y) == (0.2, 0.02) and edge == "fall"} \
+        == \
         {("fall", 0), ("fall", 1)}
     plan.between["fall"][(0.2, 0.02)] = {0: (0.020, 0.05, 0), 1: (0.026, 0.05, 1)}
     [found] = between.named_errors(plan, PS, BOUND)
@@ -198,3 +208,77 @@ def test_a_named_miss_splits_the_cell_it_lies_in():
     assert (found["interval"], found["load_interval"]) == (1, 1)
     added = between.splits(plan, [found])
     assert [(entry["axis"], entry["value"]) for entry in added] == [("slew", 0.282843), ("load", 0.0282843)]
+
+
+def test_points_across_an_interval_by_hand():
+    assert between.across(0.86, 1.5) == [1.02, 1.13578, 1.34]
+    assert between.across(0.1, 0.4) == [0.175, 0.2, 0.325]
+
+
+def test_quarter_points_leave_the_middle_out():
+    points = between.quarter_points(plan_of(), 0, 0)
+    assert len(points) == len(set(points)) == 8
+    assert (0.2, 0.02) not in points
+    assert (0.175, 0.0325) in points and (0.325, 0.0175) in points
+
+
+@pytest.mark.parametrize("ratios, near", [([0.5], False), ([0.5001], True), ([0.2, 0.5001], True),
+                                          ([0.5001, 0.2], True), ([0.49, 0.3], False)])
+def test_near_the_bound_just_inside_and_past(ratios, near):
+    assert between.near([{"ratio": ratio} for ratio in ratios]) is near
+
+
+def middle_at(plan, ratio, states=(0,)):
+    """The middle of the one grid cell simulated with cell_fall and cell_rise off by `ratio` of the 2 ps
+    floor, the table early; 21.111 ps is the bilinear value there (u = v = 1/3)."""
+    for edge in ("rise", "fall"):
+        measured = 0.0211111 + ratio * 0.002
+        plan.between[edge][(0.2, 0.02)] = {s: (measured, 0.02 + 0.0211111, s) for s in states}
+
+
+@pytest.mark.parametrize("ratio, asked", [(0.49, False), (0.51, True)])
+def test_only_a_middle_near_the_bound_asks_for_its_quarter_points(ratio, asked):
+    plan = filled(plan_of(states=3), chosen={(0.4, 0.01): 2})
+    middle_at(plan, ratio, states=(0, 2))
+    wanted = between.wanted(plan, PS, BOUND)
+    expected = [(edge, s, x, y) for edge in ("rise", "fall") for x, y in between.quarter_points(plan, 0, 0)
+                for s in (0, 2)]
+    assert sorted(wanted) == (sorted(expected) if asked else [])
+
+
+def test_a_quarter_point_miss_splits_a_cell_whose_middle_holds():
+    plan = filled(plan_of())
+    middle_at(plan, 0.9)
+    for edge in ("rise", "fall"):
+        exact(plan, edge, between.quarter_points(plan, 0, 0), [0])
+    # a quarter of the way in slew, three quarters in load: 3/16 10 + 9/16 20 + 1/16 30 + 3/16 50 ps
+    plan.between["fall"][(0.175, 0.0325)] = {0: (0.028, 0.02 + 0.024375, 0)}
+    found = between.errors(plan, PS, BOUND)
+    worst = max(found, key=lambda entry: entry["ratio"])
+    assert (worst["point"], worst["table"], worst["index_1"], worst["index_2"]) == \
+        ("quarter", "cell_fall", 0.175, 0.0325)
+    assert worst["table_value"] == pytest.approx(0.024375, abs=1e-7)
+    assert worst["ps"] == pytest.approx(-3.625, abs=1e-3)
+    assert worst["ratio"] == pytest.approx(1.8125, abs=1e-3)
+    middle = [entry for entry in found if entry["point"] == "middle" and entry["table"] == "cell_fall"]
+    assert middle[0]["ratio"] == pytest.approx(0.9, abs=1e-3)
+    added = between.splits(plan, found)
+    assert [(entry["axis"], entry["value"], entry["ratio"]) for entry in added] == \
+        [("slew", 0.2, worst["ratio"]), ("load", 0.02, worst["ratio"])]
+    summary = between.summary(found, [])
+    assert (summary["middles"], summary["quartered"]) == (1, 2)
+    assert summary["worst"]["cell_fall"]["point"] == "quarter"
+
+
+def test_a_quarter_point_not_simulated_fails():
+    plan = filled(plan_of())
+    middle_at(plan, 0.9)
+    for edge in ("rise", "fall"):
+        exact(plan, edge, between.quarter_points(plan, 0, 0)[1:], [0])
+    with pytest.raises(BetweenError, match="no simulation of state 0 at 0.175, 0.0175"):
+        between.errors(plan, PS, BOUND)
+
+
+def test_a_middle_not_simulated_fails():
+    with pytest.raises(BetweenError, match="no simulation of state 0 at 0.2, 0.02"):
+        between.errors(filled(plan_of()), PS, BOUND)

@@ -23,7 +23,7 @@ def arc(pin, ratio=0.4, named=()):
             "index_1": [0.01, 1.5], "index_2": [0.0005, 0.17],
             "cell_rise": [[0.02, 0.3], [0.1, 0.5]], "cell_fall": [[0.01, 0.2], [0.05, 0.4]],
             "rise_transition": [[0.02, 0.4], [0.2, 0.6]], "fall_transition": [[0.01, 0.2], [0.15, 0.3]],
-            "between": {"middles": 1, "worst": worst, "misses": [worst["cell_fall"]] if ratio > 1.0 else [],
+            "between": {"middles": 1, "quartered": 0, "worst": worst, "misses": [worst["cell_fall"]] if ratio > 1.0 else [],
                         "named": list(named)},
             "added_points": []}
 
@@ -105,6 +105,11 @@ def test_missing_or_unchecked_measurement_fails(tmp_path):
     del unchecked["between"]
     with pytest.raises(CheckGridError, match="no record between its grid points"):
         run(tmp_path, [unchecked, arc("B")])
+    # a record made before the quarter points were simulated
+    unquartered = arc("A")
+    del unquartered["between"]["quartered"]
+    with pytest.raises(CheckGridError, match="no record between its grid points"):
+        run(tmp_path, [unquartered, arc("B")])
 
 
 def test_three_state_and_split_arcs_are_named_apart():

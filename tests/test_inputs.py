@@ -22,7 +22,7 @@ KIT = open_kit("sky130hd")
 CASES = Path(__file__).parent / "cases" / "named"
 NAMED = "sky130_fd_sc_hd__dlygate4sd3_1"
 # SHA-256 of the merge of the committed per-cell files by the merge of 825df77, before this check existed
-MERGED_825DF77 = {"plain": "227da17ea957a2768ff951260c46416637c825f480bad2b21000e309782161f2",
+MERGED_825DF77 = {"plain": "af93819246ef64e353d15b9f3f8f9cfabfd4e82248c234720ee6be148224061f",
                   "extracted": "4c87bcf57f4859ab8afd726531e90845178b4ee43458a49930debc86dd3f6ebf"}
 
 

@@ -2,9 +2,12 @@
 
 The characteriser simulates the middle of every cell of an arc's grid, the geometric midpoint of a
 slew interval and a load interval, in the side states that are slowest at the cell's four corners,
-and holds the slowest of them against the tables' bilinear value there. A grid cell with a miss
-is split at its middle in both axes and the new slew and load are measured across the grid, at most
-SPLITS times over, so the grid gains points only where the bound between points needs them.
+and holds the slowest of them against the tables' bilinear value there. Where a table's error at the
+middle is past NEAR of the bound, the cell's quarter points are simulated and held the same way: the
+points a quarter, half and three quarters of the way across each interval, the half being the
+middle. A grid cell with a miss is split at its middle in both axes and the new slew and load are
+measured across the grid, at most SPLITS times over, so the grid gains points only where the bound
+between points needs them.
 """
 
 import json
@@ -17,6 +20,9 @@ import numpy as np
 from vane_load import ROOT, VaneError, liberty, spec
 
 SPLITS = 2
+# share of the bound at a grid cell's middle past which the cell's quarter points are simulated too
+NEAR = 0.5
+QUARTERS = (0.25, 0.75)
 NAMED_POINTS = ROOT / "tests" / "cases" / "grid" / "named_points.json"
 DISABLE = "three_state_disable"
 
@@ -32,6 +38,12 @@ def rounded(value):
 
 def midpoint(low, high):
     return rounded(math.sqrt(low * high))
+
+
+def across(low, high):
+    """The points a quarter of the way across an interval, its middle and three quarters of the way."""
+    first, last = (rounded(low + part * (high - low)) for part in QUARTERS)
+    return [first, midpoint(low, high), last]
 
 
 def slowest(candidates):
@@ -70,6 +82,10 @@ def error(table_value, measured, time_ps, bound):
     return {"ps": round(ps, 4), "pct": None if pct is None else round(pct, 3), "ratio": round(abs(ps) / allowed, 4)}
 
 
+def edge_of(table_name):
+    return "rise" if table_name in ("cell_rise", "rise_transition") else "fall"
+
+
 def tables_of(plan):
     """Every table of an arc on its present grid, as liberty.Table, and the state chosen at each point."""
     tables = {}
@@ -105,41 +121,88 @@ def middles(plan, chosen=None):
     return cells
 
 
-def wanted(plan):
-    """(edge, state, slew, load) of every point between grid points that is not simulated yet: the
-    middles in their corners' states, and the named points in every state of their edge."""
-    points = []
-    for edge, _, _, x, y, states in middles(plan):
-        done = plan.between[edge].get((x, y), {})
-        points += [(edge, s, x, y) for s in states if s not in done]
-    for named in plan.named:
-        done = plan.between[named["edge"]].get((named["index_1"], named["index_2"]), {})
-        points += [(named["edge"], s, named["index_1"], named["index_2"])
-                   for s in range(len(plan.edges[named["edge"]].states)) if s not in done]
-    return list(dict.fromkeys(points))
+def quarter_points(plan, i, j):
+    """The (slew, load) of a grid cell's quarter points other than its middle."""
+    slews = across(plan.slews[i], plan.slews[i + 1])
+    loads = across(plan.loads[j], plan.loads[j + 1])
+    return [(x, y) for a, x in enumerate(slews) for b, y in enumerate(loads) if (a, b) != (1, 1)]
+
+
+def _lacking(plan, edge, x, y, states):
+    done = plan.between[edge].get((x, y), {})
+    return [s for s in states if s not in done]
 
 
 def _judged(plan, table_name, table, edge, x, y, states, time_ps, bound):
-    simulated = plan.between[edge].get((x, y), {})
-    lacking = [s for s in states if s not in simulated]
+    lacking = _lacking(plan, edge, x, y, states)
     if lacking:
         raise BetweenError(f"{plan.arc.key} {edge}: no simulation of state {lacking[0]} at {x:g}, {y:g}")
-    delay, slew, state = slowest([simulated[s] for s in states])
+    delay, slew, state = slowest([plan.between[edge][(x, y)][s] for s in states])
     measured = delay if table_name.startswith("cell_") else slew
     value, _ = table.lookup(x, y)
     return {"table": table_name, "index_1": x, "index_2": y, "state": state, "measured": round(measured, 7),
             "table_value": round(value, 7), **error(value, measured, time_ps, bound)}
 
 
-def errors(plan, time_ps, bound):
-    """The error of every table at the middle of every grid cell, with the cell's slew interval."""
+def _judged_cell(plan, tables, cell, time_ps, bound, points):
+    edge, i, j, _, _, states = cell
+    return [{"interval": i, "load_interval": j, "point": point,
+             **_judged(plan, table_name, tables[table_name], edge, x, y, states, time_ps, bound)}
+            for point, (x, y) in points
+            for table_name in (f"cell_{edge}", f"{edge}_transition") if table_name in tables]
+
+
+def _checked_cells(plan, time_ps, bound):
+    """Each grid cell with its judged middle, or None while its middle is not simulated yet."""
     tables, chosen = tables_of(plan)
+    cells = []
+    for cell in middles(plan, chosen):
+        edge, _, _, x, y, states = cell
+        if _lacking(plan, edge, x, y, states):
+            cells.append((cell, None))
+        else:
+            cells.append((cell, _judged_cell(plan, tables, cell, time_ps, bound, [("middle", (x, y))])))
+    return tables, cells
+
+
+def near(judged):
+    """Whether any table's error at a grid cell's middle is past NEAR of the bound."""
+    return any(entry["ratio"] > NEAR for entry in judged)
+
+
+def wanted(plan, time_ps, bound):
+    """(edge, state, slew, load) of every point between grid points that is not simulated yet: the
+    middles in their corners' states, the quarter points of each cell whose simulated middle is near the
+    bound in the same states, and the named points in every state of their edge."""
+    points = []
+    _, cells = _checked_cells(plan, time_ps, bound)
+    for (edge, i, j, x, y, states), judged in cells:
+        if judged is None:
+            points += [(edge, s, x, y) for s in _lacking(plan, edge, x, y, states)]
+        elif near(judged):
+            points += [(edge, s, qx, qy) for qx, qy in quarter_points(plan, i, j)
+                       for s in _lacking(plan, edge, qx, qy, states)]
+    for named in plan.named:
+        states = range(len(plan.edges[named["edge"]].states))
+        points += [(named["edge"], s, named["index_1"], named["index_2"])
+                   for s in _lacking(plan, named["edge"], named["index_1"], named["index_2"], states)]
+    return list(dict.fromkeys(points))
+
+
+def errors(plan, time_ps, bound):
+    """The error of every table at the middle of every grid cell, and at the quarter points of each cell
+    whose middle is near the bound, with the cell's slew and load interval."""
+    tables, cells = _checked_cells(plan, time_ps, bound)
     found = []
-    for edge, i, j, x, y, states in middles(plan, chosen):
-        for table_name in (f"cell_{edge}", f"{edge}_transition"):
-            if table_name in tables:
-                judged = _judged(plan, table_name, tables[table_name], edge, x, y, states, time_ps, bound)
-                found.append({"interval": i, "load_interval": j, **judged})
+    for cell, judged in cells:
+        if judged is None:
+            edge, _, _, x, y, states = cell
+            raise BetweenError(f"{plan.arc.key} {edge}: no simulation of state "
+                               f"{_lacking(plan, edge, x, y, states)[0]} at {x:g}, {y:g}")
+        found += judged
+        if near(judged):
+            found += _judged_cell(plan, tables, cell, time_ps, bound,
+                                  [("quarter", point) for point in quarter_points(plan, cell[1], cell[2])])
     return found
 
 
@@ -181,14 +244,17 @@ def splits(plan, found):
 
 
 def summary(found, named):
-    """What the measurement file keeps of the points between: the worst of each table, every miss, and
-    the named points."""
+    """What the measurement file keeps of the points between: how many middles and cells of quarter
+    points were simulated, the worst of each table, every miss, and the named points."""
     worst = {}
     for entry in found:
         if entry["ratio"] > worst.get(entry["table"], {"ratio": -1.0})["ratio"]:
             worst[entry["table"]] = entry
-    return {"middles": len({(entry["index_1"], entry["index_2"]) for entry in found}), "worst": worst,
-            "misses": [entry for entry in found if entry["ratio"] > 1.0], "named": named}
+    cells = {(edge_of(entry["table"]), entry["interval"], entry["load_interval"]) for entry in found
+             if entry["point"] == "quarter"}
+    return {"middles": len({(entry["index_1"], entry["index_2"]) for entry in found if entry["point"] == "middle"}),
+            "quartered": len(cells), "worst": worst, "misses": [entry for entry in found if entry["ratio"] > 1.0],
+            "named": named}
 
 
 def read_named(path=NAMED_POINTS):
@@ -205,7 +271,7 @@ def read_named(path=NAMED_POINTS):
                     raise KeyError(field)
             if point["table"] not in liberty.TABLES:
                 raise ValueError(f"unknown table {point['table']}")
-            point["edge"] = "rise" if point["table"] in ("cell_rise", "rise_transition") else "fall"
+            point["edge"] = edge_of(point["table"])
             point["index_1"] = float(point["index_1"])
             point["index_2"] = float(point["index_2"])
     except (ValueError, KeyError, TypeError) as problem:

@@ -417,8 +417,9 @@ def new_points(plan, slews, loads):
 
 
 def between_rounds(stage, kind, planned, offsets, run_root, cache, workers, pins=None):
-    """Simulate the points between grid points, split every grid cell that misses in both axes and measure
-    the new points, until no cell misses or after SPLITS splits; each plan's errors at the end."""
+    """Simulate the points between grid points, split every grid cell that misses at its middle or a
+    quarter point in both axes and measure the new points, until no cell misses or after SPLITS splits;
+    each plan's errors at the end."""
     bound_of = between.bounds(kind)
     time_ps = stage.writer.time_scale / 1e-12
     named = between.read_named()
@@ -440,8 +441,11 @@ def between_rounds(stage, kind, planned, offsets, run_root, cache, workers, pins
 
     every_plan = [plan for _, _, plans in planned.values() for plan in plans]
     for split in range(between.SPLITS + 1):
-        simulate({name: [(plan, *point) for plan in plans for point in between.wanted(plan)]
-                  for name, (_, _, plans) in planned.items()}, f"between{split}", "between")
+        # the middles and named points, then the quarter points of the cells whose middle is near the bound
+        for suffix in (f"between{split}", f"quarters{split}"):
+            simulate({name: [(plan, *point) for plan in plans
+                             for point in between.wanted(plan, time_ps, bound_of(plan.arc.timing_type))]
+                      for name, (_, _, plans) in planned.items()}, suffix, "between")
         found = {plan: between.errors(plan, time_ps, bound_of(plan.arc.timing_type)) for plan in every_plan}
         named_found = {plan: between.named_errors(plan, time_ps, bound_of(plan.arc.timing_type))
                        for plan in every_plan}

@@ -1,7 +1,8 @@
 """`make check-grid`: the written tables between their grid points, from the measurement files.
 
-The characteriser simulates the middle of every grid cell of every arc and each named point, and
-records the table's error there (vane_load/between.py). An arc passes when every one of those errors
+The characteriser simulates the middle of every grid cell of every arc, the quarter points of each
+cell whose middle is near the bound, and each named point, and records the table's error there
+(vane_load/between.py). An arc passes when every one of those errors
 is within the bound, in its delay tables and in its transition tables. An arc that misses is left out
 of the written library and must stand in signoff/pending under vane-load:grid:KIND:CELL/ARC with its
 recorded worst errors, and a named point under vane-load:grid:KIND:CELL/ARC@NAME, as in check-ceff.
@@ -10,7 +11,7 @@ recorded worst errors, and a named point under vane-load:grid:KIND:CELL/ARC@NAME
 import json
 from pathlib import Path
 
-from vane_load import ROOT, VaneError, liberty, spec
+from vane_load import ROOT, VaneError, between, liberty, spec
 from vane_load.check import CASE_MARK, Error, arc_name, judge, read_listed, row_prefix
 from vane_load.kit import open_kit
 from vane_load.stage import corner_of
@@ -57,8 +58,8 @@ def read_between(path):
     """The measurement file's arcs, each with the errors recorded between its grid points."""
     measured = read_measured(path)
     for arc in measured["arcs"]:
-        between = arc.get("between")
-        if not isinstance(between, dict) or not {"worst", "misses", "named", "middles"} <= set(between):
+        record = arc.get("between")
+        if not isinstance(record, dict) or not {"worst", "misses", "named", "middles", "quartered"} <= set(record):
             raise CheckGridError(f"{path}: arc {arc['related_pin']}-{arc['pin']} {arc['timing_type']} has no "
                                  f"record between its grid points; measure the cell again")
     return measured
@@ -78,27 +79,29 @@ def check_grid(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
         measured = read_between(path)
         for arc in measured["arcs"]:
             name = f"{cell}/{grid_name(arc, measured['arcs'])}"
-            between = arc["between"]
-            worst = worst_of(list(between["worst"].values()))
+            record = arc["between"]
+            worst = worst_of(list(record["worst"].values()))
             status, reason = judge(name, worst, [], listed.get(name), limits, prefix, figures=FIGURES,
                                    optional=FIGURES if arc["timing_type"] == "three_state_disable" else ())
-            verdicts.append({"arc": name, "status": status, "reason": reason, "middles": between["middles"],
-                             "misses": len(between["misses"]), "added": arc.get("added_points", []),
+            verdicts.append({"arc": name, "status": status, "reason": reason, "middles": record["middles"],
+                             "quartered": record["quartered"], "misses": len(record["misses"]),
+                             "added": arc.get("added_points", []),
                              **{figure: vars(error) if error else None for figure, error in worst.items()}})
-            for named in between["named"]:
+            for named in record["named"]:
                 case = f"{name}{CASE_MARK}{named['name']}"
                 errors = worst_of([named])
                 status, reason = judge(case, errors, [], listed.get(case), limits, prefix, figures=FIGURES,
                                        optional=FIGURES)
-                verdicts.append({"arc": case, "status": status, "reason": reason, "middles": 0, "misses": 0,
-                                 "added": [],
+                verdicts.append({"arc": case, "status": status, "reason": reason, "middles": 0, "quartered": 0,
+                                 "misses": 0, "added": [],
                                  **{figure: vars(error) if error else None for figure, error in errors.items()}})
     names = {verdict["arc"] for verdict in verdicts}
     checked_cells = {name.split("/")[0] for name in names}
     for name in listed:
         if name.split("/")[0] in checked_cells and name not in names:
             verdicts.append({"arc": name, "status": "fail", "reason": "listed in signoff/pending, but no such arc",
-                             "middles": 0, "misses": 0, "added": [], "delay": None, "transition": None})
+                             "middles": 0, "quartered": 0, "misses": 0, "added": [], "delay": None,
+                             "transition": None})
     out = Path(build) / "check" / f"grid_{kind}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"kind": kind, "arcs": verdicts}, indent=1))
@@ -106,8 +109,9 @@ def check_grid(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
 
 
 def summary(verdicts):
-    lines = ["check-grid: our tables against ngspice at the middle of every grid cell (worst of each figure, "
-             "in its corners' states) and at the named points (ARC@NAME, every state)"]
+    lines = ["check-grid: our tables against ngspice at the middle of every grid cell and at the quarter points "
+             f"of each cell whose middle is past {between.NEAR:g} of the bound (worst of each figure, in the cell's "
+             "corners' states), and at the named points (ARC@NAME, every state)"]
     for verdict in verdicts:
         figures = []
         for figure in FIGURES:

@@ -52,9 +52,10 @@ and ebufn_4 on plain netlists and inv_8 on extracted ones (the cells that the pl
 and the three-state cell), holds them between their grid points with `make check-grid`, and takes the other cells from
 their committed files.
 
-Every measurement also simulates the middle of each cell of an arc's grid and the named points of
-`tests/cases/grid/named_points.json`, and the grid gains a slew and a load wherever one of them
-misses the 5% or 2 ps bound (Measurement method, "Grid and simulation control"). `make check-grid`
+Every measurement also simulates the middle of each cell of an arc's grid, the quarter points of each
+cell whose middle is past half the bound, and the named points of `tests/cases/grid/named_points.json`,
+and the grid gains a slew and a load wherever one of them misses the 5% or 2 ps bound (Measurement
+method, "Grid and simulation control"). `make check-grid`
 holds the tables there to the bound, from the measurement files of the cells named; its last line is
 `check-grid: PASS` or `check-grid: FAIL`.
 
