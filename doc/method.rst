@@ -311,10 +311,11 @@ and 10) have nearly the same delay at input slews between 0.41 and 1.10 ns and l
 and which one is the slower swaps there, while their rising slews differ by about 5 ps. The table
 takes the slew of the slower state, so rise_transition jumps along that line, and after two splits
 30 points (4 middles and 26 quarter points) still miss, worst +3.65 ps (+10.1%, 1.83 of the bound)
-at 1.099 ns and 0.52 fF. ``make lib KIND=extracted`` writes fa_1 without the arc and names it in the
-file's opening comment. The committed extracted fa_1 still holds the arc as measured on 37519af,
-because the Ceff, OpenSTA and findings stages stop on an arc that our Liberty lacks, and the arc
-stands in ``signoff/pending`` with its figures.
+at 1.099 ns and 0.52 fF. The extracted fa_1 is written without the arc, which its file names in its
+opening comment, and the arc stands in ``signoff/pending`` with its figures. The later stages read
+that comment: the Ceff predictions and OpenSTA take the arc with the kit's tables alone,
+``make check-ceff`` and ``make check-wire`` list it by its row between grid points and fail without
+that row, and the reports mark it as left out.
 
 Each point has its own stop time and maximum step. From the kit's delay d and output slew s at the
 point, with s turned into a full-swing time S and the input ramp time T:

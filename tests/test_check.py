@@ -186,8 +186,9 @@ def test_listed_rows_are_read_by_their_prefix(tmp_path):
     assert playback["cell/B-Y/state0"]["near_slew_pct"] == -9.9
 
 
-def write_cell(build, held_out_slew, case_far_slew):
-    """Direct runs and predictions of inv_8 on one held-out load and one named case, both edges."""
+def write_cell(build, held_out_slew, case_far_slew, left_out=False):
+    """Direct runs and predictions of inv_8 on one held-out load and one named case, both edges; with
+    `left_out`, our Liberty leaves the arc out, so it is predicted from the kit's tables alone."""
     units = {"time": "1ns", "capacitance": "1pf", "resistance": "1kohm"}
     direct = {"near_delay": 0.1, "near_slew": 0.1, "far_delay": 0.2, "far_slew": 0.2, "near_min": -0.1,
               "near_max": 1.9}
@@ -198,12 +199,14 @@ def write_cell(build, held_out_slew, case_far_slew):
     for load_set, load_id, far_slew in (("held_out", "h0", held_out_slew), ("review", "review:named", case_far_slew)):
         load = {"slew": 0.1, "c1": 0.01, "r": 1.0, "c2": 0.02}
         arc = {"pin": "Y", "related_pin": "A", "timing_sense": "negative_unate"}
-        for stage, entry in (("direct", {edge: direct for edge in ("rise", "fall")}),
-                             ("ceff", {"load": load, **{edge: {"ours": {"driver_ceff": predicted(far_slew)}}
-                                                        for edge in ("rise", "fall")}})):
+        source = "kit" if left_out else "ours"
+        for stage, entry, extra in (("direct", {edge: direct for edge in ("rise", "fall")}, {}),
+                                    ("ceff", {"load": load, **{edge: {source: {"driver_ceff": predicted(far_slew)}}
+                                                               for edge in ("rise", "fall")}},
+                                     {"left_out": left_out})):
             path = build / stage / "plain" / f"sky130_fd_sc_hd__inv_8.{load_set}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(json.dumps({"units": units, "arcs": [{**arc, "loads": {load_id: entry}}]}))
+            path.write_text(json.dumps({"units": units, "arcs": [{**arc, **extra, "loads": {load_id: entry}}]}))
 
 
 CASE_ROW = ("vane-load:ceff:plain:sky130_fd_sc_hd__inv_8/A-Y@named  worst near delay +0.0% (+0.00 ps), near slew +0.0% "
@@ -230,6 +233,36 @@ def test_named_cases_are_judged_by_name(tmp_path, held_out_slew, case_far_slew, 
     text, _ = summary(verdicts, "driver_ceff")
     assert text.splitlines()[-1].startswith(f"check-ceff: {'FAIL' if 'fail' in statuses else 'PASS'}: "
                                             f"{int(statuses == ['pass', 'pass'])} arcs validated")
+
+
+GRID_ROW = ("vane-load:grid:plain:sky130_fd_sc_hd__inv_8/A-Y its slew table jumps; worst delay -0.3% (-2.37 ps), "
+            "transition +10.1% (+3.65 ps)\n")
+
+
+@pytest.mark.parametrize("pending, status", [(GRID_ROW, "listed"), ("", "fail"),
+                                             (GRID_ROW.replace("plain:", "extracted:"), "fail")])
+def test_an_arc_that_our_liberty_leaves_out_stands_on_its_grid_row(tmp_path, pending, status):
+    from vane_load.check import check_ceff
+    write_cell(tmp_path, 0.2, 0.2, left_out=True)
+    (tmp_path / "pending").write_text(pending)
+    verdicts = check_ceff(["inv_8"], build=tmp_path, pending=tmp_path / "pending")
+    # one verdict for the arc, none for its named cases, which no table of ours predicts
+    assert [(verdict["arc"], verdict["status"]) for verdict in verdicts] == [("sky130_fd_sc_hd__inv_8/A-Y", status)]
+    assert "left out of our Liberty" in verdicts[0]["reason"]
+    assert "vane-load:grid:plain:sky130_fd_sc_hd__inv_8/A-Y" in verdicts[0]["reason"]
+
+
+def test_predictions_without_the_left_out_mark_fail(tmp_path):
+    from vane_load.ceff import CeffError
+    from vane_load.check import check_ceff
+    write_cell(tmp_path, 0.2, 0.2)
+    path = tmp_path / "ceff" / "plain" / "sky130_fd_sc_hd__inv_8.held_out.json"
+    data = json.loads(path.read_text())
+    del data["arcs"][0]["left_out"]
+    path.write_text(json.dumps(data))
+    (tmp_path / "pending").write_text("")
+    with pytest.raises(CeffError, match="garbled predictions"):
+        check_ceff(["inv_8"], build=tmp_path, pending=tmp_path / "pending")
 
 
 def test_a_missing_review_file_fails(tmp_path):

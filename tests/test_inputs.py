@@ -23,7 +23,7 @@ CASES = Path(__file__).parent / "cases" / "named"
 NAMED = "sky130_fd_sc_hd__dlygate4sd3_1"
 # SHA-256 of the merge of the committed per-cell files by the merge of 825df77, before this check existed
 MERGED_825DF77 = {"plain": "af93819246ef64e353d15b9f3f8f9cfabfd4e82248c234720ee6be148224061f",
-                  "extracted": "4c87bcf57f4859ab8afd726531e90845178b4ee43458a49930debc86dd3f6ebf"}
+                  "extracted": "38e8622f424349489f0f42927a5736c308cbf30bf735272c40dd820da1f8d51b"}
 
 
 def make_dry_run(*targets):

@@ -41,6 +41,18 @@ def test_one_driver_per_arc_and_load_with_its_side_inputs_tied(stage):
     assert sorted(net.loads.values()) == [f"r_a{index}_f0_r{k}:A" for k in range(1, 6)]
 
 
+def test_an_arc_that_our_liberty_leaves_out_is_not_timed_with_it(stage):
+    cell = stage.kit_cells["sky130_fd_sc_hd__mux2i_2"]
+    keys = [arc.key for arc in cell.driven_arcs]
+    design, meaning = design_of(stage, cell.name, loads_of(cell), ["ours.lib"], TREE, ["S->Y:positive_unate"])
+    index = keys.index("S->Y:positive_unate")
+    assert {key for key, _ in meaning.values()} == set(keys) - {"S->Y:positive_unate"}
+    assert not [entry for entry in design.instances if entry[0].startswith(f"d_a{index}_")]
+    # the other arcs keep their names
+    other = keys.index("A0->Y:negative_unate")
+    assert meaning[f"w_a{other}_f0"] == ("A0->Y:negative_unate", "f0")
+
+
 def test_the_pi_load_net_ends_in_its_output_port(stage):
     cell = stage.kit_cells["sky130_fd_sc_hd__mux2i_2"]
     design, _ = design_of(stage, cell.name, loads_of(cell), ["ours.lib"], TREE)

@@ -366,15 +366,21 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits, receiver
     rc_scale = (unit_scale(kit_header.resistance_unit, "ohm") * kit_header.capacitance_unit[0]
                 * unit_scale(kit_header.capacitance_unit[1], "f") / unit_scale(kit_header.time_unit, "s"))
     ours = {arc.key: arc for arc in our_cells[cell].arcs}
+    left_out = liberty.left_out_keys(ours_path)
     settings = settings_of(limits)
     out = {load_set: {"cell": cell, "kind": kind, "set": load_set, "units": units, "our_liberty": str(ours_path),
                       "arcs": []} for load_set in sets}
     for kit_arc in kit_cell.driven_arcs:
-        if kit_arc.key not in ours:
+        # an arc that our Liberty leaves out, past the bound between grid points, is predicted from the kit's
+        # tables alone
+        if kit_arc.key in ours and kit_arc.key in left_out:
+            raise CeffError(f"{ours_path}: arc {kit_arc.key} is named as left out, yet it is there")
+        if kit_arc.key not in ours and kit_arc.key not in left_out:
             raise CeffError(f"{ours_path}: arc {kit_arc.key} is missing")
+        sources = [source for source in TABLE_SOURCES if source == "kit" or kit_arc.key not in left_out]
         if kit_arc.key not in arc_loads:
             raise CeffError(f"{loads_path}: no loads for arc {kit_arc.key}")
-        tables = {"ours": ours[kit_arc.key].tables, "kit": kit_arc.tables}
+        tables = {"ours": ours[kit_arc.key].tables if kit_arc.key in ours else None, "kit": kit_arc.tables}
         offsets = {"ours": own_capacitance(our_cells[cell], kit_arc.pin, ours_path),
                    "kit": own_capacitance(kit_cell, kit_arc.pin, kit_header.path)}
         if kit_arc.key not in driven:
@@ -387,12 +393,13 @@ def predict_cell(cell, kind, sets, kit_header, kit_cell, build, limits, receiver
                     driver = driver_entry(driven, near, kit_arc.key, load.id, edge, near_path)
                     figures[load.id][edge] = {}
                     on_tree = receivers if load_set == FANOUT else None
-                    for source in TABLE_SOURCES:
+                    for source in sources:
                         model = TableModel(tables[source], edge, kit_header, rc_scale, offsets[source])
                         figures[load.id][edge][source] = {name: predict(name, model, load, settings, driver, on_tree)
                                                           for name in PREDICTIONS}
             out[load_set]["arcs"].append({"pin": kit_arc.pin, "related_pin": kit_arc.related_pin,
-                                          "timing_sense": kit_arc.timing_sense, "loads": figures})
+                                          "timing_sense": kit_arc.timing_sense,
+                                          "left_out": kit_arc.key in left_out, "loads": figures})
     return out
 
 
@@ -410,6 +417,20 @@ def _arcs_by_key(path, what, command):
 def read_predictions(path):
     """Predictions of one cell and load set by arc key; a missing or garbled file stops with its path."""
     return _arcs_by_key(path, "predictions", "vane-load ceff")
+
+
+def read_left_out(path):
+    """Keys of the arcs of one predictions file that our Liberty leaves out, predicted from the kit's tables
+    alone; a missing or garbled file stops with its path."""
+    path = Path(path)
+    if not path.is_file():
+        raise CeffError(f"{path}: not found; `vane-load ceff` writes it")
+    try:
+        arcs = json.loads(path.read_text())["arcs"]
+        return {liberty.arc_key(arc["related_pin"], arc["pin"], arc["timing_sense"]) for arc in arcs
+                if arc["left_out"]}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CeffError(f"{path}: garbled predictions ({type(error).__name__}: {error})") from None
 
 
 def read_driver(path):

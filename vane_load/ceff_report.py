@@ -51,7 +51,8 @@ def collect(cells, kind, build, sets):
     failures = []
     for load_set in sets:
         for cell, arc, load_id, edge, direct, predicted, load in _pairs(cells, kind, load_set, build):
-            for source in TABLE_SOURCES:
+            # an arc that our Liberty leaves out holds the kit's predictions alone
+            for source in (source for source in TABLE_SOURCES if source in predicted):
                 for method in PREDICTIONS:
                     figures = predicted[source][method]
                     if "failure" in figures:
@@ -73,6 +74,8 @@ def selection(cells, kind, build, time_ps, limits):
     inside = {method: [0, 0] for method in PREDICTIONS}
     for load_set in ("grid", "review"):
         for _, _, load_id, edge, direct, predicted, _ in _pairs(cells, kind, load_set, build):
+            if "ours" not in predicted:
+                continue
             for method in PREDICTIONS:
                 figures = predicted["ours"][method]
                 inside[method][1] += 1
@@ -185,8 +188,10 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=None):
                             f"{direct['near_delay'] * time_ps:.1f}" + (f" ({planned[0]:.1f})" if planned else ""),
                             f"{direct['near_slew'] * time_ps:.1f}" + (f" ({planned[1]:.1f})" if planned else "")]
             for method in methods:
-                figures = predicted["ours"][method]
-                if "failure" in figures:
+                figures = predicted.get("ours", {}).get(method)
+                if figures is None:
+                    cells_of_row.append("left out")
+                elif "failure" in figures:
                     cells_of_row.append("no value")
                 else:
                     cells_of_row.append(f"{_pct(figures['near_delay'], direct['near_delay']):+.1f}, "

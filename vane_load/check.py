@@ -18,7 +18,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.ceff import PREDICTIONS, read_predictions
+from vane_load.ceff import PREDICTIONS, read_left_out, read_predictions
 from vane_load.direct import read_direct
 from vane_load.kit import open_kit
 from vane_load.stage import corner_of, unit_scale
@@ -41,6 +41,9 @@ def recorded_pattern(figures):
 RECORDED = recorded_pattern(FIGURES)
 RECORDED_MISSING = re.compile(r"no value on (?P<missing>\d+) of (?P<points>\d+) (?:held-out )?points")
 CASE_MARK = "@"
+# the rows of check-grid, under which an arc that our Liberty leaves out must stand
+GRID_ROW_PREFIX = "vane-load:grid:"
+GRID_FIGURES = ("delay", "transition")
 
 
 class CheckError(VaneError):
@@ -204,6 +207,14 @@ def arc_name(key, keys):
     return f"{related_pin}-{pin}" + (f"~{sense[:3]}" if split else "")
 
 
+def left_out_verdict(name, grid_listed, grid_prefix):
+    """(status, reason) of an arc that our Liberty leaves out, which no gate can judge: listed while
+    signoff/pending holds its row between grid points, and a failure without it."""
+    if name in grid_listed:
+        return "listed", f"left out of our Liberty, which {grid_prefix}{name} lists"
+    return "fail", f"left out of our Liberty, but signoff/pending has no row {grid_prefix}{name}"
+
+
 def _verdict(name, direct_loads, predicted_loads, method, time_ps, ohm, bounds, listed, limits, where, prefix):
     worst_errors, missing, miss_r = arc_errors(direct_loads, predicted_loads, method, time_ps, bounds, where)
     miss_ohm = miss_r * ohm if miss_r is not None else None
@@ -225,6 +236,8 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
     kit = open_kit(kit_name)
     prefix = row_prefix(kind)
     listed = read_listed(pending, prefix)
+    grid_prefix = row_prefix(kind, GRID_ROW_PREFIX)
+    grid_listed = read_listed(pending, grid_prefix, GRID_FIGURES)
     build = Path(build)
     verdicts = []
     for cell in (kit.cell(name) for name in cells):
@@ -235,10 +248,17 @@ def check_ceff(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
         for load_set, arcs in (("held_out", direct_arcs), ("review", review_arcs)):
             predicted_path = build / "ceff" / kind / f"{cell}.{load_set}.json"
             predicted_arcs = read_predictions(predicted_path)
+            left_out = read_left_out(predicted_path)
             for key, direct_loads in arcs.items():
                 name = f"{cell}/{arc_name(key, direct_arcs)}"
                 if key not in predicted_arcs:
                     raise CheckError(f"{predicted_path}: arc {key} is missing")
+                if key in left_out:
+                    if load_set == "held_out":
+                        status, reason = left_out_verdict(name, grid_listed, grid_prefix)
+                        verdicts.append({"arc": name, "status": status, "reason": reason, "missing": [],
+                                         "miss_ohm": None, **{figure: None for figure in FIGURES}})
+                    continue
                 where = f"{predicted_path}: arc {key}"
                 if load_set == "held_out":
                     verdicts.append(_verdict(name, direct_loads, predicted_arcs[key], method, time_ps, ohm, bounds,

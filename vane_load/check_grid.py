@@ -12,13 +12,14 @@ import json
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, between, liberty, spec
-from vane_load.check import CASE_MARK, Error, arc_name, judge, read_listed, row_prefix
+from vane_load.check import (CASE_MARK, GRID_FIGURES, GRID_ROW_PREFIX, Error, arc_name, judge, read_listed,
+                             row_prefix)
 from vane_load.kit import open_kit
 from vane_load.stage import corner_of
 from vane_load.writer import read_measured
 
-ROW_PREFIX = "vane-load:grid:"
-FIGURES = ("delay", "transition")
+ROW_PREFIX = GRID_ROW_PREFIX
+FIGURES = GRID_FIGURES
 
 
 class CheckGridError(VaneError):

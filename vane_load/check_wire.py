@@ -14,9 +14,9 @@ from dataclasses import asdict
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.ceff import our_liberty, own_capacitance, read_predictions
-from vane_load.check import (FIGURES, GATE_METHOD, arc_name, bounds_of, judge, point_error, read_listed,
-                             row_prefix, worst)
+from vane_load.ceff import our_liberty, own_capacitance, read_left_out, read_predictions
+from vane_load.check import (FIGURES, GATE_METHOD, GRID_FIGURES, GRID_ROW_PREFIX, arc_name, bounds_of, judge,
+                             left_out_verdict, point_error, read_listed, row_prefix, worst)
 from vane_load.direct import read_fanout
 from vane_load.kit import open_kit
 from vane_load.loads import FANOUT, FANOUT_NET, RECEIVER, cell_loads
@@ -110,8 +110,9 @@ def net_trees(stage, cell, arc_loads, tree, pin, own):
     return trees, meaning
 
 
-def check_moments(stage, cell, kind, build, tree, arc_loads):
-    """Worst moment error of every net of a cell's OpenSTA run with our Liberty, and the net that gave it."""
+def check_moments(stage, cell, kind, build, tree, arc_loads, left_out=()):
+    """Worst moment error of every net of a cell's OpenSTA run with our Liberty, and the net that gave it;
+    the nets of the arcs that our Liberty leaves out are not timed with it."""
     data = read_sta(Path(build) / "sta" / kind / f"{cell}.json")
     run = data["sources"]["ours"]["calculators"][MOMENT_CALCULATOR]
     if not run["ran"]:
@@ -129,6 +130,8 @@ def check_moments(stage, cell, kind, build, tree, arc_loads):
     by_net = {}
     for net, ours in trees.items():
         key, load_id = meaning[net]
+        if key in left_out:
+            continue
         edges = run["arcs"].get(key, {}).get(load_id, {})
         for edge in liberty.EDGES:
             if "pi" not in edges.get(edge, {}):
@@ -148,6 +151,8 @@ def check_wire(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
     kit = open_kit(kit_name)
     prefix = row_prefix(kind, ROW_PREFIX)
     listed = read_listed(pending, prefix, JUDGED)
+    grid_prefix = row_prefix(kind, GRID_ROW_PREFIX)
+    grid_listed = read_listed(pending, grid_prefix, GRID_FIGURES)
     build = Path(build)
     stage = open_stage(list(cells) + [RECEIVER], kind)
     wanted = {kit.cell(name) for name in cells}
@@ -159,10 +164,16 @@ def check_wire(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
         time_ps = unit_scale(data["units"]["time"], "s") / 1e-12
         predicted_path = build / "ceff" / kind / f"{cell}.{FANOUT}.json"
         predicted = read_predictions(predicted_path)
+        left_out = read_left_out(predicted_path)
         for key, direct_loads in direct_arcs.items():
             name = f"{cell}/{arc_name(key, direct_arcs)}"
             if key not in predicted:
                 raise CheckWireError(f"{predicted_path}: arc {key} is missing")
+            if key in left_out:
+                status, reason = left_out_verdict(name, grid_listed, grid_prefix)
+                verdicts.append({"arc": name, "status": status, "reason": reason, "missing": [],
+                                 **{figure: None for figure in FIGURES}})
+                continue
             worst_errors, missing = arc_errors(direct_loads, predicted[key], GATE_METHOD, time_ps, bounds,
                                                f"{predicted_path}: arc {key}")
             points = len(direct_loads) * len(liberty.EDGES)
@@ -170,7 +181,7 @@ def check_wire(cells, kind="plain", build=ROOT / "build", pending=ROOT / "signof
             verdicts.append({"arc": name, "status": status, "reason": reason, "missing": missing,
                              **{figure: asdict(error) if error else None for figure, error in worst_errors.items()}})
         _, arc_loads = cell_loads(build, cell, stage.header)
-        error, net, count = check_moments(stage, cell, kind, build, tree, arc_loads)
+        error, net, count = check_moments(stage, cell, kind, build, tree, arc_loads, left_out)
         moments.append({"cell": cell, "worst": error, "net": net, "nets": count,
                         "status": "pass" if error <= moment_bound else "fail"})
     names = {verdict["arc"] for verdict in verdicts}
@@ -196,7 +207,7 @@ def summary(verdicts, moments, moment_bound):
             figures = "; ".join(part for part in (figures, f"no value on {len(verdict['missing'])} points (first "
                                                   f"{verdict['missing'][0]})") if part)
         lines.append(f"{verdict['status'].upper():7s} {verdict['arc']}: {figures}"
-                     + (f" -- {verdict['reason']}" if verdict["status"] == "fail" else ""))
+                     + (f" -- {verdict['reason']}" if verdict["status"] == "fail" or not figures else ""))
     failed_moments = 0
     for entry in moments:
         failed_moments += entry["status"] == "fail"

@@ -35,6 +35,9 @@ def held_out(cells, kind, build, time_ps, bounds):
     missing = {}
     for _, arc, load_id, edge, direct, predicted, _ in _pairs(cells, kind, "held_out", build):
         for method, source in columns():
+            # an arc that our Liberty leaves out holds the kit's predictions alone
+            if source not in predicted:
+                continue
             figures = predicted[source][method]
             errors = errors_of(figures, direct, time_ps, bounds, load_id, edge)
             counts = inside.setdefault((method, source), [0, 0, 0])
@@ -124,6 +127,9 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=None):
     for _, arc, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build):
         row = [load_id.split(":", 1)[1], arc, edge]
         for method, source in gate:
+            if source not in predicted:
+                row += ["left out"] + [""] * (len(FIGURES) - 1)
+                continue
             errors = errors_of(predicted[source][method], direct, time_ps, bounds, load_id, edge)
             row += ([cell_text(errors[figure]) for figure in FIGURES] if errors
                     else [predicted[source][method].get("failure", "no value")] + [""] * (len(FIGURES) - 1))

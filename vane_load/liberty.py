@@ -114,6 +114,33 @@ def arc_key(related_pin, pin, sense):
     return f"{related_pin}->{pin}:{sense}"
 
 
+# the opening comment in which vane_load/writer.py names the arcs it leaves out of a per-cell file
+LEFT_OUT = re.compile(r"^/\* Left out, past the bound between grid points: (.*) \*/$")
+LEFT_OUT_ARC = re.compile(r"^(\S+)-(\S+) (\S+) (\S+)$")
+
+
+def left_out_keys(path):
+    """The arcs that one of our per-cell Liberty files names as left out in its opening comments, by
+    arc key with their timing type; a garbled name fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: file not found")
+    keys = {}
+    for line in path.read_text().splitlines():
+        if not line.startswith("/*"):
+            break
+        match = LEFT_OUT.match(line)
+        if match is None:
+            continue
+        for item in match.group(1).split(", "):
+            arc = LEFT_OUT_ARC.match(item)
+            if arc is None:
+                raise LibertyError(f"{path}: garbled arc {item!r} among those left out")
+            related_pin, pin, timing_type, sense = arc.groups()
+            keys[arc_key(related_pin, pin, sense)] = timing_type
+    return keys
+
+
 def split_key(key):
     """Related pin, pin and sense of an arc key."""
     related_pin, rest = key.split("->")

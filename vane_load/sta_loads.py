@@ -9,7 +9,7 @@ which adds no capacitance, and the fanout net carries a buf_1 on each receiver p
 import json
 from pathlib import Path
 
-from vane_load import ROOT, VaneError, sta
+from vane_load import ROOT, VaneError, liberty, sta
 from vane_load.ceff import our_liberty
 from vane_load.loads import FANOUT, FANOUT_NET, RECEIVER, cell_loads, library_units
 from vane_load.logic import FunctionError, arc_edges
@@ -26,8 +26,9 @@ class StaStageError(VaneError):
     pass
 
 
-def design_of(stage, cell, arc_loads, libraries, tree):
-    """The design that times every driven arc of `cell` into its loads, and each net's (arc key, load id)."""
+def design_of(stage, cell, arc_loads, libraries, tree, left_out=()):
+    """The design that times every driven arc of `cell` into its loads, but those in `left_out`, and each
+    net's (arc key, load id)."""
     kit_cell = stage.kit_cells[cell]
     header = stage.header
     cap_scale = stage.writer.cap_scale
@@ -40,6 +41,8 @@ def design_of(stage, cell, arc_loads, libraries, tree):
     arcs = []
     meaning = {}
     for a, kit_arc in enumerate(kit_cell.driven_arcs):
+        if kit_arc.key in left_out:
+            continue
         try:
             state = arc_edges(kit_cell, kit_arc)["rise"].states[0]
         except (FunctionError, IndexError) as error:
@@ -109,12 +112,16 @@ def time_cell(stage, cell, kind, build, tree):
     if cell != RECEIVER:
         ours.append(our_liberty(RECEIVER, kind, build))
     libraries = {"ours": ours, "kit": [stage.kit.liberty()]}
+    # the arcs that our Liberty leaves out are timed with the kit's alone
+    left_out = {"ours": sorted(liberty.left_out_keys(ours[0])), "kit": []}
     out = {"cell": cell, "kind": kind, "units": library_units(stage.header), "net": tree.name,
            "receivers": sorted(tree.receivers), "sources": {}}
     for source in SOURCES:
-        design, meaning = design_of(stage, cell, arc_loads, [str(path) for path in libraries[source]], tree)
+        design, meaning = design_of(stage, cell, arc_loads, [str(path) for path in libraries[source]], tree,
+                                    left_out[source])
         folder = build / "runs" / kind / "sta" / cell / source
-        out["sources"][source] = {"liberty": [str(path) for path in libraries[source]], "calculators": {}}
+        out["sources"][source] = {"liberty": [str(path) for path in libraries[source]],
+                                  "left_out": left_out[source], "calculators": {}}
         for name in CALCULATORS:
             result = sta.run(name, design, folder)
             entry = {"ran": result["ran"], "reason": result["reason"]}

@@ -182,6 +182,7 @@ def compare_cell(cell, kind, build, arc_keys, load_set, edges, limits):
     ours_path = our_liberty(name, kind, build)
     _, our_cells = liberty.read_liberty(ours_path, [name])
     ours = {arc.key: arc for arc in our_cells[name].arcs}
+    left_out = liberty.left_out_keys(ours_path)
     rc_scale = (unit_scale(header.resistance_unit, "ohm") * header.capacitance_unit[0]
                 * unit_scale(header.capacitance_unit[1], "f") / unit_scale(header.time_unit, "s"))
     settings = settings_of(limits)
@@ -199,6 +200,12 @@ def compare_cell(cell, kind, build, arc_keys, load_set, edges, limits):
             continue
         row["mixed_c_delay"] = point.result["ceff"]["delay"]
         row["solves"] = point.iteration.count
+        if point.key not in ours:
+            if point.key not in left_out:
+                raise FormsError(f"{ours_path}: arc {point.key} is missing")
+            row["failure"] = "our Liberty leaves the arc out, past the bound between grid points"
+            rows.append(row)
+            continue
         table_model = TableModel(ours[point.key].tables, point.edge, header, rc_scale,
                                  own_capacitance(our_cells[name], ours[point.key].pin, ours_path))
         mixed_entry = {"ceff": point.result["ceff"], "shape": point.result["shape"], "near": point.result["near"],

@@ -4,7 +4,7 @@ loads, with our tables and the kit's, against the direct runs of each netlist ki
 from pathlib import Path
 
 from vane_load import ROOT, VaneError, liberty, spec
-from vane_load.ceff import PREDICTIONS, read_predictions
+from vane_load.ceff import PREDICTIONS, read_left_out, read_predictions
 from vane_load.ceff_report import run_name, table
 from vane_load.check import arc_name, point_error
 from vane_load.direct import read_direct, read_fanout
@@ -38,13 +38,23 @@ def _text(error):
     return f"{error.pct:+.1f}%{mark}"
 
 
+def sources_of(key, left_out):
+    """The tables an arc is predicted and timed with: the kit's alone where our Liberty leaves it out."""
+    return ("kit",) if key in left_out else SOURCES
+
+
 def fanout_errors(names, kind, build, bounds, time_ps):
     """Worst near-end and path errors on the fanout net per cell, source and method: ours and the kit's
-    tables by every prediction, and every OpenSTA calculator that ran, over arcs, edges and receivers."""
+    tables by every prediction, and every OpenSTA calculator that ran, over arcs, edges and receivers,
+    and the arcs that our Liberty leaves out by cell."""
     rows = {}
+    omitted = {}
     for cell in names:
         _, direct = read_fanout(Path(build) / "direct" / kind / f"{cell}.{FANOUT}.json")
-        predicted = read_predictions(Path(build) / "ceff" / kind / f"{cell}.{FANOUT}.json")
+        predicted_path = Path(build) / "ceff" / kind / f"{cell}.{FANOUT}.json"
+        predicted = read_predictions(predicted_path)
+        left_out = read_left_out(predicted_path)
+        omitted[cell] = [arc_name(key, direct) for key in direct if key in left_out]
         timed = read_sta(Path(build) / "sta" / kind / f"{cell}.json")
         found = {}
         for key, loads in direct.items():
@@ -52,7 +62,7 @@ def fanout_errors(names, kind, build, bounds, time_ps):
                 for edge in liberty.EDGES:
                     reference = edges[edge]
                     candidates = {}
-                    for source in SOURCES:
+                    for source in sources_of(key, left_out):
                         for method in PREDICTIONS:
                             figures = predicted[key][load_id][edge][source][method]
                             candidates[(source, method)] = figures if "far" in figures else None
@@ -77,7 +87,7 @@ def fanout_errors(names, kind, build, bounds, time_ps):
                             entry["far"].append(point_error(far["slew"], values["slew"], time_ps, *bounds["far"],
                                                             load_id, edge))
         rows[cell] = found
-    return rows
+    return rows, omitted
 
 
 def pi_errors(names, kind, build, bounds, time_ps):
@@ -86,11 +96,13 @@ def pi_errors(names, kind, build, bounds, time_ps):
     rows = []
     for cell in names:
         _, direct = read_direct(Path(build) / "direct" / kind / f"{cell}.held_out.json")
-        predicted = read_predictions(Path(build) / "ceff" / kind / f"{cell}.held_out.json")
+        predicted_path = Path(build) / "ceff" / kind / f"{cell}.held_out.json"
+        predicted = read_predictions(predicted_path)
+        left_out = read_left_out(predicted_path)
         timed = read_sta(Path(build) / "sta" / kind / f"{cell}.json")
         for key, loads in direct.items():
             columns = {}
-            for source in SOURCES:
+            for source in sources_of(key, left_out):
                 columns[(source, "driver_ceff")] = lambda load_id, edge, source=source: (
                     predicted[key][load_id][edge][source]["driver_ceff"])
                 for name in STA_RUN:
@@ -99,6 +111,9 @@ def pi_errors(names, kind, build, bounds, time_ps):
                         columns[(source, f"sta:{name}")] = lambda load_id, edge, run=run: (
                             run["arcs"][key][load_id][edge])
             found = {label: {"near": [], "far": [], "missing": 0} for label in columns}
+            if key in left_out:
+                found.update({(source, method): None for source in SOURCES if source not in sources_of(key, left_out)
+                              for method in ["driver_ceff"] + [f"sta:{name}" for name in STA_RUN]})
             for load_id, edges in loads.items():
                 for edge in liberty.EDGES:
                     for label, get in columns.items():
@@ -116,7 +131,10 @@ def pi_errors(names, kind, build, bounds, time_ps):
 
 
 def _cells(found, labels, end):
-    return [_text(_worst(found[label][end])) if label in found else "not run" for label in labels]
+    """Each label's worst error; 'left out' where our Liberty leaves the arc out, 'not run' where a
+    calculator did not run."""
+    return [("left out" if found[label] is None else _text(_worst(found[label][end]))) if label in found
+            else "not run" for label in labels]
 
 
 def write_report(cells, build=ROOT / "build", out=ROOT / "reports" / "wire_and_sta.md"):
@@ -144,7 +162,7 @@ def write_report(cells, build=ROOT / "build", out=ROOT / "reports" / "wire_and_s
     for kind in KINDS:
         units = read_fanout(build / "direct" / kind / f"{names[0]}.{FANOUT}.json")[0]["units"]
         time_ps = unit_scale(units["time"], "s") / 1e-12
-        fanout = fanout_errors(names, kind, build, bounds, time_ps)
+        fanout, omitted = fanout_errors(names, kind, build, bounds, time_ps)
         for source in SOURCES:
             chosen = [label for label in labels if label[0] == source]
             header = ["cell"] + [label[1].replace("sta:", "OpenSTA ") for label in chosen]
@@ -152,6 +170,10 @@ def write_report(cells, build=ROOT / "build", out=ROOT / "reports" / "wire_and_s
             tables = "our tables" if source == "ours" else "the kit's tables"
             sections += ["", f"## Fanout net, {kind} netlists, {tables}: worst path delay or receiver slew", "",
                          table(header, rows)]
+            left = [f"{cell.split('__', 1)[1]} {name}" for cell, names_of in omitted.items() for name in names_of]
+            if source == "ours" and left:
+                sections += ["", f"Our {kind} Liberty leaves out {', '.join(left)}, past the bound between grid "
+                             "points, so these rows hold the cell's other arcs."]
         pi = pi_errors(names, kind, build, bounds, time_ps)
         chosen = [("ours", "driver_ceff"), ("kit", "driver_ceff")] + [
             (source, f"sta:{name}") for source in SOURCES for name in STA_RUN]

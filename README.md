@@ -57,7 +57,9 @@ cell whose middle is past half the bound, and the named points of `tests/cases/g
 and the grid gains a slew and a load wherever one of them misses the 5% or 2 ps bound (Measurement
 method, "Grid and simulation control"). `make check-grid`
 holds the tables there to the bound, from the measurement files of the cells named; its last line is
-`check-grid: PASS` or `check-grid: FAIL`.
+`check-grid: PASS` or `check-grid: FAIL`. An arc that still misses is left out of the written library
+and listed in `signoff/pending` under its check-grid row; the later stages predict and time it with the
+kit's tables alone, and `make check-ceff` and `make check-wire` list it by that row.
 
 `make check-ceff` writes the pi loads, runs the review and held-out loads in ngspice, builds the
 driver models (`make driver`), predicts the loads from the tables and holds both ends to the bounds
