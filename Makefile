@@ -7,7 +7,7 @@ KIND ?= plain
 # any other combinational kit cell can be named in CELLS, and goes to a library of its own
 LIBRARY_CELLS = inv_8 a2111oi_1 nand2_1 buf_1 mux2i_2 fa_1 xnor3_1 ebufn_4
 # the cells CI measures again, per netlist kind; the others come from their committed per-cell Liberty
-SAMPLE_CELLS_plain = inv_8 a2111oi_1 ebufn_4
+SAMPLE_CELLS_plain = inv_8 a2111oi_1 ebufn_4 mux2i_2
 SAMPLE_CELLS_extracted = inv_8
 CELLS ?= $(LIBRARY_CELLS)
 # with PINS, `make measure` re-measures only the arcs related to those pins of one measured cell

@@ -54,10 +54,11 @@ First review
    * - 5
      - The mux2i fault could not fail because mux2i_2 was not in the CI sample, and inverting the
        binate S arc contradicts nothing.
-     - The sense fault inverts a unate arc of a cell that CI measures again, inv_8's
-       negative_unate A arc.
-     - The ``inv8_a_sense`` entry in ``signoff/plain.toml``, caught by the liberty check's
-       ``sky130_fd_sc_hd__inv_8/tt/senses`` item.
+     - The sense fault inverts mux2i_2's negative_unate A0 arc, the arc the brief names, and CI
+       measures mux2i_2 again; a second sense fault inverts inv_8's negative_unate A arc.
+     - The ``mux2i_a0_sense`` and ``inv8_a_sense`` entries in ``signoff/plain.toml``, caught by the
+       liberty check's ``sky130_fd_sc_hd__mux2i_2/tt/senses`` and ``sky130_fd_sc_hd__inv_8/tt/senses``
+       items.
    * - 6
      - Df of inv_8 cell_fall is -381% or 4,695% at slow slews into light loads, where the kit's
        delays are negative or near zero.

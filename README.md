@@ -47,9 +47,9 @@ again by itself when `tcl/extract_cell.tcl`, Magic or the kit's files change.
 other cells' files, and `make lib CELLS=a2111oi_1 PINS='A1 A2'` re-measures only the arcs of those
 pins of a cell measured before, which is what the a2111oi fault's build does. Decks read the kit's
 model section reduced to the devices of its cells (`build/models/`), which ngspice reads in 0.4 s
-instead of 13 s. CI is `.ci/run`, which builds and checks both kinds. Its `make sample` re-measures inv_8, a2111oi_1
-and ebufn_4 on plain netlists and inv_8 on extracted ones (the cells that the planted faults need,
-and the three-state cell), holds them between their grid points with `make check-grid`, and takes the other cells from
+instead of 13 s. CI is `.ci/run`, which builds and checks both kinds. Its `make sample` re-measures inv_8, a2111oi_1,
+ebufn_4 and mux2i_2 on plain netlists and inv_8 on extracted ones (the cells that the planted faults
+need, and the three-state cell), holds them between their grid points with `make check-grid`, and takes the other cells from
 their committed files.
 
 Every measurement also simulates the middle of each cell of an arc's grid, the quarter points of each
