@@ -3,11 +3,11 @@
 The characteriser simulates the middle of every cell of an arc's grid, the geometric midpoint of a
 slew interval and a load interval, in the side states that are slowest at the cell's four corners,
 and holds the slowest of them against the tables' bilinear value there. Where a table's error at the
-middle is past NEAR of the bound, the cell's quarter points are simulated and held the same way: the
-points a quarter, half and three quarters of the way across each interval, the half being the
-middle. A grid cell with a miss is split at its middle in both axes and the new slew and load are
-measured across the grid, at most SPLITS times over, so the grid gains points only where the bound
-between points needs them.
+middle is past NEAR of the bound, the cell's quarter points are simulated and held the same way: in
+each axis the points a quarter and three quarters of the way across the interval and its middle,
+eight points besides the cell's middle. A grid cell with a miss is split at its middle in both axes
+and the new slew and load are measured across the grid, at most SPLITS times over, so the grid gains
+points only where the bound between points needs them.
 """
 
 import json
