@@ -36,6 +36,15 @@ def test_entries_against_hand_lookups():
     assert all(entry.figure == "delay" for entry in found)
 
 
+def test_an_arc_keeps_its_sense_when_our_liberty_leaves_its_twin_out():
+    ours = liberty.Table([0.15, 0.5], [1.5, 6.0], [[2.0, 5.0], [4.0, 10.0]])
+    kit_arcs = [liberty.Arc("fa", "SUM", "A", "combinational", sense, None, {"cell_rise": KIT})
+                for sense in ("positive_unate", "negative_unate")]
+    our_arc = liberty.Arc("fa", "SUM", "A", "combinational", "positive_unate", None, {"cell_rise": ours})
+    found = entries(liberty.Cell("fa", 1.0, {}, [our_arc]), liberty.Cell("fa", 1.0, {}, kit_arcs), "ours")
+    assert {entry.arc for entry in found} == {"A-SUM~pos"}
+
+
 def test_negative_delay_takes_its_magnitude():
     entry = Entry("c", "A-Y", "combinational", "cell_fall", 0, 0, -2.0, 1.0, False)
     assert entry.error == pytest.approx(1.5)

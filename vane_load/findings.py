@@ -301,7 +301,7 @@ def lumped_distances(kind, cells, kit_cells, build):
         arcs = ours[cell].arcs
         labels = {}
         for arc in arcs:
-            same_type = [other.key for other in arcs if other.timing_type == arc.timing_type]
+            same_type = [other.key for other in kit_cells[cell].arcs if other.timing_type == arc.timing_type]
             labels[arc_label(arc, same_type)] = arc.key
         by_arc = {}
         for entry in entries(ours[cell], kit_cells[cell], str(path)):

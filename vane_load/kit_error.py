@@ -60,7 +60,8 @@ def entries(ours, kit, where):
     kit_arcs = _arcs(kit, "the kit's Liberty")
     found = []
     for key, arc in _arcs(ours, where).items():
-        keys = [other.key for other in ours.arcs if other.timing_type == arc.timing_type]
+        # named as the kit's arcs name it, so that an arc keeps its sense when our Liberty leaves its twin out
+        keys = [other.key for other in kit.arcs if other.timing_type == arc.timing_type]
         if key not in kit_arcs:
             raise KitErrorError(f"{where}: {ours.name} arc {key[0]} ({key[1]}) has no arc in the kit's Liberty")
         for name in DELAY_TABLES + SLEW_TABLES:
