@@ -539,6 +539,132 @@ Against 1c661d3 the plain sample costs about the same with one cell fewer, the e
 more, and the two signoff runs 10 s and 64 s more. Their faults item, whose a2111oi and
 no-capacitor builds now run the later rounds too, took 165 s and 134 s by signoff's own count.
 
+The quarter points, the left-out arc and mux2i_2 on 2 cores
+-----------------------------------------------------------
+
+``.ci/run`` on a clean clone under ``taskset -c 0,1``, with an empty ``HOME``, ``CI=true`` and
+nothing else running, on three commits of 2026-12-22: f957b1a (the quarter points between grid
+points, and the fault ``grid_middles_only``), f6dd0c7 (extracted fa_1 without A-SUM~neg, the later
+stages taking an arc that our Liberty leaves out, and mux2i_2 back in the plain sample with the fault
+``mux2i_a0_sense``) and d55ad05 (the arcs of our tables named as the kit names them). All three
+passed, exit 0: f957b1a in 29 min 22 s with 51.0 min of user CPU, f6dd0c7 in 36 min 6 s and
+63.3 min, and d55ad05 in 34 min 35 s and 61.0 min.
+
+Steps whose work did not change ran faster in these runs than on 6ea0713: the venv in 31 to 38 s
+against 46 s, the extracted playback in 11 to 13 s against 17 s, and the extracted driver stage in
+166 to 173 s against 318 s. The machine of these runs is thus faster than the one of the runs above,
+so these three runs are compared with each other only, and 34 min 35 s says that the run fits the
+60-minute limit on this machine, not on that one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - f957b1a wall
+     - f957b1a CPU
+     - f6dd0c7 wall
+     - f6dd0c7 CPU
+     - d55ad05 wall
+     - d55ad05 CPU
+   * - venv and pip install
+     - 31
+     - 29
+     - 33
+     - 32
+     - 38
+     - 37
+   * - ``make test``
+     - 66
+     - 124
+     - 90
+     - 162
+     - 73
+     - 137
+   * - plain sample, ``make check-grid`` and the Liberty
+     - 369
+     - 709
+     - 654
+     - 1,248
+     - 622
+     - 1,203
+   * - plain ``make driver``
+     - 132
+     - 258
+     - 146
+     - 286
+     - 156
+     - 306
+   * - plain ``make check-ceff check-wire``
+     - 312
+     - 588
+     - 320
+     - 604
+     - 341
+     - 642
+   * - plain ``make playback``
+     - 11
+     - 13
+     - 12
+     - 14
+     - 11
+     - 13
+   * - extracted sample, ``make check-grid`` and the Liberty
+     - 95
+     - 120
+     - 86
+     - 111
+     - 91
+     - 116
+   * - extracted ``make driver``
+     - 173
+     - 333
+     - 166
+     - 323
+     - 166
+     - 322
+   * - extracted ``make check-ceff check-wire``
+     - 338
+     - 637
+     - 370
+     - 697
+     - 335
+     - 634
+   * - extracted ``make playback``
+     - 13
+     - 15
+     - 11
+     - 13
+     - 13
+     - 15
+   * - ``make report`` (spread and findings)
+     - 23
+     - 32
+     - 22
+     - 29
+     - 22
+     - 29
+   * - ``signoff run signoff/plain.toml``
+     - 106
+     - 201
+     - 141
+     - 270
+     - 114
+     - 220
+   * - ``signoff run signoff/extracted.toml``
+     - 89
+     - 126
+     - 109
+     - 159
+     - 89
+     - 127
+
+Against f957b1a, mux2i_2 in the plain sample costs 253 s to 285 s of the sample step (its three
+grid decks and their later rounds), and the plain sign-off 8 s to 35 s more with its ninth fault,
+whose build remakes mux2i_2 from the sample's decks. The quarter points themselves ran as the
+``quarters`` rounds of the sample; their decks were not timed apart from the step. The extracted
+check-ceff and check-wire step, whose work fell by fa_1 A-SUM~neg's predictions with our tables,
+took 370 s and 335 s against 338 s, inside the run-to-run spread.
+
 The loaded gate-net recordings on fa_1
 --------------------------------------
 

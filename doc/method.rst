@@ -188,8 +188,7 @@ the quarter points; the named points run every state.
 
 The middle is not always a cell's worst point. Half the bound, the share past which the quarter
 points run, comes from a run with quarter points in every cell of every arc of both kinds (the
-characteriser with that share set to 0, on the working tree between 4001266 and the commit that
-brought the quarter points in):
+characteriser of f957b1a with that share set to 0, on its working tree before it was committed):
 
 * plain: on the first grid 10 of its 5,022 cells missed at a quarter point, each in a cell whose
   middle stood at 0.89 of the bound or more, and over every round no cell whose middle was at most
@@ -213,7 +212,7 @@ is left out of the written library and must stand in ``signoff/pending`` under
 
 Eight arcs of the two kinds have gained points, each for a falling delay that the first grid gave
 too early between its two largest input slews, or for a rising slew of fa_1 (``make lib check-grid``
-of both kinds with the quarter points, on 4001266 and the change that brings them in). The table
+of both kinds on the working tree of f957b1a before it was committed). The table
 gives, for each such arc, the worst middle and named point of the first grid as ``make check-grid``
 gave them on 5aa28fb, the worst quarter point of the first grid in the run with quarter points in
 every cell (error and share of the bound, in the arc's delay tables unless a slew table is named),
@@ -865,8 +864,8 @@ The eight-cell library adds mux2i_2, fa_1, xnor3_1 and ebufn_4. In the clean-clo
 rebuilt, liberty (28 of 28), logic (9 of 9), reference and the four faults passed, and 252 of 260
 arcs items passed, the other eight being ebufn_4 points that stand under the ``tool:`` row of
 three-state outputs above. ``kit_median_error_tt_plain_pct`` rose to 18.89 against the 25% bound,
-and is 18.53 with the points the grid has gained since (the clean-clone run of ``.ci/run`` on
-3d31f45, 2026-12-21).
+and is 18.55 with the points the grid has gained since (the clean-clone run of ``.ci/run`` on
+d55ad05, 2026-12-22).
 In the same run ``make check-ceff`` validated 21 arcs and listed 9: the four
 stacked a2111oi_1 arcs below, and five of fa_1's six SUM arcs, whose near ends hold but whose far
 slews miss by 10.7% to 14.3% against the 10% bound. Every mux2i_2, xnor3_1 and ebufn_4 arc passes
@@ -900,12 +899,13 @@ on 5ec1b3b on two cores (2026-12-20), ``signoff run signoff/extracted.toml`` end
 lock, rebuilt, liberty (28 of 28), logic (9 of 9), reference and both extraction faults passed, and
 250 of 260 arcs items passed, the other ten being ebufn_4 points under the extracted ``tool:`` row
 of three-state outputs. ``kit_median_error_tt_extracted_pct`` was 6.80 against the 10% bound, where
-the plain library gave 18.89, and with the points the grid has gained since they are 6.77 and 18.53
-(``.ci/run`` on 3d31f45). On Magic's netlists the kit's tables come within 6% of our runs for
+the plain library gave 18.89, and with the points the grid has gained since and fa_1 A-SUM~neg left
+out of the extracted library they are 6.74 and 18.55, with 242 of 252 extracted arcs items passed
+(``.ci/run`` on d55ad05). On Magic's netlists the kit's tables come within 6% of our runs for
 inv_8, a2111oi_1 and xnor3_1 and within 10% for nand2_1 and fa_1 (median of |kit - ours| / |kit| per
 cell). buf_1 (10.3%), mux2i_2 (11.1%) and ebufn_4 (17.7%) stay further off: the kit reads slower
 than our runs on mux2i_2 (+12.4% median of (kit - ours) / |ours|) and ebufn_4 (+21.5%), and faster on
-nand2_1, buf_1 and fa_1 (-8.0% to -9.4%) (``reports/extracted.md``). In the same run ``make check-ceff
+nand2_1, buf_1 and fa_1 (-8.1% to -9.4%) (``reports/extracted.md``). In the same run ``make check-ceff
 KIND=extracted`` validated 29 of the 30 arcs at both ends and listed a2111oi_1 A1 for two
 rising-output held-out points without a value, for the same reason as on plain, and
 ``make playback KIND=extracted`` lists the same two samples as on plain (fa_1 A to SUM near slew
@@ -913,10 +913,14 @@ rising-output held-out points without a value, for the same reason as on plain, 
 -3.0% in near delay (inv_8 fall), -4.1% in near slew (ebufn_4 A to Z fall), -2.7% in far delay and
 -3.1% in far slew (a2111oi_1 A2 fall).
 
-On the fanout net, in the clean-clone run of ``.ci/run`` on 6ea0713 on two cores (2026-12-21),
-``make check-wire`` held 25 of the 30 arcs on each kind within the path bound at every receiver and
-listed the five arcs of a2111oi_1: the net with its receivers' pins (75.9 fF) lies past that cell's
-largest load index (31.1 fF), where the driver model's ladder stops, so the gate has no value there.
+On the fanout net, in the clean-clone run of ``.ci/run`` on d55ad05 on two cores (2026-12-22),
+``make check-wire`` held 25 of the 30 arcs on plain netlists and 24 on extracted ones within the path
+bound at every receiver. It listed the five arcs of a2111oi_1 on each kind: the net with its
+receivers' pins (75.9 fF) lies past that cell's largest load index (31.1 fF), where the driver
+model's ladder stops, so the gate has no value there. On extracted netlists it also listed fa_1
+A-SUM~neg, which the extracted library leaves out (Grid and simulation control); ``make check-ceff``
+validated 28 arcs on each kind and listed a2111oi_1 A1 and A2 on plain netlists, and A1 and that fa_1
+arc on extracted ones.
 The gate's worst path-delay error is +5.2% on plain netlists and +2.4% on extracted ones (both
 nand2_1), and its worst receiver slew +4.1% and -3.7% (both inv_8). OpenSTA's pi
 of every net (13 to 117 a cell) gave back our own tree's three admittance moments within 0.152%, where
