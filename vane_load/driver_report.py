@@ -19,6 +19,16 @@ def columns():
             if method != OWN_METHOD or source == "ours"]
 
 
+def prediction(predicted, method, source):
+    """One method's figures with one source's tables, or None where our Liberty leaves the arc out and so
+    only the kit's tables predict it; the model's own waveform reads no table and is taken from either."""
+    if source in predicted:
+        return predicted[source][method]
+    if method == OWN_METHOD:
+        return next(iter(predicted.values()))[method]
+    return None
+
+
 def errors_of(figures, direct, time_ps, bounds, load_id, edge):
     """Every figure's error of one prediction, or None where it gave no value."""
     if "failure" in figures or any(figures.get(figure) is None for figure in FIGURES):
@@ -35,10 +45,9 @@ def held_out(cells, kind, build, time_ps, bounds):
     missing = {}
     for _, arc, load_id, edge, direct, predicted, _ in _pairs(cells, kind, "held_out", build):
         for method, source in columns():
-            # an arc that our Liberty leaves out holds the kit's predictions alone
-            if source not in predicted:
+            figures = prediction(predicted, method, source)
+            if figures is None:
                 continue
-            figures = predicted[source][method]
             errors = errors_of(figures, direct, time_ps, bounds, load_id, edge)
             counts = inside.setdefault((method, source), [0, 0, 0])
             counts[2] += 1
@@ -127,12 +136,13 @@ def write_report(cells, kind="plain", build=ROOT / "build", out=None):
     for _, arc, load_id, edge, direct, predicted, _ in _pairs(names, kind, "review", build):
         row = [load_id.split(":", 1)[1], arc, edge]
         for method, source in gate:
-            if source not in predicted:
+            figures = prediction(predicted, method, source)
+            if figures is None:
                 row += ["left out"] + [""] * (len(FIGURES) - 1)
                 continue
-            errors = errors_of(predicted[source][method], direct, time_ps, bounds, load_id, edge)
+            errors = errors_of(figures, direct, time_ps, bounds, load_id, edge)
             row += ([cell_text(errors[figure]) for figure in FIGURES] if errors
-                    else [predicted[source][method].get("failure", "no value")] + [""] * (len(FIGURES) - 1))
+                    else [figures.get("failure", "no value")] + [""] * (len(FIGURES) - 1))
         rows.append(row)
     lines += [table(["case", "arc", *header[1:]], rows), ""]
 
